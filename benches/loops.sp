@@ -1,0 +1,66 @@
+* loops: Tian probes at CS_IN (fast loop) and at OG (slow loop)
+* Each probe is a series voltage source with its + side on the driven net and a
+* current source into that net. The other loop stays closed. benches/loopgain.py
+* turns the four runs into return ratios and margins.
+
+.include spice/apareg.spice
+.param iload = 0
+.param code = 8
+
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs  apareg_open
+cload   vout    0 10p
+iload   vout    0 dc {iload}
+
+vsup    vdd_src 0 {vdd}
+rsup    vdd_src vdd_pin 1
+vref    vref_src 0 1.2
+rref    vref_src vref 10k
+een     en_src  0 vdd_pin 0 1
+ren     en_src  en 1k
+
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+etr0    trim0_src 0 vdd_pin 0 {bit0}
+etr1    trim1_src 0 vdd_pin 0 {bit1}
+etr2    trim2_src 0 vdd_pin 0 {bit2}
+etr3    trim3_src 0 vdd_pin 0 {bit3}
+rtr0    trim0_src trim0 1k
+rtr1    trim1_src trim1 1k
+rtr2    trim2_src trim2 1k
+rtr3    trim3_src trim3 1k
+
+* probes
+vpf     cs_in  fb     dc 0 ac 0
+ipf     0      cs_in  dc 0 ac 0
+vps     og_cs  og_amp dc 0 ac 0
+ips     0      og_cs  dc 0 ac 0
+
+.control
+set num_threads=1
+op
+echo "op_vout_v = $&v(vout)"
+echo "op_og_below_vdd_v = $&{v(vdd_pin) - v(og_cs)}"
+echo "op_g_v = $&v(xdut.g)"
+
+* fast loop, voltage then current injection
+alter vpf acmag=1
+ac dec 40 1k 1g
+wrdata fast_v.txt v(fb) v(cs_in) i(vpf)
+alter vpf acmag=0
+alter ipf acmag=1
+ac dec 40 1k 1g
+wrdata fast_i.txt v(fb) v(cs_in) i(vpf)
+alter ipf acmag=0
+
+* slow loop
+alter vps acmag=1
+ac dec 40 1k 1g
+wrdata slow_v.txt v(og_amp) v(og_cs) i(vps)
+alter vps acmag=0
+alter ips acmag=1
+ac dec 40 1k 1g
+wrdata slow_i.txt v(og_amp) v(og_cs) i(vps)
+.endc
+.end

@@ -1,0 +1,66 @@
+* powerup: VDD ramps in 10 us and in 1 ms with EN tied high, at 0 and 1 mA
+* The 1 mA load is a 1.8 kOhm resistor, which draws nothing before VOUT rises.
+
+.include spice/apareg.spice
+.param code = 8
+.param tramp = 10u
+.param rload = 1e12
+.include benches/harness.inc
+
+vsup    vdd_src 0 pwl(0 0 {tramp} {vdd})
+rsup    vdd_src vdd_pin 1
+een     en_src  0 vdd_pin 0 1
+rload   vout    0 {rload}
+
+.control
+set num_threads=1
+save vout
+let worst = 0
+
+* 10 us ramp, 0 mA
+tran 10n 40u uic
+meas tran p1 max v(vout)
+meas tran f1 find v(vout) at=39.9u
+
+* 10 us ramp, 1 mA
+alterparam rload = 1.8k
+reset
+tran 10n 40u uic
+meas tran p2 max v(vout)
+meas tran f2 find v(vout) at=39.9u
+
+* 1 ms ramp, 1 mA
+alterparam tramp = 1m
+reset
+tran 100n 1.03m uic
+meas tran p3 max v(vout)
+meas tran f3 find v(vout) at=1.029m
+
+* 1 ms ramp, 0 mA
+alterparam rload = 1e12
+reset
+tran 100n 1.03m uic
+meas tran p4 max v(vout)
+meas tran f4 find v(vout) at=1.029m
+
+let worst = p1
+if p2 > worst
+  let worst = p2
+end
+if p3 > worst
+  let worst = p3
+end
+if p4 > worst
+  let worst = p4
+end
+echo "vout_peak_10us_0ma_v = $&p1"
+echo "vout_peak_10us_1ma_v = $&p2"
+echo "vout_peak_1ms_1ma_v = $&p3"
+echo "vout_peak_1ms_0ma_v = $&p4"
+echo "vout_end_10us_0ma_v = $&f1"
+echo "vout_end_10us_1ma_v = $&f2"
+echo "vout_end_1ms_1ma_v = $&f3"
+echo "vout_end_1ms_0ma_v = $&f4"
+echo "vout_peak_v = $&worst"
+.endc
+.end

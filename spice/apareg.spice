@@ -1,0 +1,59 @@
+* ==============================================================================
+* apareg.spice              regulator top level, open and closed loops
+* ==============================================================================
+* Leaf blocks come from their own files, which signoff supplies as cells.
+
+* ------------------------------------------------------------------------------
+* Loops split for the probes
+* ------------------------------------------------------------------------------
+* FB is the divider tap and CS_IN the gate of MCS; OG_AMP is the op-amp output
+* and OG_CS the gate of MCUR. apareg joins each pair.
+
+.subckt apareg_open VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3
++ FB CS_IN OG_AMP OG_CS
+
+xlogic  VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 EN_INT EN_B T0 T1 T2 T3  apareg_logic
+xbias   VDD VSS EN_INT EN_B VBN VBP                                  apareg_bias
+xss     VDD VSS VREF VREF_SS EN_INT EN_B                             apareg_softstart
+xamp    VDD VSS FB VREF_SS OG_AMP LIM VBP VBN EN_INT EN_B            apareg_opamp
+xcore   VDD VSS VOUT G FB CS_IN OG_CS VREF_SS LIM EN_B T0 T1 T2 T3   apareg_core
+
+* Deep n-well of MP, tied to VDD: p-well junction and DNW to substrate
+* junction (about 110 x 45 um). They stay here so that an extracted core keeps
+* them. The p-well junction is entered as 1750 um2 in five instances, about
+* half the planned 100 x 35 um: with more than about 1750 um2 on one node the
+* kit's pw2dn diode gives ngspice no operating point at 3.3 V reverse bias.
+xdpw1   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
+xdpw2   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
+xdpw3   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
+xdpw4   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
+xdpw5   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
+xddn    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=4950 perim=310
+
+* Wire-load estimates between blocks, from about 0.1 fF/um of metal 2 over
+* the routes planned for the macro (100 to 300 um each).
+cwg     G        VSS  20f
+cwfb    FB       VSS  15f
+cwcs    CS_IN    VSS  5f
+cwoa    OG_AMP   VSS  15f
+cwoc    OG_CS    VSS  15f
+cwss    VREF_SS  VSS  15f
+cwlim   LIM      VSS  10f
+cwen    EN_INT   VSS  30f
+cwenb   EN_B     VSS  30f
+cwbp    VBP      VSS  15f
+cwbn    VBN      VSS  15f
+cwt0    T0       VSS  15f
+cwt1    T1       VSS  15f
+cwt2    T2       VSS  15f
+cwt3    T3       VSS  15f
+
+.ends apareg_open
+
+* ------------------------------------------------------------------------------
+* Closed loops
+* ------------------------------------------------------------------------------
+
+.subckt apareg VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3
+xreg    VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 FB FB OG OG  apareg_open
+.ends apareg

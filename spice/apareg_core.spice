@@ -1,0 +1,183 @@
+* ==============================================================================
+* apareg_core.spice         fast-loop core with pass device and divider
+* ==============================================================================
+
+.subckt apareg_core VDD VSS VOUT G FB CS_IN OG VREF_SS LIM EN_B T0 T1 T2 T3
+
+* ------------------------------------------------------------------------------
+* Pass device
+* ------------------------------------------------------------------------------
+* Isolated p-well over deep n-well, body on VOUT. 78 fingers of 23 um: at
+* ss_cold and 10 mA (5.6 uA/um) Vgs is 1.07 V (L = 0.5 um table), so G sits
+* 0.25 V under 3.15 V.
+xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=1800 l=0.5 nf=78
++       ad=522 as=522 pd=3645 ps=3645
+
+* ------------------------------------------------------------------------------
+* Common-source stage and current source
+* ------------------------------------------------------------------------------
+* MCS at Vgs = 1.2 V: 4.07 uA/um, gm/ID 4.6, gm/gds 282 (tt, L = 2 um), so
+* 6 um gives 24 uA and 112 uS. The spread of ID/W at 1.2 V is only 3.3 to
+* 4.7 uA/um from ss_cold to ff_hot. Four unit instances, because the kit's
+* threshold term follows the width of an instance and the floor replica is
+* one unit.
+xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
++       ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcs2   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
++       ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcs3   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
++       ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcs4   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
++       ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* MCUR at gm/ID 10: 0.31 uA/um, gm/gds 175, vdsat 0.16 V (tt, L = 2 um). L = 2 um
+* keeps its ro near 0.7 MOhm for a fast-loop DC gain of about 40. Six units of
+* 13.5 um, the floor's copy being one of them.
+xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+xmcur6  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+
+* ------------------------------------------------------------------------------
+* Gate capacitance, power-down pull-down, bleed
+* ------------------------------------------------------------------------------
+* 0.7 pF of MIM raises C_G0 so that Cgs of MP times C_out/C_G0 no longer sets
+* the output pole.
+xcg     G      VSS           sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+xmpd    G      EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12 kOhm: 230 ohm/um plus 278 ohm of heads at w = 1.41 um (tt).
+xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=50.9
+
+* ------------------------------------------------------------------------------
+* OG floor
+* ------------------------------------------------------------------------------
+* MSN is one unit of MCUR (1/6), cascoded by MSC from the divider tap CAS so
+* that its drain follows G and it sees about the Vsd of MCUR. MYS is one unit
+* of MCS (1/4) at VREF_SS. While MSN carries less than MYS can sink, Y sits
+* near VSS and the clamp is off. Above 6/4 = 1.5 times what MCS draws at
+* VREF_SS the excess flows into MYD, and MXC sinks twice it from the op-amp's
+* first-stage output, which raises OG and stops the Miller capacitor charging.
+xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=1 nf=1
++       ad=3.92 as=3.92 pd=27.6 ps=27.6
+xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
++       ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmyd    Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxc1   LIM    Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxc2   LIM    Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Divider, 2.857 kOhm units
+* ------------------------------------------------------------------------------
+* Unit: res_high_po w = 1.41 um, l = 11.2 um. Upper leg 21 units (60 kOhm) with
+* the cascode tap CAS 6 units below VOUT, lower leg 35 units (100 kOhm) plus
+* the trim segments of 8, 4, 2 and 1 units at the grounded end. A set trim bit
+* shorts its segment, so a higher code raises VOUT. Code 8 leaves 7 units in
+* (42 units, 120 kOhm) and gives 1.800 V from 1.200 V.
+xcff    FB     VOUT          sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+xru1    VOUT   du1    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru2    du1    du2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru3    du2    du3    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru4    du3    du4    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru5    du4    du5    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru6    du5    CAS    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+
+xrc1    CAS    dc1    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc2    dc1    dc2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc3    dc2    dc3    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc4    dc3    dc4    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc5    dc4    dc5    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc6    dc5    dc6    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc7    dc6    dc7    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc8    dc7    dc8    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc9    dc8    dc9    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc10   dc9    dc10   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc11   dc10   dc11   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc12   dc11   dc12   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc13   dc12   dc13   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc14   dc13   dc14   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc15   dc14   FB     VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+
+xrl1    FB     dl1    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl2    dl1    dl2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl3    dl2    dl3    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl4    dl3    dl4    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl5    dl4    dl5    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl6    dl5    dl6    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl7    dl6    dl7    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl8    dl7    dl8    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl9    dl8    dl9    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl10   dl9    dl10   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl11   dl10   dl11   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl12   dl11   dl12   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl13   dl12   dl13   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl14   dl13   dl14   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl15   dl14   dl15   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl16   dl15   dl16   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl17   dl16   dl17   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl18   dl17   dl18   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl19   dl18   dl19   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl20   dl19   dl20   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl21   dl20   dl21   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl22   dl21   dl22   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl23   dl22   dl23   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl24   dl23   dl24   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl25   dl24   dl25   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl26   dl25   dl26   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl27   dl26   dl27   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl28   dl27   dl28   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl29   dl28   dl29   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl30   dl29   dl30   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl31   dl30   dl31   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl32   dl31   dl32   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl33   dl32   dl33   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl34   dl33   dl34   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrl35   dl34   NT3    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+
+* ------------------------------------------------------------------------------
+* Trim segments and switches
+* ------------------------------------------------------------------------------
+* At the grounded end every switch sees Vgs above 2.5 V at ss_cold. 20 um gives
+* about 200 ohm, which moves VOUT by -0.06 % a closed switch.
+xrt3a   NT3    dt3a   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt3b   dt3a   dt3b   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt3c   dt3b   dt3c   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt3d   dt3c   dt3d   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt3e   dt3d   dt3e   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt3f   dt3e   dt3f   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt3g   dt3f   dt3g   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt3h   dt3g   NT2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xsw3    NT3    T3     NT2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2
++       ad=5.8 as=5.8 pd=41.2 ps=41.2
+
+xrt2a   NT2    dt2a   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt2b   dt2a   dt2b   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt2c   dt2b   dt2c   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt2d   dt2c   NT1    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xsw2    NT2    T2     NT1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2
++       ad=5.8 as=5.8 pd=41.2 ps=41.2
+
+xrt1a   NT1    dt1a   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrt1b   dt1a   NT0    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xsw1    NT1    T1     NT0    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2
++       ad=5.8 as=5.8 pd=41.2 ps=41.2
+
+xrt0a   NT0    VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xsw0    NT0    T0     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2
++       ad=5.8 as=5.8 pd=41.2 ps=41.2
+
+.ends apareg_core
