@@ -18,16 +18,13 @@ xss     VDD VSS VREF VREF_SS EN_INT EN_B                             apareg_soft
 xamp    VDD VSS FB VREF_SS OG_AMP LIM VBP VBN EN_INT EN_B            apareg_opamp
 xcore   VDD VSS VOUT G FB CS_IN OG_CS VREF_SS LIM EN_B T0 T1 T2 T3   apareg_core
 
-* Deep n-well of MP, tied to VDD: p-well junction and DNW to substrate
-* junction (about 110 x 45 um). They stay here so that an extracted core keeps
-* them. The p-well junction is entered as 1750 um2 in five instances, about
-* half the planned 100 x 35 um: with more than about 1750 um2 on one node the
-* kit's pw2dn diode gives ngspice no operating point at 3.3 V reverse bias.
-xdpw1   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
-xdpw2   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
-xdpw3   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
-xdpw4   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
-xdpw5   VOUT VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=350 perim=27
+* Deep n-well of MP, tied to VDD. They stay here so that an extracted core
+* keeps them. The DNW to substrate junction (about 110 x 45 um) is the kit's
+* ps2dn diode. The p-well junction (about 100 x 35 um) is entered as its
+* capacitance at 1.5 V reverse bias, 1 pF of MIM from VOUT to VDD, because the
+* kit's pw2dn diode gives ngspice wrong reverse currents here (a sink of about
+* 380 uA on VOUT with five 350 um2 instances, no operating point above that).
+xcpw    VOUT VDD  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xddn    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=4950 perim=310
 
 * Wire-load estimates between blocks, from about 0.1 fF/um of metal 2 over
