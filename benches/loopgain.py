@@ -12,6 +12,9 @@ import os
 import sys
 
 SLOW_TO_FAST_RATIO = 3.0
+SLOW_LOW_PHASE_DEG = -90.0
+FAST_LOW_PHASE_DEG = 90.0
+LOW_PHASE_TOLERANCE_DEG = 60.0
 
 
 class LoopError(Exception):
@@ -64,17 +67,8 @@ def tian(voltage_run, current_run):
 # Crossings and margins
 # ------------------------------------------------------------------------------
 
-def unwrapped_phase(ratios, start):
-    """Phase in degrees, unwrapped outwards from index `start`."""
-    phase = [math.degrees(math.atan2(t.imag, t.real)) for t in ratios]
-    result = phase[:]
-    for index in range(start + 1, len(phase)):
-        step = phase[index] - phase[index - 1]
-        result[index] = result[index - 1] + step - 360.0 * round(step / 360.0)
-    for index in range(start - 1, -1, -1):
-        step = phase[index] - phase[index + 1]
-        result[index] = result[index + 1] + step - 360.0 * round(step / 360.0)
-    return result
+def phase_deg(ratio):
+    return math.degrees(math.atan2(ratio.imag, ratio.real))
 
 
 def crossings(frequencies, ratios):
@@ -91,32 +85,43 @@ def crossings(frequencies, ratios):
     return found
 
 
-def margin(frequencies, ratios):
-    """Figures of one return ratio, its margin read at the last falling crossing."""
-    peak = max(range(len(ratios)), key=lambda index: abs(ratios[index]))
-    if ratios[peak].real <= 0:
-        raise LoopError(f"positive feedback: phase {math.degrees(math.atan2(ratios[peak].imag, ratios[peak].real)):.0f} "
-                        f"deg where |T| peaks at {frequencies[peak]:.4g} Hz")
-    phase = unwrapped_phase(ratios, peak)
+def margin(frequencies, ratios, low_phase_deg):
+    """Figures of one return ratio, its margin read at the last falling crossing.
+
+    low_phase_deg is the phase that the loop must show at the lowest
+    frequency when its feedback is negative: -90 for the slow loop (an
+    integrator), +90 for the fast loop seen with the slow loop closed. A sign
+    swapped anywhere in the loop moves it by 180 degrees.
+    """
+    low = phase_deg(ratios[0])
+    if abs((low - low_phase_deg + 180.0) % 360.0 - 180.0) > LOW_PHASE_TOLERANCE_DEG:
+        raise LoopError(f"positive feedback: phase {low:.0f} deg at {frequencies[0]:.4g} Hz, "
+                        f"expected {low_phase_deg:+.0f}")
     all_crossings = crossings(frequencies, ratios)
     falling = [c for c in all_crossings if c[1] == "falling"]
     if not falling:
         raise LoopError("no falling unity-gain crossing")
     frequency, _, index, share = falling[-1]
-    phase_at = phase[index] + share * (phase[index + 1] - phase[index])
+    below, above = phase_deg(ratios[index]), phase_deg(ratios[index + 1])
+    step = (above - below + 180.0) % 360.0 - 180.0
+    phase_at = below + share * step
+    # margin from the phase lag at the crossing, taken in (-360, 0]
+    lag = phase_at % 360.0 - 360.0 if phase_at % 360.0 else 0.0
+    peak = max(range(len(ratios)), key=lambda i: abs(ratios[i]))
     return {
-        "pm_deg": 180.0 + phase_at,
+        "pm_deg": 180.0 + lag,
         "crossing_hz": frequency,
         "crossings": [(c[0], c[1]) for c in all_crossings],
         "peak_gain_db": 20 * math.log10(abs(ratios[peak])),
-        "low_phase_deg": phase[0],
+        "peak_phase_deg": phase_deg(ratios[peak]),
+        "low_phase_deg": low,
     }
 
 
 def loop_figures(fast_frequencies, fast_ratios, slow_frequencies, slow_ratios):
     """pm_fast and pm_slow, with the fast crossing held above the slow one."""
-    slow = margin(slow_frequencies, slow_ratios)
-    fast = margin(fast_frequencies, fast_ratios)
+    slow = margin(slow_frequencies, slow_ratios, SLOW_LOW_PHASE_DEG)
+    fast = margin(fast_frequencies, fast_ratios, FAST_LOW_PHASE_DEG)
     if fast["crossing_hz"] < SLOW_TO_FAST_RATIO * slow["crossing_hz"]:
         raise LoopError(f"fast loop falls through 0 dB at {fast['crossing_hz']:.4g} Hz, "
                         f"under {SLOW_TO_FAST_RATIO:g} times the slow crossover {slow['crossing_hz']:.4g} Hz")
@@ -147,6 +152,7 @@ def main(argv=None):
             print(f"{name}_crossing{number}_{kind}_hz = {frequency:.6g}")
         print(f"{name}_low_phase_deg = {figures['low_phase_deg']:.3f}")
         print(f"{name}_peak_gain_db = {figures['peak_gain_db']:.3f}")
+        print(f"{name}_peak_phase_deg = {figures['peak_phase_deg']:.3f}")
         print(f"{name}_crossover_hz = {figures['crossing_hz']:.6g}")
     print(f"pm_fast_deg = {fast['pm_deg']:.3f}")
     print(f"pm_slow_deg = {slow['pm_deg']:.3f}")

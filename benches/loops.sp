@@ -40,9 +40,12 @@ ips     0      og_cs  dc 0 ac 0
 .control
 set num_threads=1
 op
-echo "op_vout_v = $&v(vout)"
-echo "op_og_below_vdd_v = $&{v(vdd_pin) - v(og_cs)}"
-echo "op_g_v = $&v(xdut.g)"
+let op_vout = v(vout)
+let op_og = v(vdd_pin) - v(og_cs)
+let op_g = v(xdut.g)
+echo "op_vout_v = $&op_vout"
+echo "op_og_below_vdd_v = $&op_og"
+echo "op_g_v = $&op_g"
 
 * fast loop, voltage then current injection
 alter vpf acmag=1

@@ -9,8 +9,8 @@ xtail1  TAIL  VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 
 xtail2  TAIL  VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ vdsat 0.21 V (tt sweep, L = 2 um)
 
 * ---- input pair, bodies on the tail ----
-xinp    LIM   INP    SP    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=8   nf=4 ad=9.28  as=9.28  pd=66.32 ps=66.32 $ gm/ID 13.6, vdsat 0.12 V at 1 uA
-xinn    MIR   INN    SN    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=8   nf=4 ad=9.28  as=9.28  pd=66.32 ps=66.32 $ (tt sweep, L = 8 um), 256 um2 for 1.1 mV
+xinp    LIM   INP    SP    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID 13 at 1 uA (tt, L = 4 um)
+xinn    MIR   INN    SN    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 32 um2, 50 fF on FB, sigma 2 mV
 
 * 250 kOhm a side brings Gm/ID down to about 2.5 /V
 xrsp1   TAIL  SP1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
@@ -19,14 +19,16 @@ xrsn1   TAIL  SN1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
 xrsn2   SN1   SN     VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
 
 * ---- mirror load ----
-xmird   MIR   MIR    NM    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32   l=4   nf=4 ad=9.28  as=9.28  pd=66.32 ps=66.32 $ gm/ID 18.1, Vgs 0.78 V at 1 uA
-xmiro   LIM   MIR    NL    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32   l=4   nf=4 ad=9.28  as=9.28  pd=66.32 ps=66.32 $ (tt sweep, L = 4 um)
+xmird   MIR   MIR    NM    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gm/ID 12, Vgs 0.92 V at 1 uA
+xmiro   LIM   MIR    NL    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ (tt sweep, L = 4 um)
 
-* Degeneration holds the mirror's share of offset near that of the pair
-xrnm1   NM    NM1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
-xrnm2   NM1   VSS    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
-xrnl1   NL    NL1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
-xrnl2   NL1   VSS    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
+* 100 kOhm a side trims the mirror's share of offset. More, with larger mirror
+* devices, puts the mirror pole near 1 MHz, where the slow loop resonates with
+* the gate node of MP.
+xrnm1   NM    NM1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
+xrnm2   NM1   VSS    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
+xrnl1   NL    NL1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
+xrnl2   NL1   VSS    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
 
 * ---- second stage ----
 xcs     OUT   LIM    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ Vgs 1.07 V, gm/ID 6.5 at 4 uA (tt sweep, L = 8 um)

@@ -35,34 +35,46 @@ def analytic_margin(gain, pole1, pole2):
 def test_two_pole_margin_matches_the_formula():
     ratios = two_pole(1000, 10e3, 5e6)
     expected, crossing = analytic_margin(1000, 10e3, 5e6)
-    figures = loopgain.margin(frequencies(), ratios)
+    figures = loopgain.margin(frequencies(), ratios, 0.0)
     assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
     assert figures["crossing_hz"] == pytest.approx(crossing, rel=0.02)
 
 
 def test_margin_tells_a_factor_of_two_in_the_second_pole():
-    wide = loopgain.margin(frequencies(), two_pole(1000, 10e3, 10e6))["pm_deg"]
-    narrow = loopgain.margin(frequencies(), two_pole(1000, 10e3, 5e6))["pm_deg"]
+    wide = loopgain.margin(frequencies(), two_pole(1000, 10e3, 10e6), 0.0)["pm_deg"]
+    narrow = loopgain.margin(frequencies(), two_pole(1000, 10e3, 5e6), 0.0)["pm_deg"]
     assert wide - narrow > 10
 
 
 def test_swapped_sign_is_positive_feedback():
     with pytest.raises(loopgain.LoopError, match="positive feedback"):
-        loopgain.margin(frequencies(), two_pole(1000, 10e3, 5e6, sign=-1.0))
+        loopgain.margin(frequencies(), two_pole(1000, 10e3, 5e6, sign=-1.0), 0.0)
+
+
+def test_swapped_sign_of_the_fast_loop_is_positive_feedback():
+    ratios = [-r for r in two_crossing_ratios()]
+    with pytest.raises(loopgain.LoopError, match="positive feedback"):
+        loopgain.margin(frequencies(), ratios, loopgain.FAST_LOW_PHASE_DEG)
+
+
+def two_crossing_ratios():
+    """Fast loop seen with the slow loop closed: T_fast / (1 + T_slow)."""
+    ratios = []
+    for f in frequencies():
+        fast = 40.0 / ((1 + 1j * f / 170e3) * (1 + 1j * f / 20e6))
+        slow = 0.4e6 / (1j * f) * (1 + 40.0 / (1 + 1j * f / 170e3))
+        ratios.append(fast / (1 + slow))
+    return ratios
 
 
 def test_last_falling_crossing_is_read_when_there_are_two():
-    # slow loop closed around the fast one: |T| rises through 0 dB near
-    # 1 MHz with +90 deg, peaks, then falls through 0 dB near 15 MHz
-    ratios = []
-    for f in frequencies():
-        s = 1j * f
-        ratios.append((s / (2 * math.pi * 1e6)) / ((1 + s / (2 * math.pi * 3e6)) * (1 + f * 1j / 10e6)) * 20
-                      / (1 + s / (2 * math.pi * 3e6)))
+    # |T| rises through 0 dB with about +90 deg, peaks near the resonance of
+    # the slow loop with the gate node, then falls through 0 dB
+    ratios = two_crossing_ratios()
     found = loopgain.crossings(frequencies(), ratios)
     kinds = [kind for _, kind, _, _ in found]
     assert kinds == ["rising", "falling"]
-    figures = loopgain.margin(frequencies(), ratios)
+    figures = loopgain.margin(frequencies(), ratios, loopgain.FAST_LOW_PHASE_DEG)
     assert figures["crossing_hz"] == pytest.approx(found[-1][0])
     # a reading at the rising crossing would give about 270 deg
     assert figures["pm_deg"] < 90
@@ -70,19 +82,19 @@ def test_last_falling_crossing_is_read_when_there_are_two():
 
 def test_no_falling_crossing_fails():
     with pytest.raises(loopgain.LoopError, match="no falling"):
-        loopgain.margin(frequencies(), [0.5 + 0j] * len(frequencies()))
+        loopgain.margin(frequencies(), [0.5 + 0j] * len(frequencies()), 0.0)
 
 
 def test_fast_crossing_too_close_to_slow_fails():
-    fast = two_pole(30, 1e5, 50e6)
-    slow = two_pole(1000, 1e3, 50e6)
+    fast = two_crossing_ratios()
+    slow = [3e6 / (1j * f) / (1 + 1j * f / 50e6) for f in frequencies()]
     with pytest.raises(loopgain.LoopError, match="under 3 times"):
         loopgain.loop_figures(frequencies(), fast, frequencies(), slow)
 
 
 def test_fast_and_slow_are_not_exchanged():
-    fast = two_pole(1000, 10e3, 20e6)
-    slow = two_pole(1000, 300, 2e6)
+    fast = two_crossing_ratios()
+    slow = [0.4e6 / (1j * f) / (1 + 1j * f / 5e6) for f in frequencies()]
     fast_figures, slow_figures = loopgain.loop_figures(frequencies(), fast, frequencies(), slow)
     assert fast_figures["crossing_hz"] > slow_figures["crossing_hz"]
     fast_figures2, slow_figures2 = loopgain.loop_figures(frequencies(), fast, frequencies(), slow)
@@ -131,3 +143,9 @@ def test_short_line_fails(tmp_path):
     path.write_text("1e3 0.1 0.2 0.3\n")
     with pytest.raises(loopgain.LoopError, match="fields"):
         loopgain.read_wrdata(str(path), 3)
+
+
+def test_margin_past_180_degrees_is_negative():
+    # a loop with three poles whose phase passes -180 before the crossing
+    ratios = [1000 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 1e6) ** 2) for f in frequencies()]
+    assert loopgain.margin(frequencies(), ratios, 0.0)["pm_deg"] < 0
