@@ -27,6 +27,12 @@ meas tran vbp1 find v(xdut.xreg.vbp) at=1.049m
 meas tran vdd1 find v(vdd_pin) at=1.049m
 meas tran vo1  find v(vout) at=1.049m
 meas tran pk1  max v(vout)
+let ok1 = (vbn1 gt 0.4) * ((vdd1 - vbp1) gt 0.4) * (abs(vo1 - 1.8) lt 0.09)
+echo "vbn_ramp_v = $&vbn1"
+echo "vout_ramp_v = $&vo1"
+echo "vout_peak_ramp_v = $&pk1"
+echo "started_ramp = $&ok1"
+set started_ramp = "$&ok1"
 
 * settled supply, EN rising at 20 us
 alterparam tramp = 10u
@@ -38,18 +44,13 @@ meas tran vbp2 find v(xdut.xreg.vbp) at=39.9u
 meas tran vdd2 find v(vdd_pin) at=39.9u
 meas tran vo2  find v(vout) at=39.9u
 meas tran pk2  max v(vout)
-
-let ok1 = (vbn1 gt 0.4) * ((vdd1 - vbp1) gt 0.4) * (abs(vo1 - 1.8) lt 0.09)
 let ok2 = (vbn2 gt 0.4) * ((vdd2 - vbp2) gt 0.4) * (abs(vo2 - 1.8) lt 0.09)
-let started = ok1 * ok2
-echo "vbn_ramp_v = $&vbn1"
 echo "vbn_en_v = $&vbn2"
-echo "vout_ramp_v = $&vo1"
 echo "vout_en_v = $&vo2"
-echo "vout_peak_ramp_v = $&pk1"
 echo "vout_peak_en_v = $&pk2"
-echo "started_ramp = $&ok1"
 echo "started_en = $&ok2"
+
+let started = ok2 * $started_ramp
 echo "started = $&started"
 .endc
 .end

@@ -15,12 +15,17 @@ rload   vout    0 {rload}
 .control
 set num_threads=1
 save vout
-let worst = 0
+set worst = 0
 
 * 10 us ramp, 0 mA
 tran 10n 40u uic
 meas tran p1 max v(vout)
 meas tran f1 find v(vout) at=39.9u
+echo "vout_peak_10us_0ma_v = $&p1"
+echo "vout_end_10us_0ma_v = $&f1"
+if p1 > $worst
+  set worst = "$&p1"
+end
 
 * 10 us ramp, 1 mA
 alterparam rload = 1.8k
@@ -28,6 +33,11 @@ reset
 tran 10n 40u uic
 meas tran p2 max v(vout)
 meas tran f2 find v(vout) at=39.9u
+echo "vout_peak_10us_1ma_v = $&p2"
+echo "vout_end_10us_1ma_v = $&f2"
+if p2 > $worst
+  set worst = "$&p2"
+end
 
 * 1 ms ramp, 1 mA
 alterparam tramp = 1m
@@ -35,6 +45,11 @@ reset
 tran 100n 1.03m uic
 meas tran p3 max v(vout)
 meas tran f3 find v(vout) at=1.029m
+echo "vout_peak_1ms_1ma_v = $&p3"
+echo "vout_end_1ms_1ma_v = $&f3"
+if p3 > $worst
+  set worst = "$&p3"
+end
 
 * 1 ms ramp, 0 mA
 alterparam rload = 1e12
@@ -42,25 +57,12 @@ reset
 tran 100n 1.03m uic
 meas tran p4 max v(vout)
 meas tran f4 find v(vout) at=1.029m
-
-let worst = p1
-if p2 > worst
-  let worst = p2
-end
-if p3 > worst
-  let worst = p3
-end
-if p4 > worst
-  let worst = p4
-end
-echo "vout_peak_10us_0ma_v = $&p1"
-echo "vout_peak_10us_1ma_v = $&p2"
-echo "vout_peak_1ms_1ma_v = $&p3"
 echo "vout_peak_1ms_0ma_v = $&p4"
-echo "vout_end_10us_0ma_v = $&f1"
-echo "vout_end_10us_1ma_v = $&f2"
-echo "vout_end_1ms_1ma_v = $&f3"
 echo "vout_end_1ms_0ma_v = $&f4"
-echo "vout_peak_v = $&worst"
+if p4 > $worst
+  set worst = "$&p4"
+end
+
+echo "vout_peak_v = $worst"
 .endc
 .end

@@ -30,6 +30,11 @@ CODES = range(16)
 NOMINAL_CODE = 8
 
 LOADS_A = (0.0, 1e-3, 10e-3)
+
+# SIGNOFF_NETLIST holds the bench's cell (the core); the other leaf blocks are
+# schematics and come from their own files
+SCHEMATIC_BLOCKS = ("spice/apareg_opamp.spice", "spice/apareg_bias.spice",
+                    "spice/apareg_softstart.spice", "spice/apareg_logic.spice")
 PLATEAU_S = 10e-6
 WAKE_S = 2e-6
 
@@ -67,6 +72,10 @@ def error_pct(readings, target=TARGET_V):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
+
+def block_includes():
+    return [f".include {path}" for path in SCHEMATIC_BLOCKS]
+
 
 def sources(code, vdd_text):
     bits = [(code >> bit) & 1 for bit in range(4)]
@@ -107,6 +116,7 @@ def deck(header, netlist, code, loads, vdd_text, temp_line):
         f"* trim run, code {code}",
         f".include {header}",
         f".include {netlist}",
+        *block_includes(),
         temp_line,
         ".include spice/apareg.spice",
         *sources(code, vdd_text),

@@ -55,6 +55,7 @@ def deck(header, netlist, codes, vrefs, step, reads):
         "* trim range run",
         f".include {header}",
         f".include {netlist}",
+        *trim.block_includes(),
         ".include spice/apareg.spice",
         "vsup vdd_src 0 {vdd}",
         "rsup vdd_src vdd_pin 1",

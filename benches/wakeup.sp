@@ -28,9 +28,10 @@ let out1 = (abs(v(vout) - v_final1) gt 0.02 * v_final1) * (time ge 2u) * (time l
 let t_settle1 = (vecmax(time * out1) - 2u) * 1e6
 
 * 0 mA
-meas tran v_final2 avg v(vout) from=51u to=51.9u
-meas tran v_peak2  max v(vout) from=32u to=51.9u
-let out2 = (abs(v(vout) - v_final2) gt 0.02 * v_final2) * (time ge 32u) * (time le 51.9u)
+* window ends before the resistor returns at 47 us
+meas tran v_final2 avg v(vout) from=46u to=46.9u
+meas tran v_peak2  max v(vout) from=32u to=46.9u
+let out2 = (abs(v(vout) - v_final2) gt 0.02 * v_final2) * (time ge 32u) * (time le 46.9u)
 let t_settle2 = (vecmax(time * out2) - 32u) * 1e6
 
 * 100 ns EN-low pulse at 1 mA, timed from EN rising again

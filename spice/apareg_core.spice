@@ -31,20 +31,18 @@ xmcs4   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
 +       ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * MCUR at gm/ID 10: 0.31 uA/um, gm/gds 175, vdsat 0.16 V (tt, L = 2 um). L = 2 um
-* keeps its ro near 0.7 MOhm for a fast-loop DC gain of about 40. Six units of
-* 13.5 um, the floor's copy being one of them.
-xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
-xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
-xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
-xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
-xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
-xmcur6  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
+* keeps its ro near 0.7 MOhm for a fast-loop DC gain of about 40. Five units of
+* 16.2 um, the floor's copy being one of them.
+xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.70 as=4.70 pd=33.0 ps=33.0
+xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.70 as=4.70 pd=33.0 ps=33.0
+xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.70 as=4.70 pd=33.0 ps=33.0
+xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.70 as=4.70 pd=33.0 ps=33.0
+xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.70 as=4.70 pd=33.0 ps=33.0
 
 * ------------------------------------------------------------------------------
 * Gate capacitance, power-down pull-down, bleed
@@ -60,16 +58,20 @@ xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=50.9
 * ------------------------------------------------------------------------------
 * OG floor
 * ------------------------------------------------------------------------------
-* MSN is one unit of MCUR (1/6), cascoded by MSC from the divider tap CAS so
+* MSN is one unit of MCUR (1/5), cascoded by MSC from the divider tap CAS so
 * that its drain follows G and it sees about the Vsd of MCUR. MYS is one unit
 * of MCS (1/4) at VREF_SS. While MSN carries less than MYS can sink, Y sits
-* near VSS and the clamp is off. Above 6/4 = 1.5 times what MCS draws at
+* near VSS and the clamp is off. Above 5/4 = 1.25 times what MCS draws at
 * VREF_SS the excess flows into MYD, and MXC sinks twice it from the op-amp's
-* first-stage output, which raises OG and stops the Miller capacitor charging.
-xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=2 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
-xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=1 nf=1
-+       ad=3.92 as=3.92 pd=27.6 ps=27.6
+* first-stage output, which stops the Miller capacitor charging, while MXP
+* pushes as much into OG directly. The push needs no op-amp bias, so the floor
+* also holds on a supply ramp with EN high, when the op-amp's input stage has
+* no headroom yet. The ratio bounds FB at VREF_SS + Vov(MCS)(sqrt(1.25) - 1),
+* about 50 mV.
+xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.70 as=4.70 pd=33.0 ps=33.0
+xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=1 nf=1
++       ad=4.70 as=4.70 pd=33.0 ps=33.0
 xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
 +       ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmyd    Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
@@ -78,12 +80,21 @@ xmxc1   LIM    Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxc2   LIM    Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxn    P      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxd    P      P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxp1   OG     P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxp2   OG     P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Divider, 2.857 kOhm units
 * ------------------------------------------------------------------------------
 * Unit: res_high_po w = 1.41 um, l = 11.2 um. Upper leg 21 units (60 kOhm) with
-* the cascode tap CAS 6 units below VOUT, lower leg 35 units (100 kOhm) plus
+* the cascode tap CAS 16 units below VOUT (0.74 VOUT, which keeps the drain of
+* MSN under G at every load and on a supply ramp), lower leg 35 units (100 kOhm) plus
 * the trim segments of 8, 4, 2 and 1 units at the grounded end. A set trim bit
 * shorts its segment, so a higher code raises VOUT. Code 8 leaves 7 units in
 * (42 units, 120 kOhm) and gives 1.800 V from 1.200 V.
@@ -94,19 +105,20 @@ xru2    du1    du2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xru3    du2    du3    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xru4    du3    du4    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xru5    du4    du5    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xru6    du5    CAS    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru6    du5    du6    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 
-xrc1    CAS    dc1    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc2    dc1    dc2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc3    dc2    dc3    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc4    dc3    dc4    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc5    dc4    dc5    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc6    dc5    dc6    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc7    dc6    dc7    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru7    du6    du7    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru8    du7    du8    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru9    du8    du9    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru10   du9    du10   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru11   du10   du11   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xru12   du11   du12   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+
+xrc7    du12   dc7    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xrc8    dc7    dc8    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xrc9    dc8    dc9    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc10   dc9    dc10   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrc11   dc10   dc11   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc10   dc9    CAS    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrc11   CAS    dc11   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xrc12   dc11   dc12   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xrc13   dc12   dc13   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xrc14   dc13   dc14   VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
