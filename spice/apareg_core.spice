@@ -7,42 +7,43 @@
 * ------------------------------------------------------------------------------
 * Pass device
 * ------------------------------------------------------------------------------
-* Isolated p-well over deep n-well, body on VOUT. 78 fingers of 23 um: at
-* ss_cold and 10 mA (5.6 uA/um) Vgs is 1.07 V (L = 0.5 um table), so G sits
-* 0.25 V under 3.15 V.
-xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=1800 l=0.5 nf=78
-+       ad=522 as=522 pd=3645 ps=3645
+* Isolated p-well over deep n-well, body on VOUT. 56 fingers of 23.2 um: at
+* ss_cold and 10 mA (7.7 uA/um) Vgs is about 1.10 V (L = 0.5 um table), so G
+* sits about 0.2 V under 3.15 V. Narrower than 1.8 mm to cut Cgs, which the
+* load step must charge.
+xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=1300 l=0.5 nf=56
++       ad=377 as=377 pd=2632 ps=2632
 
 * ------------------------------------------------------------------------------
 * Common-source stage and current source
 * ------------------------------------------------------------------------------
 * MCS at Vgs = 1.2 V: 4.07 uA/um, gm/ID 4.6, gm/gds 282 (tt, L = 2 um), so
-* 6 um gives 24 uA and 112 uS. The spread of ID/W at 1.2 V is only 3.3 to
+* 9 um gives 37 uA and 170 uS. The spread of ID/W at 1.2 V is only 3.3 to
 * 4.7 uA/um from ss_cold to ff_hot. Four unit instances, because the kit's
 * threshold term follows the width of an instance and the floor replica is
 * one unit.
-xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
-+       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcs2   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
-+       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcs3   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
-+       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcs4   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
-+       ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
++       ad=0.65 as=0.65 pd=5.08 ps=5.08
+xmcs2   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
++       ad=0.65 as=0.65 pd=5.08 ps=5.08
+xmcs3   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
++       ad=0.65 as=0.65 pd=5.08 ps=5.08
+xmcs4   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
++       ad=0.65 as=0.65 pd=5.08 ps=5.08
 
 * MCUR at gm/ID 10: 0.31 uA/um, gm/gds 175, vdsat 0.16 V (tt, L = 2 um). L = 2 um
-* keeps its ro near 0.7 MOhm for a fast-loop DC gain of about 40. Five units of
-* 16.2 um, the floor's copy being one of them.
-xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.70 as=4.70 pd=33.0 ps=33.0
-xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.70 as=4.70 pd=33.0 ps=33.0
-xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.70 as=4.70 pd=33.0 ps=33.0
-xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.70 as=4.70 pd=33.0 ps=33.0
-xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.70 as=4.70 pd=33.0 ps=33.0
+* keeps its ro near 0.5 MOhm for a fast-loop DC gain of about 40. Five units of
+* 24.3 um (0.3 uA/um at 37 uA), the floor's copy being one of them.
+xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
+xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
+xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
+xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
+xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
 
 * ------------------------------------------------------------------------------
 * Gate capacitance, power-down pull-down, bleed
@@ -68,12 +69,12 @@ xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=50.9
 * also holds on a supply ramp with EN high, when the op-amp's input stage has
 * no headroom yet. The ratio bounds FB at VREF_SS + Vov(MCS)(sqrt(1.25) - 1),
 * about 50 mV.
-xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.70 as=4.70 pd=33.0 ps=33.0
-xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=1 nf=1
-+       ad=4.70 as=4.70 pd=33.0 ps=33.0
-xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=1
-+       ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
+xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=1 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
+xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
++       ad=0.65 as=0.65 pd=5.08 ps=5.08
 xmyd    Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxc1   LIM    Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
@@ -98,7 +99,10 @@ xmxp2   OG     P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 * the trim segments of 8, 4, 2 and 1 units at the grounded end. A set trim bit
 * shorts its segment, so a higher code raises VOUT. Code 8 leaves 7 units in
 * (42 units, 120 kOhm) and gives 1.800 V from 1.200 V.
-xcff    FB     VOUT          sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* C_ff of 0.5 pF, several times the tap's own capacitance, cancels the divider
+* pole and lifts the fast loop's feedback towards 1 above a few MHz, which cut
+* both the undershoot and the release peak (load_step, tt).
+xcff    FB     VOUT          sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 xru1    VOUT   du1    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xru2    du1    du2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
