@@ -12,9 +12,9 @@ import os
 import sys
 
 SLOW_TO_FAST_RATIO = 3.0
-SLOW_LOW_PHASE_DEG = -90.0
-FAST_LOW_PHASE_DEG = 90.0
-LOW_PHASE_TOLERANCE_DEG = 60.0
+SLOW_LOW_PHASE_DEG = -45.0
+FAST_LOW_PHASE_DEG = 45.0
+LOW_PHASE_TOLERANCE_DEG = 75.0
 
 
 class LoopError(Exception):
@@ -88,10 +88,11 @@ def crossings(frequencies, ratios):
 def margin(frequencies, ratios, low_phase_deg):
     """Figures of one return ratio, its margin read at the last falling crossing.
 
-    low_phase_deg is the phase that the loop must show at the lowest
-    frequency when its feedback is negative: -90 for the slow loop (an
-    integrator), +90 for the fast loop seen with the slow loop closed. A sign
-    swapped anywhere in the loop moves it by 180 degrees.
+    low_phase_deg is the middle of the phases that the loop may show at the
+    lowest frequency when its feedback is negative: the slow loop lies between
+    0 (flat gain) and -90 (an integrator), the fast loop seen with the slow
+    loop closed between 0 and +90 (the slow loop's own gain divides it). A sign
+    swapped anywhere in the loop moves it by 180 degrees, out of the window.
     """
     low = phase_deg(ratios[0])
     if abs((low - low_phase_deg + 180.0) % 360.0 - 180.0) > LOW_PHASE_TOLERANCE_DEG:
