@@ -99,10 +99,10 @@ xmxp2   OG     P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 * the trim segments of 8, 4, 2 and 1 units at the grounded end. A set trim bit
 * shorts its segment, so a higher code raises VOUT. Code 8 leaves 7 units in
 * (42 units, 120 kOhm) and gives 1.800 V from 1.200 V.
-* C_ff of 0.8 pF, several times the tap's own capacitance, cancels the divider
+* C_ff of 1.5 pF, several times the tap's own capacitance, cancels the divider
 * pole and lifts the fast loop's feedback towards 1 above a few MHz, which cut
 * both the undershoot and the release peak (load_step, tt).
-xcff    FB     VOUT          sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcff    FB     VOUT          sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 xru1    VOUT   du1    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
 xru2    du1    du2    VSS    sky130_fd_pr__res_high_po w=1.41 l=11.2
