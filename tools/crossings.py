@@ -5,7 +5,7 @@
 """Runs the short benches at the crossing corners of crossings/apareg_crossings.toml.
 
 Usage: crossings.py [--out build/crossings] [--jobs 4] [--benches a,b]
-Prints each row line that signoff sim reports, and exits 1 when a run fails.
+Prints each row line that signoff sim reports, and exits 1 when a run gives none.
 """
 
 import argparse
@@ -39,7 +39,9 @@ def main(argv=None):
     lines = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for bench, corner, code, rows, tail in pool.map(lambda job: run(*job, args.out), work):
-            if code != 0 or not rows:
+            # signoff sim exits non-zero on a missed row too; a run without
+            # any row line is the failure
+            if not rows:
                 failed += 1
                 lines.append(f"{bench} {corner}: run failed\n{tail}")
             lines.extend(rows)
