@@ -107,11 +107,17 @@ def load_pwl(loads):
     return "iload vout 0 pwl(" + " ".join(points) + ")", time
 
 
+def control(stop, reads):
+    """A transient to `stop` that echoes VOUT at each read time as readingN."""
+    meas = [f"meas tran v{index} find v(vout) at={time}" for index, time in enumerate(reads)]
+    echo = [f'echo "reading{index} = $&v{index}"' for index in range(len(reads))]
+    return [".control", "set num_threads=1", "save vout", f"tran 10n {stop}",
+            *meas, *echo, ".endc", ".end", ""]
+
+
 def deck(header, netlist, code, loads, vdd_text, temp_line):
     load_line, stop = load_pwl(loads)
     reads = [WAKE_S + PLATEAU_S * (index + 1) - 0.1e-6 for index in range(len(loads))]
-    meas = [f"meas tran v{index} find v(vout) at={time}" for index, time in enumerate(reads)]
-    echo = [f'echo "reading{index} = $&v{index}"' for index in range(len(loads))]
     return "\n".join([
         f"* trim run, code {code}",
         f".include {header}",
@@ -121,15 +127,7 @@ def deck(header, netlist, code, loads, vdd_text, temp_line):
         ".include spice/apareg.spice",
         *sources(code, vdd_text),
         load_line,
-        ".control",
-        "set num_threads=1",
-        "save vout",
-        f"tran 10n {stop}",
-        *meas,
-        *echo,
-        ".endc",
-        ".end",
-        "",
+        *control(stop, reads),
     ])
 
 
@@ -152,6 +150,9 @@ def parse_readings(text, count):
 
 
 def simulate(folder, name, text, count):
+    # The decks of one sample share the header and its seed and list the same
+    # devices in the same order, so each sees the same die: the code-8 readings
+    # of trim_read and trim_untrimmed at tt agreed to the last printed digit.
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)

@@ -49,8 +49,6 @@ def code_pins(codes, start, step):
 def deck(header, netlist, codes, vrefs, step, reads):
     wake = trim.WAKE_S
     stop = wake + step * len(codes)
-    meas = [f"meas tran v{index} find v(vout) at={time}" for index, time in enumerate(reads)]
-    echo = [f'echo "reading{index} = $&v{index}"' for index in range(len(reads))]
     return "\n".join([
         "* trim range run",
         f".include {header}",
@@ -66,15 +64,7 @@ def deck(header, netlist, codes, vrefs, step, reads):
         f"ven en_src 0 pwl(0 0 {wake} 0 {wake + 10e-9} {{vdd}})",
         "ren en_src en 1k",
         *code_pins(codes, wake, step),
-        ".control",
-        "set num_threads=1",
-        "save vout",
-        f"tran 10n {stop}",
-        *meas,
-        *echo,
-        ".endc",
-        ".end",
-        "",
+        *trim.control(stop, reads),
     ])
 
 
