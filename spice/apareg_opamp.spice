@@ -9,7 +9,7 @@ xtail1  TAIL  VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 
 xtail2  TAIL  VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ vdsat 0.21 V (tt sweep, L = 2 um)
 
 * ---- input pair, bodies on the tail ----
-xinp    LIM   INP    SP    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID 13 at 1 uA (tt, L = 4 um)
+xinp    LIM   INP    SP    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID about 11 at 1 uA, 0.125 uA/um (tt, L = 4 um)
 xinn    MIR   INN    SN    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 32 um2, 50 fF on FB, sigma 2 mV
 
 * 250 kOhm a side brings Gm/ID down to about 2.5 /V

@@ -123,6 +123,16 @@ excess sinks current from the op-amp's first-stage output (so the Miller
 capacitor stops charging) and pushes current into OG through a PMOS mirror,
 which needs no op-amp bias and therefore also works on a supply ramp.
 
+The block benches in benches/blocks/ run each leaf block alone at tt with
+ideal bench sources (`ngspice -b NAME_tb.sp` from that folder). Their main
+figures, from the committed blocks, are these:
+
+| Block (bench)             | Figure at tt |
+|---------------------------|--------------|
+| apareg_opamp (opamp_tb)   | 83.6 dB, GBW 234 kHz, 88.9 deg in unity gain with 0.15 pF, slew 1.21 V/us, 6.2 uA |
+| apareg_bias (bias_tb)     | 9.0 uA, unit currents 1.06 uA (VBP) and 1.02 uA (VBN), start 48 ns after EN, starts in all three cases |
+| apareg_logic (logic_tb)   | EN thresholds 1.98 V and 1.41 V (570 mV hysteresis), EN to EN_INT 2.4 ns |
+
 Two deviations from the kit are made in simulation. The p-well junction of MP
 is entered as 1 pF of MIM from VOUT to VDD, because the kit's pw2dn diode
 gives ngspice wrong reverse currents here (doc/failures.rst). Wire loads
