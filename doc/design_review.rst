@@ -35,7 +35,7 @@ schematic runs named in the README.
        5.4 us
      - high
      - Floor on OG hands the ramp to the fast loop, 300 kOhm soft-start
-     - wakeup at every corner (3.5 us at ss_cold)
+     - wakeup at every corner (3.6 us at ss_cold)
    * - R3
      - VDD ramp with EN high: only the op-amp limits MCUR, VOUT tracks
        VDD - Vgs(MP) to 2.55 V
@@ -106,7 +106,7 @@ schematic runs named in the README.
      - high
      - The floor clamp sinks current from the op-amp's first-stage output, so
        C_c stops charging while the floor holds
-     - wakeup at ss_cold (3.5 us at 1 mA)
+     - wakeup at ss_cold (3.6 us at 1 mA)
    * - S3
      - No floor ratio both regulates at 10 mA, ss_cold, and keeps the output
        under 1.98 V, because the copy of MCUR sits at another Vsd
