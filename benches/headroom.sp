@@ -12,11 +12,12 @@ ven     en_src  0 pwl(0 0 1u 0 1.01u {vdd})
 * the sink comes on after the wake-up
 iload   vout    0 pwl(0 0 12u 0 12.1u 10m)
 
-* lone copy of MCUR
+* one unit of MCUR alone, at the bias of G and OG (the kit's threshold follows
+* the instance width, so the unit's own geometry is used)
 eog     og_copy 0 xdut.og 0 1
 eg      g_copy  0 xdut.xreg.g  0 1
-xlone   g_copy og_copy vdd_pin vdd_pin sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8
-+       ad=23.2 as=23.2 pd=165 ps=165
+xlone   g_copy og_copy vdd_pin vdd_pin sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
 
 .control
 set num_threads=1

@@ -2,9 +2,10 @@
 # ==============================================================================
 # loopgain.py             return ratios and phase margins from Tian probes
 # ==============================================================================
-"""Reads the four AC runs of benches/loops.sp and prints the loop figures.
+"""Reads the six AC runs of benches/loops.sp and prints the loop figures.
 
-Usage: loopgain.py [folder]   (default: $SIGNOFF_DIR, else the current folder)
+Usage: loopgain.py [--floor] [folder]   (default: $SIGNOFF_DIR, else the current folder)
+With --floor it reads the floor_loop bench's OG probe instead.
 """
 
 import math
@@ -13,7 +14,9 @@ import sys
 
 SLOW_TO_FAST_RATIO = 3.0
 SLOW_LOW_PHASE_DEG = -45.0
-FAST_LOW_PHASE_DEG = 45.0
+FAST_LOW_PHASE_DEG = 0.0
+BOOST_LOW_PHASE_DEG = 90.0
+FLOOR_LOW_PHASE_DEG = -45.0
 LOW_PHASE_TOLERANCE_DEG = 75.0
 
 
@@ -85,32 +88,45 @@ def crossings(frequencies, ratios):
     return found
 
 
+def phase_between(ratios, index, share):
+    """Phase at a share of the way from point index to index + 1."""
+    below, above = phase_deg(ratios[index]), phase_deg(ratios[index + 1])
+    step = (above - below + 180.0) % 360.0 - 180.0
+    return below + share * step
+
+
 def margin(frequencies, ratios, low_phase_deg):
     """Figures of one return ratio, its margin read at the last falling crossing.
 
     low_phase_deg is the middle of the phases that the loop may show at the
     lowest frequency when its feedback is negative: the slow loop lies between
-    0 (flat gain) and -90 (an integrator), the fast loop seen with the slow
-    loop closed between 0 and +90 (the slow loop's own gain divides it). A sign
-    swapped anywhere in the loop moves it by 180 degrees, out of the window.
+    0 (flat gain) and -90 (an integrator), the fast loop, read with the slow
+    loop open, near 0, and the gate boost, a band-pass loop through its
+    coupling capacitors, near +90. A sign swapped anywhere in the loop moves
+    it by 180 degrees, and a return ratio with a right-half-plane pole starts
+    near 180 or +-90 degrees away, out of the window.
     """
     low = phase_deg(ratios[0])
     if abs((low - low_phase_deg + 180.0) % 360.0 - 180.0) > LOW_PHASE_TOLERANCE_DEG:
-        raise LoopError(f"positive feedback: phase {low:.0f} deg at {frequencies[0]:.4g} Hz, "
+        raise LoopError(f"not negative feedback: phase {low:.0f} deg at {frequencies[0]:.4g} Hz, "
                         f"expected {low_phase_deg:+.0f}")
     all_crossings = crossings(frequencies, ratios)
     falling = [c for c in all_crossings if c[1] == "falling"]
     if not falling:
         raise LoopError("no falling unity-gain crossing")
     frequency, _, index, share = falling[-1]
-    below, above = phase_deg(ratios[index]), phase_deg(ratios[index + 1])
-    step = (above - below + 180.0) % 360.0 - 180.0
-    phase_at = below + share * step
     # margin from the phase lag at the crossing, taken in (-360, 0]
+    phase_at = phase_between(ratios, index, share)
     lag = phase_at % 360.0 - 360.0 if phase_at % 360.0 else 0.0
+    pm = 180.0 + lag
+    # a rising crossing (a band-pass loop) leads in phase: its distance from 180
+    for _, kind, rising_index, rising_share in all_crossings:
+        if kind == "rising":
+            lead = (phase_between(ratios, rising_index, rising_share) + 180.0) % 360.0 - 180.0
+            pm = min(pm, 180.0 - abs(lead))
     peak = max(range(len(ratios)), key=lambda i: abs(ratios[i]))
     return {
-        "pm_deg": 180.0 + lag,
+        "pm_deg": pm,
         "crossing_hz": frequency,
         "crossings": [(c[0], c[1]) for c in all_crossings],
         "peak_gain_db": 20 * math.log10(abs(ratios[peak])),
@@ -133,30 +149,43 @@ def loop_figures(fast_frequencies, fast_ratios, slow_frequencies, slow_ratios):
 # Main
 # ------------------------------------------------------------------------------
 
+def probe_ratio(folder, loop):
+    """Frequencies and return ratio of one probe's voltage and current runs."""
+    voltage_f, voltage_run = read_wrdata(os.path.join(folder, loop + "_v.txt"), 3)
+    current_f, current_run = read_wrdata(os.path.join(folder, loop + "_i.txt"), 3)
+    if voltage_f != current_f:
+        raise LoopError(f"the two runs of the {loop} probe have different frequencies")
+    return voltage_f, tian(voltage_run, current_run)
+
+
+def print_figures(name, figures):
+    for number, (frequency, kind) in enumerate(figures["crossings"], 1):
+        print(f"{name}_crossing{number}_{kind}_hz = {frequency:.6g}")
+    print(f"{name}_low_phase_deg = {figures['low_phase_deg']:.3f}")
+    print(f"{name}_peak_gain_db = {figures['peak_gain_db']:.3f}")
+    print(f"{name}_peak_phase_deg = {figures['peak_phase_deg']:.3f}")
+    print(f"{name}_crossover_hz = {figures['crossing_hz']:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    floor = "--floor" in argv
+    argv = [arg for arg in argv if arg != "--floor"]
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        runs = {}
-        for name in ("fast_v", "fast_i", "slow_v", "slow_i"):
-            runs[name] = read_wrdata(os.path.join(folder, name + ".txt"), 3)
-        fast_f, slow_f = runs["fast_v"][0], runs["slow_v"][0]
-        if runs["fast_i"][0] != fast_f or runs["slow_i"][0] != slow_f:
-            raise LoopError("the two runs of a probe have different frequencies")
-        fast, slow = loop_figures(fast_f, tian(runs["fast_v"][1], runs["fast_i"][1]),
-                                  slow_f, tian(runs["slow_v"][1], runs["slow_i"][1]))
+        if floor:
+            figures = {"floor": margin(*probe_ratio(folder, "floor"), FLOOR_LOW_PHASE_DEG)}
+        else:
+            fast, slow = loop_figures(*probe_ratio(folder, "fast"), *probe_ratio(folder, "slow"))
+            boost = margin(*probe_ratio(folder, "boost"), BOOST_LOW_PHASE_DEG)
+            figures = {"boost": boost, "fast": fast, "slow": slow}
     except (OSError, LoopError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
-    for name, figures in (("fast", fast), ("slow", slow)):
-        for number, (frequency, kind) in enumerate(figures["crossings"], 1):
-            print(f"{name}_crossing{number}_{kind}_hz = {frequency:.6g}")
-        print(f"{name}_low_phase_deg = {figures['low_phase_deg']:.3f}")
-        print(f"{name}_peak_gain_db = {figures['peak_gain_db']:.3f}")
-        print(f"{name}_peak_phase_deg = {figures['peak_phase_deg']:.3f}")
-        print(f"{name}_crossover_hz = {figures['crossing_hz']:.6g}")
-    print(f"pm_fast_deg = {fast['pm_deg']:.3f}")
-    print(f"pm_slow_deg = {slow['pm_deg']:.3f}")
+    for name, loop_figures_of in figures.items():
+        print_figures(name, loop_figures_of)
+    for name, loop_figures_of in figures.items():
+        print(f"pm_{name}_deg = {loop_figures_of['pm_deg']:.3f}")
     return 0
 
 

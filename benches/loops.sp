@@ -1,13 +1,16 @@
-* loops: Tian probes at CS_IN (fast loop) and at OG (slow loop)
+* loops: Tian probes at VOUT_AC (gate boost), CS_IN (fast) and OG (slow)
 * Each probe is a series voltage source with its + side on the driven net and a
-* current source into that net. The other loop stays closed. benches/loopgain.py
-* turns the four runs into return ratios and margins.
+* current source into that net. The loops are read in turn so that no return
+* ratio has right-half-plane poles: the boost with the fast and slow loops
+* opened for AC (DC kept), the fast loop with the slow loop open and the boost
+* closed, the slow loop with both others closed. benches/loopgain.py turns the
+* six runs into return ratios and margins.
 
 .include spice/apareg.spice
 .param iload = 0
 .param code = 8
 
-xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs  apareg_open
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac  apareg_open
 cload   vout    0 10p
 iload   vout    0 dc {iload}
 
@@ -32,10 +35,18 @@ rtr2    trim2_src trim2 1k
 rtr3    trim3_src trim3 1k
 
 * probes
-vpf     cs_in  fb     dc 0 ac 0
+vpb     vout_ac vout   dc 0 ac 0
+ipb     0      vout_ac dc 0 ac 0
+vpf     cs_in  fb_mid dc 0 ac 0
 ipf     0      cs_in  dc 0 ac 0
-vps     og_cs  og_amp dc 0 ac 0
+vps     og_cs  og_mid dc 0 ac 0
 ips     0      og_cs  dc 0 ac 0
+
+* openings for AC: 1 MH and 1 F put each break far below 1 kHz
+lfast   fb_mid fb     1e6
+cfast   cs_in  0      1
+lslow   og_mid og_amp 1e6
+cslow   og_cs  vdd_pin 1
 
 .control
 set num_threads=1
@@ -47,7 +58,19 @@ echo "op_vout_v = $&op_vout"
 echo "op_og_below_vdd_v = $&op_og"
 echo "op_g_v = $&op_g"
 
-* fast loop, voltage then current injection
+* gate boost with the fast and slow loops open
+alter vpb acmag=1
+ac dec 40 1k 1g
+wrdata boost_v.txt v(vout) v(vout_ac) i(vpb)
+alter vpb acmag=0
+alter ipb acmag=1
+ac dec 40 1k 1g
+wrdata boost_i.txt v(vout) v(vout_ac) i(vpb)
+alter ipb acmag=0
+
+* fast loop with the slow loop open
+alter lfast 1e-15
+alter cfast 1e-21
 alter vpf acmag=1
 ac dec 40 1k 1g
 wrdata fast_v.txt v(fb) v(cs_in) i(vpf)
@@ -57,7 +80,9 @@ ac dec 40 1k 1g
 wrdata fast_i.txt v(fb) v(cs_in) i(vpf)
 alter ipf acmag=0
 
-* slow loop
+* slow loop with both others closed
+alter lslow 1e-15
+alter cslow 1e-21
 alter vps acmag=1
 ac dec 40 1k 1g
 wrdata slow_v.txt v(og_amp) v(og_cs) i(vps)

@@ -2,7 +2,7 @@
 * apareg_core.spice         fast-loop core with pass device and divider
 * ==============================================================================
 
-.subckt apareg_core VDD VSS VOUT G FB CS_IN OG VREF_SS LIM EN_B T0 T1 T2 T3
+.subckt apareg_core VDD VSS VOUT G FB CS_IN OG VREF_SS LIM EN_B T0 T1 T2 T3 VOUT_AC OG_PUSH
 
 * ------------------------------------------------------------------------------
 * Pass device
@@ -48,13 +48,61 @@ xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
 * ------------------------------------------------------------------------------
 * Gate capacitance, power-down pull-down, bleed
 * ------------------------------------------------------------------------------
-* 0.7 pF of MIM raises C_G0 so that Cgs of MP times C_out/C_G0 no longer sets
-* the output pole.
-xcg     G      VSS           sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+* 0.35 pF of MIM. The gate boost below damps the gate and output nodes, so C_G
+* only adds to the devices' own capacitance on G; more of it slows G on a
+* release.
+xcg     G      VSS           sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xmpd    G      EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 12 kOhm: 230 ohm/um plus 278 ohm of heads at w = 1.41 um (tt).
-xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=50.9
+* 12.5 kOhm (144 uA at 1.8 V): 230 ohm/um plus 278 ohm of heads at w = 1.41 um (tt).
+xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=53.1
+
+* ------------------------------------------------------------------------------
+* Gate boost
+* ------------------------------------------------------------------------------
+* Two small class-AB drivers on G whose gates BN and BP sit on diodes and are
+* coupled to the output by MIM capacitors on VOUT_AC (VOUT, split only for the
+* loop probe). Below about 1 MHz the diodes hold BN and BP, so the boost is a
+* constant few uA. Above it the output's movement reaches the gates: a rise
+* turns MDN on exponentially and MUP off, a fall the reverse. The boost closes
+* a local loop from VOUT to G around MP that damps the gate and output poles,
+* and its large-signal current speeds G on a release and on a load step.
+* Both bias legs copy MCUR through OG, so the boost comes up with MCUR on a
+* wake-up and never pushes G while MCUR is off.
+
+* pull-down side: 4 x 1.4 uA at rest (tt)
+xmbp    BN     OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn    BN     BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn1   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn2   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn3   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn4   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbn    BN     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* pull-up side: BM mirrors the bias into the PMOS diode on BP
+xmbs    BM     OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbm    BM     BM     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbk    BP     BM     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbq    BP     BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup1   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup2   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup3   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup4   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbp    BP     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ------------------------------------------------------------------------------
 * OG floor
@@ -63,19 +111,30 @@ xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=50.9
 * that its drain follows G and it sees about the Vsd of MCUR. MYS is one unit
 * of MCS (1/4) at VREF_SS. While MSN carries less than MYS can sink, Y sits
 * near VSS and the clamp is off. Above 5/4 = 1.25 times what MCS draws at
-* VREF_SS the excess flows into MYD, and MXC sinks twice it from the op-amp's
+* VREF_SS the excess flows into MYD, and MXC sinks 2/5 of it from the op-amp's
 * first-stage output, which stops the Miller capacitor charging, while MXP
-* pushes as much into OG directly. The push needs no op-amp bias, so the floor
-* also holds on a supply ramp with EN high, when the op-amp's input stage has
-* no headroom yet. The ratio bounds FB at VREF_SS + Vov(MCS)(sqrt(1.25) - 1),
-* about 50 mV.
+* pushes as much into OG directly (OG_PUSH, joined to OG above the core so
+* that the OG probe breaks the floor's loops too). The push needs no op-amp
+* bias, so the floor also holds on a supply ramp with EN high, when the
+* op-amp's input stage has no headroom yet. The ratio bounds FB at
+* VREF_SS + Vov(MCS)(sqrt(1.25) - 1), about 50 mV.
+* MYD is five units against one of MXN and two of MXC and MXP, because with one
+* unit the floor's own loop crossed near 16 MHz with no margin (floor_loop).
 xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
 +       ad=7.05 as=7.05 pd=49.2 ps=49.2
 xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=1 nf=1
 +       ad=7.05 as=7.05 pd=49.2 ps=49.2
 xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
 +       ad=0.65 as=0.65 pd=5.08 ps=5.08
-xmyd    Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
+xmyd1   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmyd2   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmyd3   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmyd4   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmyd5   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxc1   LIM    Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,9 +144,9 @@ xmxn    P      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxd    P      P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmxp1   OG     P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
+xmxp1   OG_PUSH P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmxp2   OG     P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
+xmxp2   OG_PUSH P      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------

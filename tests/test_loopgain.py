@@ -47,34 +47,61 @@ def test_margin_tells_a_factor_of_two_in_the_second_pole():
 
 
 def test_swapped_sign_is_positive_feedback():
-    with pytest.raises(loopgain.LoopError, match="positive feedback"):
+    with pytest.raises(loopgain.LoopError, match="not negative feedback"):
         loopgain.margin(frequencies(), two_pole(1000, 10e3, 5e6, sign=-1.0), 0.0)
 
 
 def test_swapped_sign_of_the_fast_loop_is_positive_feedback():
-    ratios = [-r for r in two_crossing_ratios()]
-    with pytest.raises(loopgain.LoopError, match="positive feedback"):
+    ratios = [-r for r in fast_open_ratios()]
+    with pytest.raises(loopgain.LoopError, match="not negative feedback"):
         loopgain.margin(frequencies(), ratios, loopgain.FAST_LOW_PHASE_DEG)
+
+
+def fast_open_ratios(second_pole=20e6):
+    """Fast loop with the slow loop open: DC gain 40, gate pole, output pole."""
+    return [40.0 / ((1 + 1j * f / 170e3) * (1 + 1j * f / second_pole)) for f in frequencies()]
 
 
 def two_crossing_ratios():
     """Fast loop seen with the slow loop closed: T_fast / (1 + T_slow)."""
     ratios = []
-    for f in frequencies():
-        fast = 40.0 / ((1 + 1j * f / 170e3) * (1 + 1j * f / 20e6))
+    for f, fast in zip(frequencies(), fast_open_ratios()):
         slow = 0.4e6 / (1j * f) * (1 + 40.0 / (1 + 1j * f / 170e3))
         ratios.append(fast / (1 + slow))
     return ratios
 
 
+def test_fast_margin_with_the_slow_loop_open_matches_the_formula():
+    expected, crossing = analytic_margin(40.0, 170e3, 20e6)
+    figures = loopgain.margin(frequencies(), fast_open_ratios(), loopgain.FAST_LOW_PHASE_DEG)
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["crossing_hz"] == pytest.approx(crossing, rel=0.02)
+    assert [kind for _, kind in figures["crossings"]] == ["falling"]
+
+
+def test_fast_ratio_read_with_the_slow_loop_closed_is_refused():
+    # the slow loop alone is unstable, so this ratio has right-half-plane
+    # poles and its Bode margin reads high; its low-frequency phase is near +90
+    with pytest.raises(loopgain.LoopError, match="not negative feedback"):
+        loopgain.margin(frequencies(), two_crossing_ratios(), loopgain.FAST_LOW_PHASE_DEG)
+
+
+def test_right_half_plane_pole_does_not_pass_as_stable():
+    # T = 40 / ((s/p1 - 1)(1 + s/p2)): unstable closed loop, Bode crossing
+    # with apparent margin, DC phase 180 deg
+    ratios = [40.0 / ((1j * f / 170e3 - 1) * (1 + 1j * f / 20e6)) for f in frequencies()]
+    with pytest.raises(loopgain.LoopError, match="not negative feedback"):
+        loopgain.margin(frequencies(), ratios, loopgain.FAST_LOW_PHASE_DEG)
+
+
 def test_last_falling_crossing_is_read_when_there_are_two():
-    # |T| rises through 0 dB with about +90 deg, peaks near the resonance of
-    # the slow loop with the gate node, then falls through 0 dB
+    # |T| rises through 0 dB with about +90 deg, peaks, then falls through
+    # 0 dB; read with a window centred on +90 to test the choice of crossing
     ratios = two_crossing_ratios()
     found = loopgain.crossings(frequencies(), ratios)
     kinds = [kind for _, kind, _, _ in found]
     assert kinds == ["rising", "falling"]
-    figures = loopgain.margin(frequencies(), ratios, loopgain.FAST_LOW_PHASE_DEG)
+    figures = loopgain.margin(frequencies(), ratios, 90.0)
     assert figures["crossing_hz"] == pytest.approx(found[-1][0])
     # a reading at the rising crossing would give about 270 deg
     assert figures["pm_deg"] < 90
@@ -86,14 +113,14 @@ def test_no_falling_crossing_fails():
 
 
 def test_fast_crossing_too_close_to_slow_fails():
-    fast = two_crossing_ratios()
+    fast = fast_open_ratios()
     slow = [3e6 / (1j * f) / (1 + 1j * f / 50e6) for f in frequencies()]
     with pytest.raises(loopgain.LoopError, match="under 3 times"):
         loopgain.loop_figures(frequencies(), fast, frequencies(), slow)
 
 
 def test_fast_and_slow_are_not_exchanged():
-    fast = two_crossing_ratios()
+    fast = fast_open_ratios()
     slow = [0.4e6 / (1j * f) / (1 + 1j * f / 5e6) for f in frequencies()]
     fast_figures, slow_figures = loopgain.loop_figures(frequencies(), fast, frequencies(), slow)
     assert fast_figures["crossing_hz"] > slow_figures["crossing_hz"]
@@ -149,3 +176,52 @@ def test_margin_past_180_degrees_is_negative():
     # a loop with three poles whose phase passes -180 before the crossing
     ratios = [1000 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 1e6) ** 2) for f in frequencies()]
     assert loopgain.margin(frequencies(), ratios, 0.0)["pm_deg"] < 0
+
+
+# ------------------------------------------------------------------------------
+# Gate boost: a band-pass loop through its coupling capacitors
+# ------------------------------------------------------------------------------
+
+def band_pass(gain, zero, pole1, pole2, pole3):
+    """gain (s/z) / ((1 + s/p1)(1 + s/p2)(1 + s/p3)), rising then falling."""
+    return [gain * (1j * f / zero) / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2) * (1 + 1j * f / pole3))
+            for f in frequencies()]
+
+
+def phase_at_crossing(ratios, kind):
+    found = [c for c in loopgain.crossings(frequencies(), ratios) if c[1] == kind][-1]
+    return loopgain.phase_between(ratios, found[2], found[3])
+
+
+def test_boost_margin_is_read_at_the_falling_crossing():
+    ratios = band_pass(3.0, 0.1e6, 0.3e6, 10e6, 40e6)
+    figures = loopgain.margin(frequencies(), ratios, loopgain.BOOST_LOW_PHASE_DEG)
+    assert [kind for _, kind in figures["crossings"]] == ["rising", "falling"]
+    expected = 180 + phase_at_crossing(ratios, "falling")
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.1)
+    # three poles against one zero: the lag at the falling crossing is large
+    assert 20 < figures["pm_deg"] < 90
+
+
+def test_boost_rising_crossing_near_180_degrees_sets_the_margin():
+    # a lead of about 170 deg at the rising crossing: close to -1 from above
+    ratios = [r * complex(math.cos(math.radians(85)), math.sin(math.radians(85)))
+              for r in band_pass(3.0, 0.1e6, 0.3e6, 100e6, 200e6)]
+    lead = phase_at_crossing(ratios, "rising")
+    assert lead > 150
+    figures = loopgain.margin(frequencies(), ratios, 170.0)
+    assert figures["pm_deg"] == pytest.approx(180 - lead, abs=0.1)
+
+
+def test_boost_with_a_swapped_sign_fails():
+    ratios = [-r for r in band_pass(3.0, 0.1e6, 0.3e6, 10e6, 40e6)]
+    with pytest.raises(loopgain.LoopError, match="not negative feedback"):
+        loopgain.margin(frequencies(), ratios, loopgain.BOOST_LOW_PHASE_DEG)
+
+
+def test_boost_files_are_required(tmp_path):
+    # the fast and slow runs alone are not enough
+    line = "1e3 1 0 1e3 1 0 1e3 0.5 0\n2e3 1 0 2e3 1 0 2e3 0.5 0\n"
+    for name in ("fast_v", "fast_i", "slow_v", "slow_i"):
+        (tmp_path / (name + ".txt")).write_text(line)
+    assert loopgain.main([str(tmp_path)]) == 1

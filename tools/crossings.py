@@ -15,7 +15,8 @@ import subprocess
 import sys
 
 CONFIG = "crossings/apareg_crossings.toml"
-CORNERS = ("ss_cold_lowrc", "ff_hot_lowv", "tt_highrc", "tt_lowrc", "ff_hot_highr")
+CORNERS = ("ss_cold_lowrc", "ff_hot_lowv", "tt_highrc", "tt_lowrc", "ff_hot_highr",
+           "ss_hot_lowv", "ff_cold_highv")
 BENCHES = ("function", "load_step", "loops", "wakeup", "headroom", "powerup", "bias_start")
 
 

@@ -1,0 +1,63 @@
+* floor_loop: Tian probe at OG with the floor clamping
+* A 100 mV source from FB to CS_IN makes the fast loop hold FB under VREF_SS,
+* so the op-amp runs into its rail and the floor limits MCUR at 1.25 times
+* the replica, as in the last part of a wake-up. The OG break then cuts both
+* of the floor's paths (the push into OG and the sink on LIM) and the slow
+* loop. benches/loopgain.py --floor reads the two runs.
+
+.include spice/apareg.spice
+.param iload = 0
+.param code = 8
+
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout  apareg_open
+cload   vout    0 10p
+iload   vout    0 dc {iload}
+
+vsup    vdd_src 0 {vdd}
+rsup    vdd_src vdd_pin 1
+vref    vref_src 0 1.2
+rref    vref_src vref 10k
+een     en_src  0 vdd_pin 0 1
+ren     en_src  en 1k
+
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+etr0    trim0_src 0 vdd_pin 0 {bit0}
+etr1    trim1_src 0 vdd_pin 0 {bit1}
+etr2    trim2_src 0 vdd_pin 0 {bit2}
+etr3    trim3_src 0 vdd_pin 0 {bit3}
+rtr0    trim0_src trim0 1k
+rtr1    trim1_src trim1 1k
+rtr2    trim2_src trim2 1k
+rtr3    trim3_src trim3 1k
+
+* clamp forced through the fast loop
+vofs    cs_in  fb     dc 0.1
+
+* probe
+vps     og_cs  og_amp dc 0 ac 0
+ips     0      og_cs  dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let fb_under_ref = (v(xdut.vref_ss) - v(fb)) * 1000
+let og_below_vdd = v(vdd_pin) - v(og_cs)
+let op_vout = v(vout)
+let op_lim = v(xdut.lim)
+echo "op_vout_v = $&op_vout"
+echo "op_fb_under_vref_mv = $&fb_under_ref"
+echo "op_og_below_vdd_v = $&og_below_vdd"
+echo "op_lim_v = $&op_lim"
+
+alter vps acmag=1
+ac dec 40 1k 1g
+wrdata floor_v.txt v(og_amp) v(og_cs) i(vps)
+alter vps acmag=0
+alter ips acmag=1
+ac dec 40 1k 1g
+wrdata floor_i.txt v(og_amp) v(og_cs) i(vps)
+.endc
+.end
