@@ -20,17 +20,18 @@ xamp    VDD VSS FB VREF_SS OG_AMP LIM VBP VBN EN_INT EN_B            apareg_opam
 xcore   VDD VSS VOUT G FB CS_IN OG_CS VREF_SS LIM EN_B T0 T1 T2 T3 VOUT_AC OG_AMP  apareg_core
 
 * Deep n-well of MP, tied to VDD. They stay here so that an extracted core
-* keeps them. The DNW to substrate junction (about 110 x 45 um) is the kit's
-* ps2dn diode. The p-well junction (about 100 x 35 um) is entered as its
-* capacitance at 1.5 V reverse bias, 1 pF of MIM from VOUT to VDD, because the
-* kit's pw2dn diode gives ngspice wrong reverse currents here (a sink of about
-* 380 uA on VOUT with five 350 um2 instances, no operating point above that).
-xcpw    VOUT VDD  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xddn    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=4950 perim=310
+* keeps them. The DNW to substrate junction (49.4 x 28.3 um as drawn) is the
+* kit's ps2dn diode. The p-well junction (47.3 x 26.3 um, 147 um of edge) is
+* about 349 fF at 1.5 V reverse bias (pw2dn card, tt); Magic extracts 149 fF of
+* it as p-well over DNW (120 aF/um2), so the remaining 200 fF stands in here as
+* MIM from VOUT to VDD. The kit's pw2dn diode itself gives ngspice a false
+* operating point in this circuit with EN low.
+xcpw    VOUT VDD  sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xddn    VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=1398 perim=155
 
 * Wire-load estimates between blocks, from about 0.1 fF/um of metal 2 over
-* the routes planned for the macro (100 to 300 um each).
-cwg     G        VSS  20f
+* the routes planned for the macro (100 to 300 um each). G lies wholly inside
+* the drawn core, whose extraction carries its wiring.
 cwfb    FB       VSS  15f
 cwcs    CS_IN    VSS  5f
 cwoa    OG_AMP   VSS  15f

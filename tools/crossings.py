@@ -17,7 +17,7 @@ import sys
 CONFIG = "crossings/apareg_crossings.toml"
 CORNERS = ("ss_cold_lowrc", "ff_hot_lowv", "tt_highrc", "tt_lowrc", "ff_hot_highr",
            "ss_hot_lowv", "ff_cold_highv")
-BENCHES = ("function", "load_step", "loops", "wakeup", "headroom", "powerup", "bias_start")
+BENCHES = ("function", "load_step", "loops", "floor_loop", "wakeup", "headroom", "powerup", "bias_start")
 
 
 def run(bench, corner, out):
