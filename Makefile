@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function load_step loops quiescent wakeup
 
-.PHONY: all gmid layout typical test check signoff pending crossings clean
+.PHONY: all gmid layout wiring typical test check signoff pending crossings clean
 
 # ------------------------------------------------------------------------------
 # Default: the whole regulator at typical
@@ -37,6 +37,10 @@ build/layout/apareg_core.gds: layout/apareg_core.tcl layout/part_pass.tcl layout
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -E "^(core_|load path|load_path)" build/layout/magic.log
 	@test -s $@
+
+wiring: layout
+	$(SIGNOFF) extract signoff/apareg_core.toml apareg_core
+	$(PYTHON) tools/wiring.py build/extracted/apareg_core.spice
 
 # ------------------------------------------------------------------------------
 # Checks

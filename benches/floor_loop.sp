@@ -40,9 +40,17 @@ vofs    cs_in  fb     dc 0.1
 vps     og_cs  og_amp dc 0 ac 0
 ips     0      og_cs  dc 0 ac 0
 
+* operating point started near the clamped state (see loops.sp)
+.nodeset v(vout)=1.72 v(fb)=1.15 v(cs_in)=1.25
+
 .control
 set num_threads=1
 op
+* the floor must be clamping: FB held under VREF_SS by the offset
+if v(xdut.vref_ss) - v(fb) lt 0.02
+  echo "floor_loop: the floor is not clamping"
+  quit
+end
 let fb_under_ref = (v(xdut.vref_ss) - v(fb)) * 1000
 let og_below_vdd = v(vdd_pin) - v(og_cs)
 let op_vout = v(vout)

@@ -95,8 +95,17 @@ def phase_between(ratios, index, share):
     return below + share * step
 
 
+def unwrapped_phases(ratios):
+    """Phase in degrees, continuous from the lowest frequency."""
+    phases = [phase_deg(ratios[0])]
+    for ratio in ratios[1:]:
+        step = (phase_deg(ratio) - phases[-1] + 180.0) % 360.0 - 180.0
+        phases.append(phases[-1] + step)
+    return phases
+
+
 def margin(frequencies, ratios, low_phase_deg):
-    """Figures of one return ratio, its margin read at the last falling crossing.
+    """Figures of one return ratio and its phase margin.
 
     low_phase_deg is the middle of the phases that the loop may show at the
     lowest frequency when its feedback is negative: the slow loop lies between
@@ -105,6 +114,12 @@ def margin(frequencies, ratios, low_phase_deg):
     coupling capacitors, near +90. A sign swapped anywhere in the loop moves
     it by 180 degrees, and a return ratio with a right-half-plane pole starts
     near 180 or +-90 degrees away, out of the window.
+
+    The phase is followed continuously from the lowest frequency. The margin
+    is the least distance from 180 degrees at any unity-gain crossing, and a
+    phase that reaches 180 degrees while the gain is above 1, or more than one
+    rising and falling pair of crossings, fails: the Bode reading would no
+    longer show the Nyquist plot clear of -1.
     """
     low = phase_deg(ratios[0])
     if abs((low - low_phase_deg + 180.0) % 360.0 - 180.0) > LOW_PHASE_TOLERANCE_DEG:
@@ -114,20 +129,20 @@ def margin(frequencies, ratios, low_phase_deg):
     falling = [c for c in all_crossings if c[1] == "falling"]
     if not falling:
         raise LoopError("no falling unity-gain crossing")
-    frequency, _, index, share = falling[-1]
-    # margin from the phase lag at the crossing, taken in (-360, 0]
-    phase_at = phase_between(ratios, index, share)
-    lag = phase_at % 360.0 - 360.0 if phase_at % 360.0 else 0.0
-    pm = 180.0 + lag
-    # a rising crossing (a band-pass loop) leads in phase: its distance from 180
-    for _, kind, rising_index, rising_share in all_crossings:
-        if kind == "rising":
-            lead = (phase_between(ratios, rising_index, rising_share) + 180.0) % 360.0 - 180.0
-            pm = min(pm, 180.0 - abs(lead))
+    if len(all_crossings) > 2:
+        raise LoopError(f"{len(all_crossings)} unity-gain crossings: more than one rising and falling pair")
+    phases = unwrapped_phases(ratios)
+    for frequency, ratio, phase in zip(frequencies, ratios, phases):
+        if abs(ratio) > 1.0 and abs(phase) >= 180.0:
+            raise LoopError(f"phase reaches {phase:.0f} deg above 0 dB at {frequency:.4g} Hz")
+    pm = 180.0
+    for _, _, index, share in all_crossings:
+        phase_at = phases[index] + share * (phases[index + 1] - phases[index])
+        pm = min(pm, 180.0 - abs(phase_at))
     peak = max(range(len(ratios)), key=lambda i: abs(ratios[i]))
     return {
         "pm_deg": pm,
-        "crossing_hz": frequency,
+        "crossing_hz": falling[-1][0],
         "crossings": [(c[0], c[1]) for c in all_crossings],
         "peak_gain_db": 20 * math.log10(abs(ratios[peak])),
         "peak_phase_deg": phase_deg(ratios[peak]),

@@ -48,9 +48,21 @@ cfast   cs_in  0      1
 lslow   og_mid og_amp 1e6
 cslow   og_cs  vdd_pin 1
 
+* Without these the operating point failed at ss, -40 C, low passives, 10 mA
+* on the extracted core and ngspice went on from a state with FB and CS_IN
+* 1.1 V apart.
+.nodeset v(vout)=1.8 v(fb)=1.2 v(fb_mid)=1.2 v(cs_in)=1.2
+
 .control
 set num_threads=1
 op
+* no AC runs from an operating point that does not regulate, so the post
+* finds no data and fails
+let op_fb_error = abs(v(fb) - v(xdut.vref_ss))
+if op_fb_error gt 0.02
+  echo "loops: operating point does not regulate, FB off VREF_SS by $&op_fb_error V"
+  quit
+end
 let op_vout = v(vout)
 let op_og = v(vdd_pin) - v(og_cs)
 let op_g = v(xdut.g)

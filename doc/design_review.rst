@@ -9,8 +9,12 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation. The
-table below keeps one line for each finding: the failing case, its severity, the
+The plan was reviewed before design work by reading and hand calculation.
+A second round (R13 to R20) simulated the built schematic and read the layout
+plan. Revision A, the gate boost on G with its loop reading, was reviewed by a
+fresh reviewer with the specification and the revised plan only, after its
+first simulations and before its layout was joined (R21 to R26). The table
+below keeps one line for each finding: the failing case, its severity, the
 fix, and the test or run that covers it. Figures quoted as met come from the
 schematic runs named in the README.
 
@@ -122,17 +126,115 @@ schematic runs named in the README.
      - Crossing ff, 85 C, 3.45 V with high passives added to make crossings
        (the kit's corners tie resistors and capacitors together)
      - make crossings, loops at 0 mA (schematic; the extracted core is pending)
+   * - R13
+     - pm_fast read at the CS_IN break with the slow loop closed: that ratio
+       has right-half-plane poles and reads about 7 deg high
+     - high
+     - Loops read in turn: gate boost with the fast and slow loops opened for
+       AC, pm_fast with the slow loop open, pm_slow with both closed; fast
+       low-frequency window at 0 deg
+     - loops (pm_fast, pm_slow, pm_boost, pm_codes_0, pm_codes_15); tests of
+       the reading on a known margin, a right-half-plane pole and a fast
+       ratio read with the slow loop closed
+   * - R14
+     - Release peak 1.971 V at ff_hot and 1.98006 V at a crossing leave no
+       room for extraction (1.98875 V at ss, 85 C, 3.15 V once that crossing
+       was added)
+     - high
+     - Gate boost on G (revision A): 1.956 V at the worst crossing and
+       1.940 V at ff_hot on the extracted core
+     - load_step at every corner on the extracted core, make crossings
+   * - R15
+     - A model with two end values of MP and a flat feedback cannot reach
+       20 %
+     - high
+     - Tables of Vgs and gate charge against current, and beta(s)
+     - model_agreement (pending: the model is not built yet)
+   * - R16
+     - The load path's resistance is invisible to a capacitance-only
+       extraction
+     - medium
+     - The divider senses VOUT at the pin on its own metal4 wire, the bleed
+       has another; the layout script prints the drop (1.50 mV at 10 mA)
+     - make layout printout; README section 5
+   * - R17
+     - The p-well junction counted twice once the core is extracted
+     - medium
+     - Stand-in cut to 200 fF: 349 fF from the pw2dn card at 1.5 V, less the
+       149 fF that Magic extracts as p-well over DNW
+     - spice/apareg.spice note; wiring figures of make wiring
+   * - R18
+     - The floor's own loop was never probed
+     - high
+     - floor_loop bench at a clamped operating point; the probe at OG breaks
+       both floor paths (OG_PUSH); MYD raised to five units after the first
+       reading gave -10 deg
+     - floor_loop (pm_floor, 56.7 deg at the worst crossing, extracted)
+   * - R19
+     - The headroom bench's lone device was not MCUR's geometry
+     - low
+     - One unit of MCUR (24.3/2 um, nf = 1) at the bias of G and OG
+     - headroom
+   * - R20
+     - The pw2dn failure note named the wrong cause
+     - low
+     - Note and pending reason say what was seen
+     - doc/failures.rst section 1, signoff/pending
+   * - R21
+     - Revision A: below the boost's diode corners (about 5 MHz) the mirrors
+       act as about 4 pF from VOUT to G, which could pull the fast crossover
+       down towards the slow one
+     - medium
+     - Checked by simulation rather than fixed: the fast loop crosses 0 dB at
+       13 to 28 MHz and the slow loop at 0.34 to 0.56 MHz at every corner and
+       load; the loops bench fails when the fast crossover is under three
+       times the slow one
+     - loops at every corner and load (all three margins, extracted)
+   * - R22
+     - Revision A: the planted bleed slip no longer fails a row, because the
+       boost lifts pm_fast (estimated 68 deg with half the bleed)
+     - medium
+     - The slip that must move the model's figure is chosen with the model
+     - pending (fault_bleed_slip)
+   * - R23
+     - Revision A: the model has no gate boost
+     - medium
+     - BN and BP go into the model as nodes with their diodes, capacitors,
+       mirrors and exponential law
+     - pending (model_agreement, model_pm)
+   * - R24
+     - Revision A: a margin read at the last falling crossing passes a ratio
+       that falls at -190 deg, rises at -170 deg and falls again at -100 deg
+     - low
+     - Phase followed continuously; margin is the least distance from 180 deg
+       at any crossing; a phase at 180 deg above 0 dB, or more than one pair
+       of crossings, fails
+     - tests of benches/loopgain.py (three crossings, phase past 180 deg)
+   * - R25
+     - Revision A: on power-down the falling output couples BP down, and the
+       boost's pull-up could push G against MPD while MCUR is off
+     - low
+     - Checked by simulation, no change: G stays under 23 mV after EN falls
+       at 1 mA at ff_hot and ss_cold
+     - wakeup (power-down at 22 us), schematic run read once
+   * - R26
+     - Revision A: the layout budget does not name BN, BP and VOUT_AC, and G
+       to VOUT_AC coupling falls outside the 50 fF limit
+     - low
+     - make wiring counts VOUT_AC with VOUT; BN and BP carry 37.5 and 28.0 fF
+       in the rows part's extraction, 8 fF of it beyond their own capacitors
+     - make wiring; pending (wiring_budget)
 
 2. Notes
 ========
 
-Two things found while building are recorded here because they change how a
-figure must be read. The fast loop's return ratio at the CS_IN break peaks with
-a phase near 180 degrees, not 0: above the gate node's pole the closed slow loop
-presents a slightly negative conductance at G, because the op-amp lags more than
-90 degrees there. The slow loop with the fast loop open is therefore unstable on
-its own, and the ratio at the CS_IN break has right-half-plane poles. The whole
-regulator is stable (every transient bench settles), and the margin read at the
-last falling crossing describes the fast loop near its crossover, where the slow
-loop's effect is small. The loops bench prints the phase at the peak for this
-reason.
+The loops are read in an order that proves the whole regulator stable. The
+gate boost is read at VOUT_AC with the fast and slow loops opened for AC, the
+fast loop at CS_IN with the slow loop open and the boost closed, and the slow
+loop at OG with both others closed. The product of the three return differences
+is the loop determinant, so no ratio read this way has right-half-plane poles
+and the three Bode margins together show stability. Read with the slow loop
+closed, the fast ratio peaked near 180 degrees and read about 7 degrees high,
+because the slow loop alone, with the fast loop open, is unstable. The boost
+ratio is band-pass (it rises through 0 dB near 0.15 MHz and falls near 15 to
+28 MHz), which is why the margin is taken at every crossing.

@@ -172,10 +172,31 @@ def test_short_line_fails(tmp_path):
         loopgain.read_wrdata(str(path), 3)
 
 
-def test_margin_past_180_degrees_is_negative():
+def test_phase_past_180_degrees_above_unity_fails():
     # a loop with three poles whose phase passes -180 before the crossing
     ratios = [1000 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 1e6) ** 2) for f in frequencies()]
-    assert loopgain.margin(frequencies(), ratios, 0.0)["pm_deg"] < 0
+    with pytest.raises(loopgain.LoopError, match="above 0 dB"):
+        loopgain.margin(frequencies(), ratios, 0.0)
+
+
+def test_three_crossings_fail():
+    # the case of a rule read at the last crossing only: falls at -190 deg,
+    # rises at -170, falls again at -100, so the Nyquist plot encircles -1
+    points = [(1e3, 40.0, 0.0), (1e5, 0.0, -190.0), (2e5, -3.0, -180.0),
+              (3e5, 0.0, -170.0), (1e6, 6.0, -140.0), (3e6, 0.0, -100.0), (1e9, -60.0, -90.0)]
+
+    def interpolate(f, column):
+        for low, high in zip(points, points[1:]):
+            if low[0] <= f <= high[0]:
+                share = math.log(f / low[0]) / math.log(high[0] / low[0])
+                return low[column] + share * (high[column] - low[column])
+
+    ratios = [10 ** (interpolate(f, 1) / 20) * complex(math.cos(math.radians(interpolate(f, 2))),
+                                                      math.sin(math.radians(interpolate(f, 2))))
+              for f in frequencies()]
+    assert len(loopgain.crossings(frequencies(), ratios)) == 3
+    with pytest.raises(loopgain.LoopError):
+        loopgain.margin(frequencies(), ratios, 0.0)
 
 
 # ------------------------------------------------------------------------------

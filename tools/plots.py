@@ -20,8 +20,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 PLOTS = {
-    "load_step": ("doc/load_step_tt.png", (18e-6, 34e-6), "Load step 0-10-0 mA at 2 and 12 us, 100 ns edges, tt, schematic"),
-    "wakeup": ("doc/wakeup_tt.png", (0, 22e-6), "Wake-up at 1 mA (1.8 kOhm), EN rising at 2 us, tt, schematic"),
+    "load_step": ("doc/load_step_tt.png", (18e-6, 34e-6), "Load step 0-10-0 mA at 2 and 12 us, 100 ns edges, tt, extracted core"),
+    "wakeup": ("doc/wakeup_tt.png", (0, 22e-6), "Wake-up at 1 mA (1.8 kOhm), EN rising at 2 us, tt, extracted core"),
 }
 
 

@@ -10,15 +10,19 @@ capacitor. Two loops share one pass device. The fast loop is a common-source
 NMOS (MCS, gate on the divider tap FB) with a PMOS current source (MCUR)
 driving the gate G of an NMOS source follower (MP, 1.3 mm, isolated p-well over
 deep n-well, body on VOUT). The slow loop is a two-stage Miller op-amp that sets
-the gate OG of MCUR against the soft-started reference VREF_SS. A floor on OG
-limits MCUR to 1.25 times what a replica of MCS draws at VREF_SS, so the output
-stays bounded through wake-up and supply ramps in any state of the op-amp. A
-resistive bleed keeps about 160 uA in MP at no load for light-load stability.
-EN powers the macro down and TRIM[3:0] trims the output by about 0.8 % a step.
+the gate OG of MCUR against the soft-started reference VREF_SS. A gate boost
+of two small class-AB drivers on G, whose gates are coupled to the output by
+MIM capacitors, damps the gate and output nodes and speeds G on load steps and
+releases. A floor on OG limits MCUR to 1.25 times what a replica of MCS draws
+at VREF_SS, so the output stays bounded through wake-up and supply ramps in any
+state of the op-amp. A resistive bleed keeps about 144 uA in MP at no load. EN
+powers the macro down and TRIM[3:0] trims the output by about 0.8 % a step.
 
 Every block is hand-written SPICE on the kit's devices (5 V transistors,
-res_high_po resistors, MIM capacitors) and runs in ngspice. The core is not drawn
-yet, so every figure below is from the schematic.
+res_high_po resistors, MIM capacitors) and runs in ngspice. The fast-loop core
+apareg_core is drawn by a Magic script (layout/) and passes DRC and LVS; every
+row of the regulator's sign-off runs on its capacitance-only extraction, with
+the op-amp, bias, soft-start and logic blocks as schematics.
 
 ## 1. Block diagram
 
@@ -29,7 +33,8 @@ yet, so every figure below is from the schematic.
        │    ▲  ▲                ◄─ (-) VREF_SS     │ source              │
        │    │  └─ LIM ◄── floor: copy of MCUR vs   │                     │
        │    └──── push ◄─ replica of MCS at VREF_SS│                     │
- G ────┴──── C_G (MIM) ── MPD (EN_B) ──────────────┴──── VOUT ─┬─ bleed 12 kOhm
+ G ────┴──── C_G (MIM) ── MPD (EN_B) ──────────────┴──── VOUT ─┬─ bleed 12.5 kOhm
+       ├◄── gate boost: MDN (BN) and MUP (BP) ◄── C_BN, C_BP ◄──┤  (VOUT_AC)
        │                                                       │
   MCS ─┤◄── CS_IN ◄── FB ◄── divider 60k / 120k, C_ff, TRIM ◄──┘
  VSS ──┴───────────────────────────────────────────────────────────────────
@@ -57,55 +62,73 @@ and 1.920 V at code 15. A die is trimmed by one reading of VOUT at code 8 (27 C,
 
 ## 3. Results
 
-The table gives each row of the specification as simulated on the schematic by
-`signoff sim signoff/apareg.toml BENCH --corner CORNER` with the design as
-committed. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.15 V, -40 C, high
-resistors and capacitors), ff_hot (ff, 3.45 V, 85 C, low resistors and
-capacitors). Loop margins are the lowest over 0, 0.1, 1 and 10 mA.
+The table gives each row of the specification as simulated with the core drawn
+and extracted (capacitance only) by `signoff sim signoff/apareg.toml BENCH
+--corner CORNER` with the design as committed. Corners: tt (3.3 V, 27 C),
+ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
+3.45 V, 85 C, low resistors and capacitors). Loop margins are the lowest over
+0, 0.1, 1 and 10 mA.
 
 | Row (bench)                              | Limit      | tt      | ss_cold | ff_hot  |
 |------------------------------------------|------------|---------|---------|---------|
-| function: settled error, code 8          | ≤ 1.5 %    | 0.037   | 0.025   | 0.080   |
-| undershoot, 0 to 10 mA (load_step)       | ≤ 200 mV   | 147     | 117     | 169     |
-| undershoot, stretch (load_step)          | ≤ 120 mV   | 147 (missed) | 117 | 169 (missed) |
-| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 173     | 233     | 137     |
-| peak after 10 to 0 mA (load_step)        | ≤ 1.98 V   | 1.950   | 1.922   | 1.971   |
-| pm_fast (loops)                          | ≥ 50 deg   | 65.5    | 65.9    | 66.9    |
-| pm_slow (loops)                          | ≥ 50 deg   | 81.3    | 84.8    | 76.9    |
-| headroom margin at 10 mA (headroom)      | ≥ 0 mV     | 345 (not a row) | 126 | not run |
-| quiescent current (quiescent)            | ≤ 230 uA   | 220.1   | not a row | not a row |
-| power-down current (powerdown)           | ≤ 2 uA     | 0.0012 (not a row) | not a row | 0.062 |
-| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.38    | 3.65    | 1.74    |
-| peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.812   | 1.799   |
+| function: settled error, code 8          | ≤ 1.5 %    | 0.037   | 0.025   | 0.081   |
+| undershoot, 0 to 10 mA (load_step)       | ≤ 200 mV   | 128.6   | 101.9   | 143.2   |
+| undershoot, stretch (load_step)          | ≤ 120 mV   | 128.6 (missed) | 101.9 | 143.2 (missed) |
+| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 261     | 329     | 209     |
+| peak after 10 to 0 mA (load_step)        | ≤ 1.98 V   | 1.923   | 1.900   | 1.940   |
+| pm_fast (loops)                          | ≥ 50 deg   | 90.2    | 87.1    | 104.9   |
+| pm_slow (loops)                          | ≥ 50 deg   | 75.3    | 79.9    | 69.7    |
+| headroom margin at 10 mA (headroom)      | ≥ 0 mV     | 345 (not a row) | 125 | 567 (not a row) |
+| quiescent current (quiescent)            | ≤ 230 uA   | 221.8   | 191.9 (not a row) | 258 (not a row) |
+| power-down current (powerdown)           | ≤ 2 uA     | 0.005 (not a row) | 0.003 (not a row) | 0.066 |
+| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.51    | 3.75    | 2.01    |
+| peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.810   | 1.819   | 1.803   |
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
-| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.36 | 0.38 | 0.32 |
-| untrimmed error at code 8 (trim, worst of 20) | reported | 0.98 | 0.97 | 1.01 |
+| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | see CI | 0.39 | see CI |
+| untrimmed error at code 8 (trim, worst of 20) | reported | see CI | 0.96 | see CI |
 | model against transistors (model)        | ≤ 20 %     | pending: no model yet | | |
 
-The project's own rows cover findings of the design review:
+The project's own rows cover findings of the design review (doc/design_review.rst):
 
 | Row (bench)                                   | Limit     | tt    | ss_cold | ff_hot |
 |-----------------------------------------------|-----------|-------|---------|--------|
-| pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 64.0  | 64.4    | 65.2   |
-| pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 67.4  | 67.9    | 68.8   |
-| wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.76 | 3.66 | 2.23 |
-| wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.799 | 1.813   | 1.799  |
-| peak_powerup, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.868 | 1.839 | 1.880 |
-| trim_codes_rising (trim_range)                | 1         | 1     | tt only | tt only |
-| trim_table, deviation from the code table (trim_range) | ≤ 0.4 % | 0.12 | tt only | tt only |
-| trim_vref_low / trim_vref_high, VREF ±5 % (trim_range) | ≤ 1.5 % | 0.16 / 0.03 | tt only | tt only |
+| pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 75.7  | 75.9    | 76.6   |
+| pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 88.1  | 84.9    | 101.9  |
+| pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 93.2  | 90.4    | 109.3  |
+| pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 62.6 | 68.2  | 59.8   |
+| wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.50 | 3.74 | 1.97 |
+| wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.810 | 1.820   | 1.802  |
+| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.70  | 4.14    | 2.12   |
+| peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.819 | 1.829   | 1.814  |
+| peak_powerup, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.896 | 1.868 | 1.907 |
+| trim_codes_rising, trim_table, trim_vref_low/high (trim_range) | see signoff/apareg.toml | tt only | | |
 
-Figures that are not
-met, and parts not built, are listed in signoff/pending with their reasons.
-The crossings of the ranges (slow and cold with low passives, fast and hot at
-3.15 V, typical with high and with low passives, fast and hot with high
-passives) were run outside CI by `make crossings` on the schematic. Every row
-held there except peak_release at fast, 85 C, 3.45 V with high passives:
-1.98006 V against 1.98 V, listed in signoff/pending.
+The figures marked "see CI" are printed by `signoff run` in CI and were not
+run separately here. Figures not met, and parts not built, are listed in
+signoff/pending with their reasons.
+
+The crossings of the ranges (ss at -40 C with low passives, ss at 85 C and
+3.15 V, ff at 85 C and 3.15 V, ff at -40 C and 3.45 V, ff at 85 C and 3.45 V
+with high passives, tt with high and with low passives) were run outside CI on
+the extracted core by `signoff sim` on crossings/apareg_crossings.toml, one run
+for each bench and crossing as `make crossings` does (load_step, loops,
+floor_loop, wakeup, powerup, function, headroom, bias_start). Every row held at
+every crossing. The worst figures there are these:
+
+| Figure (bench)                  | Worst        | Crossing                        |
+|---------------------------------|--------------|---------------------------------|
+| peak after release (load_step)  | 1.956 V      | ss, 85 C, 3.15 V                |
+| undershoot (load_step)          | 167.0 mV     | ss, 85 C, 3.15 V                |
+| pm_fast (loops)                 | 87.1 deg     | tt, high passives               |
+| pm_boost (loops)                | 71.6 deg     | ff, 85 C, 3.45 V, high passives |
+| pm_slow (loops)                 | 69.7 deg     | ff_hot itself                   |
+| pm_floor (floor_loop)           | 56.7 deg     | ff, -40 C, 3.45 V               |
+| wake-up time (wakeup)           | 3.80 us      | ff, 85 C, 3.45 V, high passives |
+| peak_powerup (powerup)          | 1.920 V      | ff, 85 C, 3.45 V, high passives |
+| headroom (headroom)             | 124.8 mV     | ss, -40 C, low passives         |
 
 The load step and the wake-up at tt look as follows (tools/plots.py, which
-reruns the load_step and wakeup benches at tt on the schematic; the dashed line
-is 1.98 V).
+reruns the load_step and wakeup benches at tt on the extracted core; the dashed line is 1.98 V).
 
 ![Load step at tt](doc/load_step_tt.png)
 
@@ -113,15 +136,31 @@ is 1.98 V).
 
 ## 4. Design notes
 
-Quiescent current at tt is 220 uA: about 150 uA of bleed, 10 uA of divider,
-37 uA in the common-source stage, 7 uA in the floor's copy of MCUR, 6 uA in the
-op-amp and 9 uA in the bias. The floor is a current comparison, not a voltage
-clamp. A one-unit copy of MCUR, cascoded from a divider tap at 0.74 VOUT so
-that it sees about the Vsd of MCUR, feeds a one-unit replica of MCS with its
-gate on VREF_SS. When the copy carries more than the replica can sink, the
-excess sinks current from the op-amp's first-stage output (so the Miller
-capacitor stops charging) and pushes current into OG through a PMOS mirror,
-which needs no op-amp bias and therefore also works on a supply ramp.
+Quiescent current at tt is 221.8 uA (quiescent, extracted): about 144 uA of
+bleed, 10 uA of divider, 37 uA in the common-source stage, 7 uA in the floor's
+copy of MCUR, about 7 uA in the gate boost, 6 uA in the op-amp and 9 uA in the
+bias. The floor is a current comparison, not a voltage clamp. A one-unit copy of
+MCUR, cascoded from a divider tap at 0.74 VOUT so that it sees about the Vsd of
+MCUR, feeds a one-unit replica of MCS with its gate on VREF_SS. When the copy
+carries more than the replica can sink, the excess flows into five diode units
+(MYD) and is mirrored at 2/5 to sink current from the op-amp's first-stage
+output (so the Miller capacitor stops charging) and to push current into OG
+through a PMOS mirror, which needs no op-amp bias and therefore also works on a
+supply ramp. The push leaves the core on its own pin, OG_PUSH, joined to OG at
+the top level, so that the probe at OG breaks the floor's loops as well.
+
+The gate boost holds two drivers on G. Four NMOS units (MDN) sink from G with
+their gates on a diode (BN), four PMOS units (MUP) source into G with their
+gates on a diode (BP), each about 1.4 uA at rest, biased as copies of MCUR
+through OG so that they come up with MCUR on a wake-up. C_BN (0.65 pF) and
+C_BP (0.39 pF) couple the output into BN and BP. Below a few MHz the current
+through the capacitors flows into the diodes and is copied four times into G,
+above it the output moves the gates directly; either way a rise of VOUT pulls G
+down and a fall pushes it up, exponentially for large steps because the units
+sit in weak inversion. This local loop from VOUT to G damps both nodes (pm_fast
+rose from 58 to 90 deg at tt) and speeds G at the end of a release, where MP
+enters weak inversion. The capacitors' lower plates are the pin VOUT_AC, joined
+to VOUT at the top level, so that the loops bench can break the boost's loop.
 
 The block benches in benches/blocks/ run each leaf block alone at tt with
 ideal bench sources (`ngspice -b NAME_tb.sp` from that folder). Their main
@@ -134,38 +173,76 @@ figures, from the committed blocks, are these:
 | apareg_logic (logic_tb)   | EN thresholds 1.98 V and 1.41 V (570 mV hysteresis), EN to EN_INT 2.4 ns |
 
 Two deviations from the kit are made in simulation. The p-well junction of MP
-is entered as 1 pF of MIM from VOUT to VDD, because the kit's pw2dn diode
-gives ngspice wrong reverse currents here (doc/failures.rst). Wire loads
-between blocks are plain capacitors, as estimates of routing.
+is entered as 200 fF of MIM from VOUT to VDD, its capacitance at 1.5 V less
+what Magic extracts, because the kit's pw2dn diode gives ngspice a false
+operating point in this circuit with EN low (doc/failures.rst). Wire loads
+between blocks outside the drawn core are plain capacitors, as estimates of
+routing.
 
-The fast loop's return ratio at the CS_IN break peaks with a phase near
-180 degrees (it is printed as fast_peak_phase_deg); doc/design_review.rst
-explains why, and why the margin is read at the last falling crossing.
+The three loops are read in turn so that no return ratio has right-half-plane
+poles: the gate boost with the fast and slow loops opened for AC, the fast loop
+with the slow loop open, the slow loop with both others closed
+(doc/design_review.rst, section 2).
 
-## 5. Using the project
+## 5. Layout of the core
+
+apareg_core is drawn by layout/apareg_core.tcl, which places three parts
+(layout/part_pass.tcl, part_rows.tcl, part_divider.tcl) from the kit's Magic
+device generators and wires them. `make layout` writes build/layout/apareg_core.gds,
+which passes Magic's and the kit's KLayout DRC and netgen LVS
+(`signoff run signoff/apareg_core.toml`, SIGNOFF PASS with the planted CAS-tap
+fault caught). The core measures 228.0 x 98.3 um (22414 um2 by the sign-off's
+area figure), much of it routing channel that a later floorplan can close.
+
+![apareg_core layout](doc/core_layout.png)
+
+The parts are arranged as follows.
+
+| Part          | Arrangement |
+|---------------|-------------|
+| MP            | 56 fingers of 23.2 um in one row, gate contacted at the top and the gate bus outside the straps; p-well 47.3 x 26.3 um tapped to VOUT, deep n-well 49.4 x 28.3 um with its n-well ring on VDD, substrate ring on VSS |
+| rows          | MCUR and MSN as six units with MSN in the middle and dummies at both ends; MCS and MYS as five with MYS in the middle; floor devices, MPD and the gate boost beside them; C_G, C_BN and C_BP over the rows, C_ff at the divider's side |
+| divider       | 71 units in three rows of 27 places, every group centred on the array, dummies at the row ends; bleed beside the array, trim switches below |
+
+The load current crosses only MP's metal3 straps: 45.1 um wide over 16.6 um on
+VDD and 17.1 um wide over 48.5 um on VOUT, 1.50 mV at 10 mA from the drawn
+widths and 0.047 ohm/sq (printed by `make layout`). The divider senses VOUT at
+the pin on its own metal4 wire and the bleed has another, so neither carries the
+load current. The extraction's wiring capacitance (`make wiring`, on the
+extracted netlist) is 188 fF on G, 75 fF on FB, 639 fF on VOUT and VOUT_AC, and
+67 fF from G to VOUT. These exceed the plan's budgets of 60, 40, 300 and 50 fF,
+mostly inside drawn devices: MP's own contact stripes give 55 fF from G to VOUT
+and 46 fF from G to VDD, C_ff's plate edge 66 fF from FB to VOUT, and the
+p-well over DNW 149 fF from VOUT to VDD. Every row above holds with them.
+
+## 6. Using the project
 
 `signoff` is a tool the project needs: it is the project's sign-off, installed
 on the machine, and only its verdict SIGNOFF PASS is signed off. While any row
 stands in signoff/pending the verdict is SIGNOFF OPEN. The project also needs
-ngspice and the SKY130 kit under $PDK_ROOT.
+ngspice, Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT.
 
 Two commands do all of the set-up and the checks on a fresh machine:
 
 | Command      | What it does |
 |--------------|--------------|
 | `make`       | runs the whole regulator at typical (function, load_step, loops, quiescent, wakeup) and prints its figures |
-| `make check` | runs the tests (`python3 -m pytest -q tests`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+| `make check` | runs the tests (`python3 -m pytest -q tests`), draws the core (`make layout`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 
 `make gmid` writes the gm/ID tables of the 5 V devices (tt, ss_cold, ff_hot)
-into build/gmid, and `make crossings` runs the short benches at the crossings.
+into build/gmid, `make crossings` runs the short benches at the crossings,
+`make layout` draws the core and `make wiring` prints its extracted wiring
+capacitance. `$PYTHON_EXE tools/layout_plot.py` writes doc/core_layout.png
+from the drawn GDS.
 .ci/run installs what the checks use and calls `make check`.
 
 | Folder          | Contents |
 |-----------------|----------|
 | spice/          | one hand-written subcircuit a block, and the top level apareg.spice |
 | benches/        | ngspice benches of the rows, the trim and loop scripts; blocks/ holds the block benches |
-| signoff/        | the locked limits, the configuration and the pending list |
-| tools/          | gm/ID tables, the crossings runner |
+| layout/         | the Magic script of the drawn core and its three parts |
+| signoff/        | the locked limits, the regulator's and the core's configurations, the pending list |
+| tools/          | gm/ID tables, the crossings runner, wiring sums, plots |
 | tests/          | tests of the project's own measurement code; faults/ holds planted faults |
 | doc/            | design review and design failures |
 
