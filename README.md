@@ -84,8 +84,8 @@ ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
 | wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.51    | 3.75    | 2.01    |
 | peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.810   | 1.819   | 1.803   |
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
-| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | see CI | 0.39 | see CI |
-| untrimmed error at code 8 (trim, worst of 20) | reported | see CI | 0.96 | see CI |
+| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.38 | 0.39 | 0.43 |
+| untrimmed error at code 8 (trim, worst of 20) | reported | 0.97 | 0.96 | 1.01 |
 | model against transistors (model)        | ≤ 20 %     | pending: no model yet | | |
 
 The project's own rows cover findings of the design review (doc/design_review.rst):
@@ -103,8 +103,8 @@ The project's own rows cover findings of the design review (doc/design_review.rs
 | peak_powerup, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.896 | 1.868 | 1.907 |
 | trim_codes_rising, trim_table, trim_vref_low/high (trim_range) | see signoff/apareg.toml | tt only | | |
 
-The figures marked "see CI" are printed by `signoff run` in CI and were not
-run separately here. Figures not met, and parts not built, are listed in
+The trim figures are from `signoff run signoff/apareg.toml` on a clean clone
+(build/signoff/apareg/spec/values.csv). Figures not met, and parts not built, are listed in
 signoff/pending with their reasons.
 
 The crossings of the ranges (ss at -40 C with low passives, ss at 85 C and
