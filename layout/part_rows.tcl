@@ -241,7 +241,7 @@ proc apareg_layout::draw_rows {x y} {
     set gt_x    0.5                             ;# G riser
     set ogt_x   1.5                             ;# OG riser
 
-    # Boost pfets lead row P: MBP, MUP1 to MUP4, MBQ, MBS
+    # Boost pfets open row P: MBP, MUP1 to MUP4, MBQ, MBS
     set pring_x1 [expr {$ogt_x + 0.575}]
     set mbp_x   [expr {$pring_x1 + $tap + 0.5 + $hd(bb)}]
     set upitch  [expr {2.0 * $hv(bu)}]
@@ -261,7 +261,7 @@ proc apareg_layout::draw_rows {x y} {
     }
     set pd_x    [expr {$ncol(0) - $hv(cs) - $hv(pd)}]
 
-    # Boost nfets lead row N. The BN, BP and BM drains sit under the row P
+    # Boost nfets open row N. The BN, BP and BM drains sit under the row P
     # drains of the same nets, so the links between the rows run straight.
     set bpitch  [expr {2.0 * $hv(bn)}]
     set mbn_x   [expr {$mbp_x + $so(bb) - $so(bn)}]

@@ -225,13 +225,13 @@ def test_boost_margin_is_read_at_the_falling_crossing():
 
 
 def test_boost_rising_crossing_near_180_degrees_sets_the_margin():
-    # a lead of about 170 deg at the rising crossing: close to -1 from above
+    # a phase of about +170 deg at the rising crossing: close to -1 from above
     ratios = [r * complex(math.cos(math.radians(85)), math.sin(math.radians(85)))
               for r in band_pass(3.0, 0.1e6, 0.3e6, 100e6, 200e6)]
-    lead = phase_at_crossing(ratios, "rising")
-    assert lead > 150
+    advance = phase_at_crossing(ratios, "rising")
+    assert advance > 150
     figures = loopgain.margin(frequencies(), ratios, 170.0)
-    assert figures["pm_deg"] == pytest.approx(180 - lead, abs=0.1)
+    assert figures["pm_deg"] == pytest.approx(180 - advance, abs=0.1)
 
 
 def test_boost_with_a_swapped_sign_fails():
