@@ -88,13 +88,6 @@ def crossings(frequencies, ratios):
     return found
 
 
-def phase_between(ratios, index, share):
-    """Phase at a share of the way from point index to index + 1."""
-    below, above = phase_deg(ratios[index]), phase_deg(ratios[index + 1])
-    step = (above - below + 180.0) % 360.0 - 180.0
-    return below + share * step
-
-
 def unwrapped_phases(ratios):
     """Phase in degrees, continuous from the lowest frequency."""
     phases = [phase_deg(ratios[0])]

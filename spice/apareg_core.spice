@@ -62,9 +62,11 @@ xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=53.1
 * ------------------------------------------------------------------------------
 * Two small class-AB drivers on G whose gates BN and BP sit on diodes and are
 * coupled to the output by MIM capacitors on VOUT_AC (VOUT, split only for the
-* loop probe). Below about 1 MHz the diodes hold BN and BP, so the boost is a
-* constant few uA. Above it the output's movement reaches the gates: a rise
-* turns MDN on exponentially and MUP off, a fall the reverse. The boost closes
+* loop probe). At DC the boost is a constant few uA. Below the diodes' corners
+* (about 5 MHz) the capacitor current flows into the diodes and is copied four
+* times into G, about 4 pF from VOUT to G; above them the output moves the
+* gates directly. A rise turns MDN on, exponentially for large steps, and MUP
+* off, a fall the reverse. The boost closes
 * a local loop from VOUT to G around MP that damps the gate and output poles,
 * and its large-signal current speeds G on a release and on a load step.
 * Both bias legs copy MCUR through OG, so the boost comes up with MCUR on a

@@ -210,8 +210,9 @@ def band_pass(gain, zero, pole1, pole2, pole3):
 
 
 def phase_at_crossing(ratios, kind):
-    found = [c for c in loopgain.crossings(frequencies(), ratios) if c[1] == kind][-1]
-    return loopgain.phase_between(ratios, found[2], found[3])
+    _, _, index, share = [c for c in loopgain.crossings(frequencies(), ratios) if c[1] == kind][-1]
+    phases = loopgain.unwrapped_phases(ratios)
+    return phases[index] + share * (phases[index + 1] - phases[index])
 
 
 def test_boost_margin_is_read_at_the_falling_crossing():

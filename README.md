@@ -158,7 +158,8 @@ through the capacitors flows into the diodes and is copied four times into G,
 above it the output moves the gates directly; either way a rise of VOUT pulls G
 down and a fall pushes it up, exponentially for large steps because the units
 sit in weak inversion. This local loop from VOUT to G damps both nodes (pm_fast
-rose from 58 to 90 deg at tt) and speeds G at the end of a release, where MP
+at tt was 58.1 deg on the schematic without it and is 90.2 deg with it on the
+extracted core) and speeds G at the end of a release, where MP
 enters weak inversion. The capacitors' lower plates are the pin VOUT_AC, joined
 to VOUT at the top level, so that the loops bench can break the boost's loop.
 
