@@ -5,8 +5,9 @@
 """Trims one die by the production procedure and reports its output error.
 
 The output is read once at code 8, at 27 C, 3.3 V and no load, at the corner's
-process. The code comes from the designed 1/R table. The die is then run at
-the corner's supply and temperature at 0, 1 and 10 mA, with that code and
+process. The code comes from the production script (production/apareg_trim.py),
+which fails a die whose reading is outside the trim range. The die is then run
+at the corner's supply and temperature at 0, 1 and 10 mA, with that code and
 with code 8.
 
 Usage: trim.py            (a signoff command bench: SIGNOFF_HEADER,
@@ -18,16 +19,13 @@ import re
 import subprocess
 import sys
 
-TARGET_V = 1.800
+# production script, found from this file as signoff starts the bench at the root
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, os.pardir, "production"))
+from apareg_trim import NOMINAL_CODE, TARGET_V, ReadingError, choose_code
+
 TRIM_VDD_V = 3.3
 TRIM_TEMP_C = 27.0
-
-# divider units: upper leg 21, lower leg 35 fixed plus 15 of trim, a set bit
-# shorting its binary-weighted segment
-UPPER_UNITS = 21
-LOWER_UNITS_ALL_OPEN = 50
-CODES = range(16)
-NOMINAL_CODE = 8
 
 LOADS_A = (0.0, 1e-3, 10e-3)
 
@@ -44,23 +42,8 @@ class TrimError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Code table and choice
+# Error
 # ------------------------------------------------------------------------------
-
-def designed_gain(code):
-    """VOUT / VREF of the designed divider at a code."""
-    if code not in CODES:
-        raise TrimError(f"code {code} outside 0 to 15")
-    return 1.0 + UPPER_UNITS / (LOWER_UNITS_ALL_OPEN - code)
-
-
-def choose_code(vout_at_nominal, target=TARGET_V):
-    """The code whose designed gain brings the reading at code 8 nearest the target."""
-    if not vout_at_nominal > 0:
-        raise TrimError(f"reading at code {NOMINAL_CODE} is {vout_at_nominal}")
-    scale = vout_at_nominal / designed_gain(NOMINAL_CODE)
-    return min(CODES, key=lambda code: (abs(scale * designed_gain(code) - target), code))
-
 
 def error_pct(readings, target=TARGET_V):
     """Worst error of a set of readings from the target, in percent."""
@@ -189,7 +172,7 @@ def main():
         untrimmed = simulate(folder, "trim_untrimmed", deck(
             header, netlist, NOMINAL_CODE, LOADS_A, "{vdd}", "* corner supply and temperature"),
             len(LOADS_A))
-    except TrimError as error:
+    except (TrimError, ReadingError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"vout_read_v = {reading:.6f}")

@@ -16,6 +16,11 @@ import sys
 
 import trim
 
+# production script, found from this file as signoff starts the bench at the root
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, os.pardir, "production"))
+import apareg_trim
+
 CODE_STEP_S = 6e-6
 VREF_STEP_S = 20e-6
 VREF_SHIFTS = (0.95, 1.05)
@@ -82,10 +87,10 @@ def codes_rising(readings):
 
 def table_error_pct(readings):
     """Worst deviation of each code's output, relative to code 8, from the table."""
-    nominal = readings[trim.NOMINAL_CODE]
+    nominal = readings[apareg_trim.NOMINAL_CODE]
     worst = 0.0
     for code, value in enumerate(readings):
-        designed = trim.designed_gain(code) / trim.designed_gain(trim.NOMINAL_CODE)
+        designed = apareg_trim.gain(code) / apareg_trim.gain(apareg_trim.NOMINAL_CODE)
         worst = max(worst, abs(value / nominal / designed - 1) * 100.0)
     return worst
 
@@ -98,20 +103,20 @@ def main():
     except KeyError as missing:
         print(f"trim_range: {missing} is not set", file=sys.stderr)
         return 1
-    codes = list(trim.CODES)
+    codes = list(apareg_trim.CODES)
     vrefs = [1.2 * shift for shift in VREF_SHIFTS]
     try:
         sweep = trim.simulate(folder, "range_codes", deck(
             header, netlist, codes, [1.2] * len(codes), CODE_STEP_S,
             plateau_ends(len(codes), CODE_STEP_S)), len(codes))
         shifted = trim.simulate(folder, "range_read", deck(
-            header, netlist, [trim.NOMINAL_CODE] * 2, vrefs, VREF_STEP_S,
+            header, netlist, [apareg_trim.NOMINAL_CODE] * 2, vrefs, VREF_STEP_S,
             plateau_ends(2, VREF_STEP_S)), 2)
-        chosen = [trim.choose_code(value) for value in shifted]
+        chosen = [apareg_trim.choose_code(value) for value in shifted]
         trimmed = trim.simulate(folder, "range_check", deck(
             header, netlist, chosen, vrefs, VREF_STEP_S,
             plateau_ends(2, VREF_STEP_S)), 2)
-    except trim.TrimError as error:
+    except (trim.TrimError, apareg_trim.ReadingError) as error:
         print(f"trim_range: {error}", file=sys.stderr)
         return 1
     for code, value in enumerate(sweep):

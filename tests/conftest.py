@@ -5,5 +5,5 @@ import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-for folder in ("benches", "tools"):
+for folder in ("benches", "tools", "production", "model"):
     sys.path.insert(0, os.path.join(ROOT, folder))

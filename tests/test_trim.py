@@ -1,51 +1,65 @@
 # ==============================================================================
-# test_trim.py            code choice and error of benches/trim.py
+# test_trim.py            trim code choice and figures of the trim benches
 # ==============================================================================
 import pytest
 
+import apareg_trim
 import trim
 
 
 def test_code_eight_is_the_nominal_ratio():
-    assert trim.designed_gain(8) == pytest.approx(1.5)
-    assert 1.2 * trim.designed_gain(8) == pytest.approx(1.8)
+    assert apareg_trim.gain(8) == pytest.approx(1.5)
+    assert 1.2 * apareg_trim.gain(8) == pytest.approx(1.8)
 
 
 def test_higher_code_raises_the_output():
-    gains = [trim.designed_gain(code) for code in range(16)]
+    gains = [apareg_trim.gain(code) for code in range(16)]
     assert all(high > low for low, high in zip(gains, gains[1:]))
 
 
 def test_range_is_about_six_percent():
-    assert trim.designed_gain(0) / 1.5 - 1 == pytest.approx(-0.0533, abs=0.001)
-    assert trim.designed_gain(15) / 1.5 - 1 == pytest.approx(0.0667, abs=0.001)
+    assert apareg_trim.gain(0) / 1.5 - 1 == pytest.approx(-0.0533, abs=0.001)
+    assert apareg_trim.gain(15) / 1.5 - 1 == pytest.approx(0.0667, abs=0.001)
 
 
 def test_nominal_reading_keeps_code_eight():
-    assert trim.choose_code(1.800) == 8
+    assert apareg_trim.choose_code(1.800) == 8
 
 
 def test_low_reading_raises_the_code():
     # -3 %: 1.746 V needs 1.800 / 1.746 = 1.0309 of gain, which code 12 gives
     # (1 + 21/38) / 1.5 = 1.0351, against code 11 at 1.0256
-    assert trim.choose_code(1.746) == 12
+    assert apareg_trim.choose_code(1.746) == 12
 
 
 def test_high_reading_lowers_the_code():
     # +3 %: 1.854 V needs 0.9709, code 4 gives (1 + 21/46) / 1.5 = 0.9710
-    assert trim.choose_code(1.854) == 4
+    assert apareg_trim.choose_code(1.854) == 4
 
 
-def test_code_saturates_at_the_ends():
-    assert trim.choose_code(1.60) == 15
-    assert trim.choose_code(2.00) == 0
+def test_reading_beyond_the_ends_fails():
+    with pytest.raises(apareg_trim.ReadingError, match="outside the trim range"):
+        apareg_trim.choose_code(1.60)
+    with pytest.raises(apareg_trim.ReadingError, match="outside the trim range"):
+        apareg_trim.choose_code(2.00)
 
 
 def test_bad_reading_fails():
-    with pytest.raises(trim.TrimError):
-        trim.choose_code(0.0)
-    with pytest.raises(trim.TrimError):
-        trim.choose_code(float("nan"))
+    with pytest.raises(apareg_trim.ReadingError):
+        apareg_trim.choose_code(0.0)
+    with pytest.raises(apareg_trim.ReadingError):
+        apareg_trim.choose_code(float("nan"))
+
+
+def test_bench_fails_a_die_out_of_range(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "unused")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(trim, "simulate", lambda folder, name, text, count: [1.60] * count)
+    assert trim.main() == 1
+    captured = capsys.readouterr()
+    assert "outside the trim range" in captured.err
+    assert "code =" not in captured.out
 
 
 def test_error_is_the_worst_in_either_order():
@@ -90,7 +104,7 @@ import trim_range
 
 
 def designed_outputs(scale=1.2):
-    return [scale * trim.designed_gain(code) for code in range(16)]
+    return [scale * apareg_trim.gain(code) for code in range(16)]
 
 
 def test_designed_outputs_have_no_table_error():
