@@ -1,75 +1,481 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plots.py                datasheet plots of the load step and wake-up
+# plots.py                datasheet plots from sign-off runs
 # ==============================================================================
-"""Reruns the load_step and wakeup benches at tt and plots VOUT into doc/.
+"""Runs benches by signoff sim on the extracted core and plots them into doc/.
 
-Usage: plots.py [--out build/plots]
-Takes each deck as signoff sim wrote it, adds a wrdata of VOUT, reruns it in
-the same folder, and writes doc/load_step_tt.png and doc/wakeup_tt.png.
+Usage: plots.py [--out build/plots] [--only load_step,wakeup,loops,trim]
 """
 
 import argparse
+import csv
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
+import time
+import tomllib
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loopgain  # noqa: E402
 
-PLOTS = {
-    "load_step": ("doc/load_step_tt.png", (18e-6, 34e-6), "Load step 0-10-0 mA at 2 and 12 us, 100 ns edges, tt, extracted core"),
-    "wakeup": ("doc/wakeup_tt.png", (0, 22e-6), "Wake-up at 1 mA (1.8 kOhm), EN rising at 2 us, tt, extracted core"),
+CONFIG = "signoff/apareg.toml"
+LIMITS = "signoff/apareg.limits.toml"
+CORES = 2
+
+PARTS = ("load_step", "wakeup", "loops", "trim")
+
+WAVEFORMS = {
+    "load_step": ("doc/load_step_tt.png", (18e-6, 34e-6),
+                  "load_step, tt, extracted core: 0-10-0 mA at 2 and 12 us, 100 ns edges"),
+    "wakeup":    ("doc/wakeup_tt.png", (0, 22e-6),
+                  "wakeup, tt, extracted core: 1 mA (1.8 kOhm), EN rising at 2 us"),
 }
+PEAK_LIMIT_V = 1.98
+
+LOOPS_PNG = "doc/loop_gain_tt.png"
+LOOP_LOADS = (("0", "0 mA"), ("10m", "10 mA"))
+LOOP_CODE = "8"
+PM_AGREEMENT_DEG = 0.001
+
+TRIM_PNG = "doc/trim_error.png"
+TRIM_CORNERS = ("tt", "ss_cold", "ff_hot")
+TRIM_SAMPLES = 20
+TRIM_ROWS = ("untrimmed", "trim")
+
+PNG_SIZE_LIMIT = 120_000
+
+
+class PlotError(Exception):
+    """A run, file or line that gives no plot."""
+
+
+def pyplot():
+    # Imported only to draw, because the tests run where matplotlib is not
+    # installed (requirements.txt holds pytest alone).
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def signoff_sim(bench, folder, *options):
+    """One signoff sim of a bench into folder, its output kept in folder.log."""
+    command = ["signoff", "sim", CONFIG, bench, "-j", str(CORES), "--out", folder, *options]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise PlotError(f"cannot start signoff ({error})") from None
+    os.makedirs(os.path.dirname(folder), exist_ok=True)
+    with open(folder + ".log", "w") as handle:
+        handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise PlotError(f"signoff sim exited with {result.returncode} (see {folder}.log)")
+    check_extracted(folder)
+
+
+def check_extracted(folder):
+    # The titles claim the extracted core, so the netlist that signoff used
+    # must be Magic's and not the schematic.
+    path = os.path.join(folder, "netlists", "apareg_core.spice")
+    try:
+        with open(path) as handle:
+            first = handle.readline()
+    except OSError:
+        raise PlotError(f"{path}: no netlist of the core") from None
+    if "extracted" not in first:
+        raise PlotError(f"{path}: not an extracted netlist ({first.strip()!r})")
+
+
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                          re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise PlotError(f"not a number: {text!r}")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+PARAM_LINE = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+def deck_parameters(text):
+    """Each .param of a deck as its last assignment sets it, as ngspice takes it."""
+    found = {}
+    for line in text.splitlines():
+        match = PARAM_LINE.match(line.strip())
+        if match:
+            for name, value in ASSIGNMENT.findall(match.group(1)):
+                found[name.lower()] = value
+    return found
+
+
+def run_folder(runs, corner, wanted):
+    """The one run folder of a corner whose deck sets the wanted parameters."""
+    matches = []
+    for name in sorted(os.listdir(runs)):
+        if name != corner and not name.startswith(corner + "_"):
+            continue
+        path = os.path.join(runs, name, "run.sp")
+        try:
+            with open(path) as handle:
+                parameters = deck_parameters(handle.read())
+        except OSError:
+            raise PlotError(f"{path}: no deck") from None
+        if all(key in parameters and not parameters[key].startswith("{")
+               and math.isclose(spice_number(parameters[key]), spice_number(value),
+                                rel_tol=1e-9, abs_tol=1e-15)
+               for key, value in wanted.items()):
+            matches.append(os.path.join(runs, name))
+    if len(matches) != 1:
+        settings = " ".join(f"{key}={value}" for key, value in wanted.items())
+        raise PlotError(f"{runs}: {len(matches)} runs at {corner} {settings}, expected one")
+    return matches[0]
+
+
+# ------------------------------------------------------------------------------
+# Load step and wake-up
+# ------------------------------------------------------------------------------
+
+def read_waveform(path):
+    """Times and values of a two-column wrdata file."""
+    times, values = [], []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                try:
+                    if len(fields) != 2:
+                        raise ValueError
+                    moment, value = float(fields[0]), float(fields[1])
+                except ValueError:
+                    raise PlotError(f"{path}:{number}: unparsed line") from None
+                if times and moment < times[-1]:
+                    raise PlotError(f"{path}:{number}: time runs backwards")
+                times.append(moment)
+                values.append(value)
+    except OSError:
+        raise PlotError(f"{path}: no waveform") from None
+    if len(times) < 2:
+        raise PlotError(f"{path}: no waveform")
+    return times, values
+
+
+def window(times, values, start, stop):
+    """The points from start to stop, which the waveform must cover."""
+    if times[0] > start or times[-1] < stop:
+        raise PlotError(f"waveform spans {times[0]:.3g} to {times[-1]:.3g} s, "
+                        f"not {start:.3g} to {stop:.3g} s")
+    return [(moment, value) for moment, value in zip(times, values) if start <= moment <= stop]
 
 
 def waveform(bench, out):
+    """VOUT at tt, from signoff's own deck rerun with a wrdata added."""
     folder = os.path.join(out, bench)
-    subprocess.run(["signoff", "sim", "signoff/apareg.toml", bench, "--corner", "tt", "--out", folder],
-                   check=True, capture_output=True)
-    run_folder = os.path.join(folder, "spec", bench, "tt")
-    with open(os.path.join(run_folder, "run.sp")) as handle:
+    signoff_sim(bench, folder, "--corner", "tt", "--samples", "0")
+    runs = os.path.join(folder, "spec", bench, "tt")
+    with open(os.path.join(runs, "run.sp")) as handle:
         deck = handle.read()
+    if ".endc" not in deck:
+        raise PlotError(f"{runs}/run.sp: no control block")
     deck = deck.replace(".endc", "wrdata vout.txt v(vout)\n.endc", 1)
-    with open(os.path.join(run_folder, "plot.sp"), "w") as handle:
+    with open(os.path.join(runs, "plot.sp"), "w") as handle:
         handle.write(deck)
-    # the deck needs the ngspice settings that signoff keeps beside it
+
+    # signoff keeps the deck's ngspice settings beside the runs, not in them
     init = os.path.join(folder, "spice", ".spiceinit")
-    if os.path.exists(init):
-        shutil.copy(init, os.path.join(run_folder, ".spiceinit"))
-    subprocess.run(["ngspice", "-b", "plot.sp"], cwd=run_folder, check=True, capture_output=True)
-    times, values = [], []
-    with open(os.path.join(run_folder, "vout.txt")) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 2:
-                times.append(float(fields[0]))
-                values.append(float(fields[1]))
-    if not times:
-        raise RuntimeError(f"{bench}: no waveform written")
-    return times, values
+    if not os.path.exists(init):
+        raise PlotError(f"{init}: missing")
+    shutil.copy(init, os.path.join(runs, ".spiceinit"))
+    result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=runs, capture_output=True, text=True)
+    with open(os.path.join(runs, "plot.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise PlotError(f"ngspice exited with {result.returncode} (see {runs}/plot.log)")
+    return read_waveform(os.path.join(runs, "vout.txt"))
+
+
+def plot_waveform(bench, out):
+    png, (start, stop), title = WAVEFORMS[bench]
+    points = window(*waveform(bench, out), start, stop)
+    figure, axes = pyplot().subplots(figsize=(6, 3), dpi=100)
+    axes.plot([(moment - start) * 1e6 for moment, _ in points], [value for _, value in points],
+              linewidth=1)
+    axes.axhline(PEAK_LIMIT_V, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    save(figure, png, title)
+    peak = max(value for _, value in points)
+    print(f"{bench}: VOUT from {min(value for _, value in points):.4f} to {peak:.4f} V")
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def read_figures(path):
+    """The `name = number` lines of a bench's output, every line parsed."""
+    figures = {}
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                if not line.strip():
+                    continue
+                name, equals, value = line.partition("=")
+                try:
+                    if not equals:
+                        raise ValueError
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    raise PlotError(f"{path}:{number}: unparsed line") from None
+    except OSError:
+        raise PlotError(f"{path}: missing") from None
+    return figures
+
+
+def bode(ratios):
+    """Magnitude in dB and continuous phase in degrees of a return ratio."""
+    return [20 * math.log10(abs(ratio)) for ratio in ratios], loopgain.unwrapped_phases(ratios)
+
+
+def crossing_phase(frequencies, phases, crossing_hz):
+    """Phase at a frequency, interpolated on a logarithmic frequency axis."""
+    for index in range(len(frequencies) - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if low <= crossing_hz <= high:
+            share = math.log(crossing_hz / low) / math.log(high / low)
+            return phases[index] + share * (phases[index + 1] - phases[index])
+    raise PlotError(f"{crossing_hz:.4g} Hz is outside the sweep")
+
+
+def loop_curves(run):
+    """Fast and slow return ratios of one loops run, checked against its post."""
+    fast_frequencies, fast_ratios = loopgain.probe_ratio(run, "fast")
+    slow_frequencies, slow_ratios = loopgain.probe_ratio(run, "slow")
+    fast, slow = loopgain.loop_figures(fast_frequencies, fast_ratios, slow_frequencies, slow_ratios)
+    printed = read_figures(os.path.join(run, "post.log"))
+    curves = {}
+    for name, frequencies, ratios, figures in (("fast", fast_frequencies, fast_ratios, fast),
+                                               ("slow", slow_frequencies, slow_ratios, slow)):
+        key = f"pm_{name}_deg"
+        if key not in printed:
+            raise PlotError(f"{run}/post.log: no {key}")
+        if abs(printed[key] - figures["pm_deg"]) > PM_AGREEMENT_DEG:
+            raise PlotError(f"{run}: {key} is {figures['pm_deg']:.4f} here, {printed[key]} in post.log")
+        magnitude, phase = bode(ratios)
+        curves[name] = (frequencies, magnitude, phase, figures)
+    return curves
+
+
+def frequency_text(hertz):
+    if hertz >= 1e6:
+        return f"{hertz / 1e6:.3g} MHz"
+    return f"{hertz / 1e3:.3g} kHz"
+
+
+def plot_loops(out):
+    folder = os.path.join(out, "loops")
+    signoff_sim("loops", folder, "--corner", "tt", "--at",
+                "iload=" + ",".join(load for load, _ in LOOP_LOADS))
+    runs = os.path.join(folder, "spec", "loops")
+    curves = {load: loop_curves(run_folder(runs, "tt", {"iload": load, "code": LOOP_CODE}))
+              for load, _ in LOOP_LOADS}
+
+    title = "loops, tt, extracted core: fast and slow return ratios (Tian probes)"
+    plt = pyplot()
+    from matplotlib.ticker import MultipleLocator
+    figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
+    colours = {"fast": "tab:blue", "slow": "tab:orange"}
+    styles = {"0": "-", "10m": "--"}
+    for load, label in LOOP_LOADS:
+        for name, (frequencies, magnitude, phase, figures) in curves[load].items():
+            crossing = figures["crossing_hz"]
+            legend = f"{name}, {label}: {frequency_text(crossing)}, PM {figures['pm_deg']:.1f} deg"
+            style = dict(color=colours[name], linestyle=styles[load], linewidth=1)
+            magnitude_axes.plot(frequencies, magnitude, label=legend, **style)
+            phase_axes.plot(frequencies, phase, **style)
+            magnitude_axes.plot([crossing], [0.0], "o", color=colours[name], markersize=3)
+            phase_axes.plot([crossing], [crossing_phase(frequencies, phase, crossing)], "o",
+                            color=colours[name], markersize=3)
+            print(f"loops {name} {label}: crossover {frequency_text(crossing)}, "
+                  f"pm {figures['pm_deg']:.2f} deg, gain at {frequencies[0]:.0f} Hz {magnitude[0]:.1f} dB")
+    magnitude_axes.axhline(0, color="black", linewidth=0.8)
+    phase_axes.axhline(-180, color="grey", linestyle=":", linewidth=0.8)
+    magnitude_axes.set_xscale("log")
+    magnitude_axes.set_ylabel("|T| (dB)")
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.yaxis.set_major_locator(MultipleLocator(90))
+    phase_axes.set_xlabel("frequency (Hz)")
+    magnitude_axes.set_title(title, fontsize=9)
+    magnitude_axes.legend(fontsize=7)
+    for axes in (magnitude_axes, phase_axes):
+        axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    save(figure, LOOPS_PNG, title)
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+SAMPLE_WHERE = re.compile(r"^(\S+) sample (\d+)$")
+
+
+def read_trim_values(path, corners, samples):
+    """Per-sample errors as {corner: {row: [sample 1, 2, ...]}} from values.csv."""
+    found = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                raise PlotError(f"{path}: no row, where, value and unit columns")
+            for number, entry in enumerate(reader, 2):
+                if entry["row"] not in TRIM_ROWS:
+                    continue
+                match = SAMPLE_WHERE.match(entry["where"] or "")
+                if not match or entry["unit"] != "%":
+                    raise PlotError(f"{path}:{number}: unparsed line")
+                try:
+                    value = float(entry["value"])
+                except (TypeError, ValueError):
+                    raise PlotError(f"{path}:{number}: unparsed value") from None
+                if not math.isfinite(value) or value < 0:
+                    raise PlotError(f"{path}:{number}: error of {value} %")
+                key = (match.group(1), entry["row"], int(match.group(2)))
+                if key in found:
+                    raise PlotError(f"{path}:{number}: second value for {key}")
+                found[key] = value
+    except OSError:
+        raise PlotError(f"{path}: missing") from None
+    expected = {(corner, row, sample) for corner in corners for row in TRIM_ROWS
+                for sample in range(1, samples + 1)}
+    missing = sorted(expected - set(found))
+    if missing:
+        raise PlotError(f"{path}: {len(missing)} figures missing, first {missing[0]}")
+    extra = sorted(set(found) - expected)
+    if extra:
+        raise PlotError(f"{path}: unexpected figure {extra[0]}")
+    return {corner: {row: [found[(corner, row, sample)] for sample in range(1, samples + 1)]
+                     for row in TRIM_ROWS} for corner in corners}
+
+
+def worst(values):
+    """Largest value and its sample number, counted from 1."""
+    index = max(range(len(values)), key=lambda i: values[i])
+    return values[index], index + 1
+
+
+def trim_limit():
+    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
+        limits = tomllib.load(handle)
+    rows = [row for row in limits.get("spec", []) if row.get("name") == "trim"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise PlotError(f"{LIMITS}: no limit of the trim row")
+    return float(rows[0]["max"])
+
+
+def plot_trim(out):
+    limit = trim_limit()
+    folder = os.path.join(out, "trim")
+    signoff_sim("trim", folder, "--corner", ",".join(TRIM_CORNERS),
+                "--samples", str(TRIM_SAMPLES))
+    errors = read_trim_values(os.path.join(folder, "spec", "values.csv"), TRIM_CORNERS, TRIM_SAMPLES)
+    draw_trim(errors, limit)
+
+
+def draw_trim(errors, limit):
+    title = (f"trim, {TRIM_SAMPLES} mismatch samples, extracted core: "
+             "error from 1.800 V, worst of 0, 1 and 10 mA")
+    figure, panels = pyplot().subplots(1, len(TRIM_CORNERS), sharey=True, figsize=(6, 3.2), dpi=100)
+    samples = list(range(1, TRIM_SAMPLES + 1))
+    for axes, corner in zip(panels, TRIM_CORNERS):
+        untrimmed, trimmed = errors[corner]["untrimmed"], errors[corner]["trim"]
+        axes.plot(samples, untrimmed, "o", markersize=4, markerfacecolor="none",
+                  color="tab:grey", label="code 8")
+        axes.plot(samples, trimmed, "o", markersize=3, color="tab:blue", label="trimmed")
+        axes.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8,
+                     label=f"specification, {limit:g} %")
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("sample")
+        axes.set_xticks([1, *range(5, TRIM_SAMPLES + 1, 5)])
+        axes.grid(True, linewidth=0.3)
+        for row, text in (("untrimmed", "code 8"), ("trim", "trimmed")):
+            value, sample = worst(errors[corner][row])
+            print(f"trim {corner}: worst {text} {value:.3f} % (sample {sample})")
+    panels[0].set_ylabel("|VOUT error| (%)")
+    panels[0].set_ylim(bottom=0)
+    figure.suptitle(title, fontsize=9)
+    figure.legend(*panels[0].get_legend_handles_labels(), loc="lower center", ncol=3, fontsize=7,
+                  frameon=False)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, TRIM_PNG, title)
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+def save(figure, png, title):
+    path = os.path.join(ROOT, png)
+    figure.savefig(path, metadata={"Title": title, "Software": "tools/plots.py"})
+    pyplot().close(figure)
+    size = os.path.getsize(path)
+    if size > PNG_SIZE_LIMIT:
+        raise PlotError(f"{png}: {size} bytes, over {PNG_SIZE_LIMIT}")
+    print(f"{png}: {size} bytes")
+
+
+def parts(text):
+    chosen = [part.strip() for part in text.split(",") if part.strip()]
+    unknown = [part for part in chosen if part not in PARTS]
+    if unknown or not chosen:
+        raise argparse.ArgumentTypeError(f"choose from {','.join(PARTS)}")
+    return chosen
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default="build/plots")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "plots"))
+    parser.add_argument("--only", type=parts, default=list(PARTS))
     args = parser.parse_args(argv)
-    for bench, (png, (start, stop), title) in PLOTS.items():
-        times, values = waveform(bench, args.out)
-        points = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
-        figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
-        axes.plot([(t - start) * 1e6 for t, _ in points], [v for _, v in points], linewidth=1)
-        axes.axhline(1.98, color="grey", linestyle="--", linewidth=0.8)
-        axes.set_xlabel("time (us)")
-        axes.set_ylabel("VOUT (V)")
-        axes.set_title(title, fontsize=9)
-        axes.grid(True, linewidth=0.3)
-        figure.tight_layout()
-        figure.savefig(png)
-        plt.close(figure)
-        print(png)
+    out = os.path.abspath(args.out)
+    failed = []
+    for part in PARTS:
+        if part not in args.only:
+            continue
+        start = time.monotonic()
+        try:
+            if part in WAVEFORMS:
+                plot_waveform(part, out)
+            elif part == "loops":
+                plot_loops(out)
+            else:
+                plot_trim(out)
+        except (PlotError, loopgain.LoopError, OSError) as error:
+            print(f"plots: {part}: {error}", file=sys.stderr)
+            failed.append(part)
+        print(f"{part}: {time.monotonic() - start:.0f} s")
+    if failed:
+        print(f"plots: failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,0 +1,218 @@
+# ==============================================================================
+# test_plots.py           readings and choices of tools/plots.py
+# ==============================================================================
+import argparse
+import cmath
+import os
+import shutil
+
+import pytest
+
+import plots
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+TRIM_VALUES = os.path.join(CASES, "trim_values.csv")
+LOOP_RUNS = os.path.join(CASES, "loops_runs")
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+# ------------------------------------------------------------------------------
+# Per-sample trim figures
+# ------------------------------------------------------------------------------
+
+def test_trim_values_by_corner_row_and_sample():
+    errors = plots.read_trim_values(TRIM_VALUES, ("tt", "ss_cold"), 2)
+    assert errors["tt"]["trim"] == [0.12, 0.38]
+    assert errors["tt"]["untrimmed"] == [0.91, 0.42]
+    assert errors["ss_cold"]["trim"] == [0.39, 0.05]
+    assert errors["ss_cold"]["untrimmed"] == [0.33, 0.96]
+
+
+def test_worst_sample_in_both_orders():
+    errors = plots.read_trim_values(TRIM_VALUES, ("tt", "ss_cold"), 2)
+    assert plots.worst(errors["tt"]["trim"]) == (0.38, 2)
+    assert plots.worst(errors["ss_cold"]["trim"]) == (0.39, 1)
+    assert plots.worst(errors["tt"]["untrimmed"]) == (0.91, 1)
+    assert plots.worst(errors["ss_cold"]["untrimmed"]) == (0.96, 2)
+
+
+def test_missing_sample_fails():
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_trim_values(TRIM_VALUES, ("tt", "ss_cold"), 3)
+
+
+def test_missing_corner_fails():
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_trim_values(TRIM_VALUES, ("tt", "ss_cold", "ff_hot"), 2)
+
+
+def test_unexpected_corner_fails():
+    with pytest.raises(plots.PlotError, match="unexpected"):
+        plots.read_trim_values(TRIM_VALUES, ("tt",), 2)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("trim,tt sample 2,0.38,", "trim,tt sample 2,0.3x8,"),
+    ("trim,tt sample 2,0.38,", "trim,tt sample 2,,"),
+    ("trim,tt sample 2,0.38,", "trim,tt sample 2,nan,"),
+    ("trim,tt sample 2,0.38,", "trim,tt sample 2,-0.38,"),
+    ("trim,tt sample 2,0.38,%", "trim,tt sample 2,0.38,mV"),
+    ("trim,tt sample 2,", "trim,tt,"),
+    ("trim,tt sample 2,0.38,", "trim,tt sample 1,0.38,"),
+    ("row,where,value", "row,place,value"),
+])
+def test_garbled_values_fail(tmp_path, old, new):
+    with open(TRIM_VALUES) as handle:
+        text = handle.read()
+    assert old in text
+    path = write(tmp_path, "values.csv", text.replace(old, new, 1))
+    with pytest.raises(plots.PlotError):
+        plots.read_trim_values(path, ("tt", "ss_cold"), 2)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_trim_values(str(tmp_path / "values.csv"), ("tt",), 1)
+
+
+# ------------------------------------------------------------------------------
+# Run folders and deck parameters
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("10m", 0.01), ("0.0", 0.0), ("100u", 1e-4), ("1meg", 1e6), ("2.5k", 2500.0),
+    ("1e-3", 1e-3), ("3.3v", 3.3), ("-4p", -4e-12),
+])
+def test_spice_numbers(text, value):
+    assert plots.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+def test_spice_number_garbled_fails():
+    with pytest.raises(plots.PlotError):
+        plots.spice_number("m10")
+
+
+def test_last_param_wins():
+    parameters = plots.deck_parameters(".param iload=10m\n.param iload = 0 code = 8\n.param iload=10m\n")
+    assert parameters == {"iload": "10m", "code": "8"}
+    assert plots.deck_parameters(".param iload=10m\n.param iload = 0\n")["iload"] == "0"
+
+
+def test_run_folder_by_load_and_code():
+    def pick(load, code):
+        return os.path.basename(plots.run_folder(LOOP_RUNS, "tt", {"iload": load, "code": code}))
+    assert pick("0", "8") == "tt_iload_0.0"
+    assert pick("10m", "8") == "tt_iload_10m"
+    assert pick("0", "0") == "tt_code_0_iload_0.0"
+
+
+def test_run_folder_absent_fails():
+    with pytest.raises(plots.PlotError, match="0 runs"):
+        plots.run_folder(LOOP_RUNS, "tt", {"iload": "1m", "code": "8"})
+    with pytest.raises(plots.PlotError, match="0 runs"):
+        plots.run_folder(LOOP_RUNS, "ss_cold", {"iload": "0", "code": "8"})
+
+
+def test_run_folder_twice_fails(tmp_path):
+    runs = tmp_path / "loops"
+    shutil.copytree(LOOP_RUNS, runs)
+    shutil.copytree(runs / "tt_iload_0.0", runs / "tt_iload_0")
+    with pytest.raises(plots.PlotError, match="2 runs"):
+        plots.run_folder(str(runs), "tt", {"iload": "0", "code": "8"})
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def test_waveform_read():
+    times, values = plots.read_waveform(os.path.join(CASES, "vout_wrdata.txt"))
+    assert times == [0.0, 1e-6, 2e-6]
+    assert values == [0.0, 1.799, 1.801]
+
+
+@pytest.mark.parametrize("text", [
+    "0 1.8\n1e-6 1.8x\n",
+    "0 1.8\n1e-6\n",
+    "0 1.8 1.9\n1e-6 1.8 1.9\n",
+    "1e-6 1.8\n0 1.8\n",
+    "0 1.8\n",
+    "",
+])
+def test_garbled_waveform_fails(tmp_path, text):
+    with pytest.raises(plots.PlotError):
+        plots.read_waveform(write(tmp_path, "vout.txt", text))
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no waveform"):
+        plots.read_waveform(str(tmp_path / "vout.txt"))
+
+
+def test_window_must_be_covered():
+    times, values = [0.0, 1.0, 2.0, 3.0], [1.0, 2.0, 3.0, 4.0]
+    assert plots.window(times, values, 1.0, 2.0) == [(1.0, 2.0), (2.0, 3.0)]
+    with pytest.raises(plots.PlotError):
+        plots.window(times, values, 1.0, 4.0)
+    with pytest.raises(plots.PlotError):
+        plots.window(times, values, -1.0, 2.0)
+
+
+# ------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------
+
+def test_bode_known_answer():
+    ratios = [2.0 + 0j, 10 * cmath.exp(-1j * cmath.pi / 2), 0.5 * cmath.exp(-1j * cmath.pi * 0.9)]
+    magnitude, phase = plots.bode(ratios)
+    assert magnitude == pytest.approx([6.0206, 20.0, -6.0206], abs=1e-3)
+    assert phase == pytest.approx([0.0, -90.0, -162.0], abs=1e-6)
+
+
+def test_bode_phase_stays_continuous_past_180():
+    ratios = [cmath.exp(-1j * cmath.pi * share) for share in (0.5, 0.9, 1.1, 1.6)]
+    assert plots.bode(ratios)[1] == pytest.approx([-90.0, -162.0, -198.0, -288.0], abs=1e-6)
+
+
+def test_crossing_phase_interpolates_on_log_frequency():
+    assert plots.crossing_phase([1e3, 1e5], [0.0, -90.0], 1e4) == pytest.approx(-45.0)
+    assert plots.crossing_phase([1e3, 1e4, 1e5], [0.0, -10.0, -90.0], 10 ** 4.5) == pytest.approx(-50.0)
+    with pytest.raises(plots.PlotError, match="outside"):
+        plots.crossing_phase([1e3, 1e5], [0.0, -90.0], 2e5)
+
+
+def test_printed_figures():
+    figures = plots.read_figures(os.path.join(CASES, "post.log"))
+    assert figures["pm_fast_deg"] == 90.199
+    assert figures["pm_slow_deg"] == 75.272
+
+
+@pytest.mark.parametrize("text", ["pm_fast_deg = 90.1\nloopgain: no data\n", "pm_fast_deg = ninety\n"])
+def test_garbled_figures_fail(tmp_path, text):
+    with pytest.raises(plots.PlotError, match="unparsed"):
+        plots.read_figures(write(tmp_path, "post.log", text))
+
+
+def test_missing_figures_fail(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_figures(str(tmp_path / "post.log"))
+
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+
+def test_only_takes_known_parts():
+    assert plots.parts("loops, trim") == ["loops", "trim"]
+    for text in ("loops,bode", ""):
+        with pytest.raises(argparse.ArgumentTypeError):
+            plots.parts(text)
+
+
+def test_trim_limit_is_the_specification_one():
+    assert plots.trim_limit() == 1.5
