@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function load_step loops quiescent wakeup
 
-.PHONY: all gmid layout wiring typical test check signoff pending crossings clean
+.PHONY: all gmid layout wiring typical test check signoff pending crossings datasheet plots clean
 
 # ------------------------------------------------------------------------------
 # Default: the whole regulator at typical
@@ -67,6 +67,19 @@ check: test layout signoff pending
 
 crossings:
 	$(PYTHON) tools/crossings.py --out build/crossings
+
+# ------------------------------------------------------------------------------
+# Datasheet figures outside CI
+# ------------------------------------------------------------------------------
+# line: line and load regulation and supply steps; model: the model and its
+# block runs, with the offset and trim budget, at the three corners
+
+datasheet: layout
+	$(SIGNOFF) sim datasheet/apareg_datasheet.toml line --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/line
+	$(SIGNOFF) sim datasheet/apareg_datasheet.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
+
+plots: layout
+	$(PYTHON) tools/plots.py --out build/plots
 
 clean:
 	rm -rf build

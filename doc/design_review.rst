@@ -62,7 +62,8 @@ schematic runs named in the README.
      - A model with one gate capacitance misses the undershoot by 65 %
      - medium
      - Two-node model with C_G0 and Cgs as separate parameters
-     - model_agreement (pending: the model is not built yet)
+     - model_agreement (model bench: 3.0 % at tt, 4.6 % and 3.4 % at
+       ss_cold and ff_hot, extracted core)
    * - R7
      - Headroom margin of 15 to 45 mV at ss_cold with the planned widths
      - medium
@@ -148,8 +149,9 @@ schematic runs named in the README.
      - A model with two end values of MP and a flat feedback cannot reach
        20 %
      - high
-     - Tables of Vgs and gate charge against current, and beta(s)
-     - model_agreement (pending: the model is not built yet)
+     - Tables of Id, Vgs and gate capacitance against current, and beta(s)
+       with the divider, C_ff and the capacitance on FB
+     - model_agreement (model bench, as R6)
    * - R16
      - The load path's resistance is invisible to a capacitance-only
        extraction
@@ -194,14 +196,21 @@ schematic runs named in the README.
      - Revision A: the planted bleed slip no longer fails a row, because the
        boost lifts pm_fast (estimated 68 deg with half the bleed)
      - medium
-     - The slip that must move the model's figure is chosen with the model
-     - pending (fault_bleed_slip)
+     - Confirmed with the model: half the bleed leaves the model's pm_fast at
+       82.2 deg and the transistor undershoot at 168.5 mV (tt), and even no
+       bleed leaves 66 deg, so no bleed slip can fail model_pm. The planted
+       slip draws the bleed in 0.35 um poly (a quarter of its current), which
+       the model's undershoot (221 mV) and the transistors' (209 mV at tt)
+       both fail
+     - bleed_slip (model_undershoot) and bleed_slip_transistors (undershoot)
    * - R23
      - Revision A: the model has no gate boost
      - medium
      - BN and BP go into the model as nodes with their diodes, capacitors,
        mirrors and exponential law
-     - pending (model_agreement, model_pm)
+     - model bench (BN and BP nodes, diode and mirror tables, coupling
+       scaled to the core's measured boost admittance); model_agreement,
+       model_pm
    * - R24
      - Revision A: a margin read at the last falling crossing passes a ratio
        that falls at -190 deg, rises at -170 deg and falls again at -100 deg

@@ -1,0 +1,120 @@
+* model devices: lone kit devices at the regulator's operating point
+* Each device is a copy of one unit of the core or op-amp, biased from sources
+* at the operating point that small_signal.sp found (op_vout, op_g, op_og,
+* op_vdd). Extracted netlists renumber their devices, so device quantities
+* come from these copies.
+
+* pass device, body on its source
+xmp     d_mp   g_mp   s_mp   s_mp  sky130_fd_pr__nfet_g5v0d10v5 w=1300 l=0.5 nf=56
++       ad=377 as=377 pd=2632 ps=2632
+vmpd    d_mp   0      {op_vdd}
+vmps    s_mp   0      {op_vout}
+vmpg    g_mp   s_mp   0.9
+
+* one unit of MCS, drain on G
+xcs     d_cs   g_cs   0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
++       ad=0.65 as=0.65 pd=5.08 ps=5.08
+vcsd    d_cs   0      {op_g}
+vcsg    g_cs   0      1.2
+
+* one unit of MCUR, drain on G
+xcur    d_cur  g_cur  s_cur  s_cur sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
+vcurs   s_cur  0      {op_vdd}
+vcurd   d_cur  0      {op_g}
+vcurg   g_cur  0      {op_og}
+
+* gate boost: bias legs on OG, NMOS and PMOS diode and one mirror unit each
+xbp     bn     g_b    s_b    s_b   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn     bn     bn     0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+vbs     s_b    0      {op_vdd}
+vbg     g_b    0      {op_og}
+xdn     d_dn   g_dn   0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdnd    d_dn   0      {op_g}
+vdng    g_dn   0      0.7
+xup     d_up   g_up   s_up   s_up  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+vups    s_up   0      {op_vdd}
+vupd    d_up   0      {op_g}
+vupg    g_up   0      {op_vdd - 0.8}
+
+* boost capacitors alone
+xcbn    c_bn   0      sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbp    c_bp   0      sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+vcbn    c_bn   0      dc 0 ac 1
+vcbp    c_bp   0      dc 0 ac 1
+
+* op-amp Miller capacitor alone
+xcc     c_cc   0      sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
+vcc     c_cc   0      dc 0 ac 1
+
+* op-amp input and mirror units at 1 uA, source resistors at 1 uA
+xpair   0      0      s_pair s_pair sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+ipair   0      s_pair 1u
+xmir    d_mir  d_mir  0      0     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+imir    0      d_mir  1u
+
+* op-amp source and mirror resistors, two units a side
+xrs1    r_s    r_s1   0      sky130_fd_pr__res_high_po w=0.69 l=264
+xrs2    r_s1   0      0      sky130_fd_pr__res_high_po w=0.69 l=264
+vrs     r_s    0      0.25
+xrm1    r_m    r_m1   0      sky130_fd_pr__res_high_po w=0.69 l=105
+xrm2    r_m1   0      0      sky130_fd_pr__res_high_po w=0.69 l=105
+vrm     r_m    0      0.1
+
+.control
+set num_threads=1
+save all @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgb]
++ @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgd]
++ @m.xbn.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
++ @m.xup.msky130_fd_pr__pfet_g5v0d10v5[cgg]
++ @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xmir.msky130_fd_pr__nfet_g5v0d10v5[gm]
+
+* pass device: current and gate charge against Vgs
+dc vmpg 0.3 1.5 0.005
+let cgs_vout = -(@m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgs] + @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgb])
+wrdata mp.txt -i(vmpd) cgs_vout @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+
+* MCS and MCUR units against their gate
+dc vcsg 0.6 1.8 0.005
+wrdata mcs.txt -i(vcsd)
+dc vcurg 1.0 3.45 0.005
+wrdata mcur.txt i(vcurd)
+
+* boost mirror units against their gate
+dc vdng 0.3 1.3 0.005
+wrdata mdn.txt -i(vdnd) @m.xdn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+dc vupg 1.8 3.45 0.005
+wrdata mup.txt i(vupd) @m.xup.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+
+* operating point of the bias leg and the op-amp units
+op
+let bias_n = -i(vbs)
+let bias_bn = v(bn)
+let cgg_bn = @m.xbn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+let gm_pair = @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gm_mir = @m.xmir.msky130_fd_pr__nfet_g5v0d10v5[gm]
+echo "boost_bias_a = $&bias_n"
+echo "boost_bn_v = $&bias_bn"
+echo "gm_pair_s = $&gm_pair"
+let r_source = -0.25 / i(vrs)
+let r_mirror = -0.1 / i(vrm)
+echo "gm_mirror_s = $&gm_mir"
+echo "r_source_ohm = $&r_source"
+echo "r_mirror_ohm = $&r_mirror"
+
+* capacitors at 1 MHz
+ac lin 1 1meg 1meg
+let c_bn = -imag(i(vcbn)) / (2 * pi * 1e6)
+let c_bp = -imag(i(vcbp)) / (2 * pi * 1e6)
+echo "c_bn_f = $&c_bn"
+let c_cc = -imag(i(vcc)) / (2 * pi * 1e6)
+echo "c_bp_f = $&c_bp"
+echo "c_cc_f = $&c_cc"
+.endc
+.end

@@ -1,0 +1,111 @@
+* model small signal: node admittances of the regulator at its operating point
+* The three loops are opened for AC as in benches/loops.sp (1 MH in the loop,
+* 1 F to a rail), and each 1 F sits on a source, so that CS_IN, OG and VOUT_AC
+* can also be driven. Currents are injected at G, VOUT and FB in turn; the
+* three runs give the nodal matrix that benches/model.py inverts.
+
+.include spice/apareg.spice
+.param code = 8
+
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac  apareg_open
+cload   vout    0 10p
+iload   vout    0 dc {iload}
+
+vsup    vdd_src 0 {vdd}
+rsup    vdd_src vdd_pin 1
+vref    vref_src 0 1.2
+rref    vref_src vref 10k
+een     en_src  0 vdd_pin 0 1
+ren     en_src  en 1k
+
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+etr0    trim0_src 0 vdd_pin 0 {bit0}
+etr1    trim1_src 0 vdd_pin 0 {bit1}
+etr2    trim2_src 0 vdd_pin 0 {bit2}
+etr3    trim3_src 0 vdd_pin 0 {bit3}
+rtr0    trim0_src trim0 1k
+rtr1    trim1_src trim1 1k
+rtr2    trim2_src trim2 1k
+rtr3    trim3_src trim3 1k
+
+* openings, each far side on a drive source
+lfast   fb      cs_in   1e6
+cfast   cs_in   cs_drv  1
+vcs     cs_drv  0       dc 0 ac 0
+lslow   og_amp  og_cs   1e6
+cslow   og_cs   og_drv  1
+vog     og_drv  vdd_pin dc 0 ac 0
+lboost  vout    vout_ac 1e6
+cboost  vout_ac ac_drv  1
+vac     ac_drv  0       dc 0 ac 0
+
+* injections
+ig      0 xdut.g  dc 0 ac 0
+io      0 vout    dc 0 ac 0
+ifb     0 fb      dc 0 ac 0
+
+.nodeset v(vout)=1.8 v(fb)=1.2 v(cs_in)=1.2
+
+.control
+set num_threads=1
+op
+let op_fb_error = abs(v(fb) - v(xdut.vref_ss))
+if op_fb_error gt 0.02
+  echo "model: operating point does not regulate, FB off VREF_SS by $&op_fb_error V"
+  quit 1
+end
+let op_vout = v(vout)
+let op_g = v(xdut.g)
+let op_fb = v(fb)
+let op_og = v(og_cs)
+let op_vdd = v(vdd_pin)
+let op_vref_ss = v(xdut.vref_ss)
+let op_isup = -i(vsup)
+echo "op_vout = $&op_vout"
+echo "op_g = $&op_g"
+echo "op_fb = $&op_fb"
+echo "op_og = $&op_og"
+echo "op_vdd = $&op_vdd"
+echo "op_vref_ss = $&op_vref_ss"
+echo "op_isup = $&op_isup"
+
+* nodal matrix: unit currents into G, VOUT and FB
+alter ig acmag=1
+ac dec 10 1k 1g
+wrdata inject_g.txt v(xdut.g) v(vout) v(fb) v(og_amp)
+alter ig acmag=0
+alter io acmag=1
+ac dec 10 1k 1g
+wrdata inject_vout.txt v(xdut.g) v(vout) v(fb) v(og_amp)
+alter io acmag=0
+alter ifb acmag=1
+ac dec 10 1k 1g
+wrdata inject_fb.txt v(xdut.g) v(vout) v(fb) v(og_amp)
+alter ifb acmag=0
+
+* transconductances into G: CS_IN (MCS), OG (MCUR) and VOUT_AC (gate boost)
+alter vcs acmag=1
+ac dec 10 1k 1g
+wrdata drive_cs.txt v(xdut.g) v(vout) v(fb) v(og_amp) i(vcs)
+alter vcs acmag=0
+alter vog acmag=1
+ac dec 10 1k 1g
+wrdata drive_og.txt v(xdut.g) v(vout) v(fb) v(og_amp) i(vog)
+alter vog acmag=0
+alter vac acmag=1
+ac dec 10 1k 1g
+wrdata drive_boost.txt v(xdut.g) v(vout) v(fb) v(og_amp) i(vac)
+alter vac acmag=0
+
+* output at 10 mA, and the op-amp's tail current for its slew rate
+alter iload dc=10m
+op
+let op_vout_10ma = v(vout)
+let tail = @m.xdut.xamp.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xamp.xtail2.msky130_fd_pr__pfet_g5v0d10v5[id]
+echo "op_vout_10ma = $&op_vout_10ma"
+echo "opamp_tail_a = $&tail"
+.endc
+.end

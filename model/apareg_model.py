@@ -1,0 +1,374 @@
+# ==============================================================================
+# apareg_model.py         loop gains, load step and trim budget
+# ==============================================================================
+"""A behavioural model of apareg whose parameters come from block simulations.
+
+The fast loop is five nodes: G and VOUT coupled by MP's Cgs and gm, the
+divider tap FB behind R1 || C_ff, and the gate boost's nodes BN and BP on
+their diodes, coupled to VOUT by C_BN and C_BP and copied N times into G. The
+slow loop is the op-amp, an integrator with a second pole, on OG, which sets
+the current of MCUR. The load step integrates the same nodes in time with MP's
+current and gate charge, MCS, MCUR and the boost devices as tables.
+"""
+
+import bisect
+import math
+from dataclasses import dataclass, field
+
+NODES = ("g", "vout", "fb", "bn", "bp")
+G, VOUT, FB, BN, BP = range(5)
+
+
+class ModelError(Exception):
+    """Parameters or a result that the model cannot use."""
+
+
+# ------------------------------------------------------------------------------
+# Tables and linear algebra
+# ------------------------------------------------------------------------------
+
+class Table:
+    """y(x) by linear interpolation over a sweep, held flat past its ends."""
+
+    def __init__(self, xs, ys):
+        pairs = sorted(zip(xs, ys))
+        if len(pairs) < 2:
+            raise ModelError("a table needs at least two points")
+        self.xs = [x for x, _ in pairs]
+        self.ys = [y for _, y in pairs]
+        if any(b <= a for a, b in zip(self.xs, self.xs[1:])):
+            raise ModelError("a table's sweep must rise strictly")
+
+    def __call__(self, x):
+        index = min(max(bisect.bisect_right(self.xs, x) - 1, 0), len(self.xs) - 2)
+        x0, x1 = self.xs[index], self.xs[index + 1]
+        share = min(max((x - x0) / (x1 - x0), 0.0), 1.0)
+        return self.ys[index] + share * (self.ys[index + 1] - self.ys[index])
+
+    def slope(self, x):
+        """dy/dx at x from the parabola through the three nearest points."""
+        index = min(max(bisect.bisect_left(self.xs, x), 1), len(self.xs) - 2)
+        (x0, x1, x2), (y0, y1, y2) = self.xs[index - 1:index + 2], self.ys[index - 1:index + 2]
+        return (y0 * (2 * x - x1 - x2) / ((x0 - x1) * (x0 - x2))
+                + y1 * (2 * x - x0 - x2) / ((x1 - x0) * (x1 - x2))
+                + y2 * (2 * x - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+
+    def scaled(self, factor):
+        return Table(self.xs, [factor * y for y in self.ys])
+
+    def integral(self):
+        """The running integral of y over x, as a table on the same sweep."""
+        total, ys = 0.0, [0.0]
+        for index in range(1, len(self.xs)):
+            total += 0.5 * (self.ys[index] + self.ys[index - 1]) * (self.xs[index] - self.xs[index - 1])
+            ys.append(total)
+        return Table(self.xs, ys)
+
+    def inverse(self, y):
+        """x at which a rising table reaches y."""
+        if not self.ys[0] <= y <= self.ys[-1]:
+            raise ModelError(f"{y:.4g} lies outside the table ({self.ys[0]:.4g} to {self.ys[-1]:.4g})")
+        index = bisect.bisect_left(self.ys, y)
+        index = min(max(index, 1), len(self.ys) - 1)
+        y0, y1 = self.ys[index - 1], self.ys[index]
+        x0, x1 = self.xs[index - 1], self.xs[index]
+        return x0 + (y - y0) / (y1 - y0) * (x1 - x0) if y1 != y0 else x0
+
+
+def solve(matrix, vector):
+    """x of matrix . x = vector by Gaussian elimination with pivoting."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda i: abs(rows[i][column]))
+        if rows[pivot][column] == 0:
+            raise ModelError("singular nodal matrix")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for i in range(column + 1, size):
+            factor = rows[i][column] / rows[column][column]
+            for j in range(column, size + 1):
+                rows[i][j] -= factor * rows[column][j]
+    result = [0.0] * size
+    for i in reversed(range(size)):
+        known = sum(rows[i][j] * result[j] for j in range(i + 1, size))
+        result[i] = (rows[i][size] - known) / rows[i][i]
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Parameters:
+    # operating point
+    v_out: float
+    v_g: float
+    v_fb: float
+    v_og: float
+    # gate node: capacitance to AC ground and conductance (MCS, MCUR, boost)
+    c_g0: float
+    g_g: float
+    # pass device against Vgs, plus the coupling beyond its own Cgs
+    i_mp: Table
+    c_gs: Table
+    c_gs_wiring: float
+    # output node: capacitance to AC ground (10 pF load included) and
+    # conductance (bleed and MP's output conductance)
+    c_out: float
+    g_out: float
+    # feedback network: divider R1 and R2, C_ff across R1, C_FB on FB
+    g1: float
+    g2: float
+    c_ff: float
+    c_fb: float
+    # common-source stage (four units) and current source (five units)
+    i_cs: Table
+    i_cur: Table
+    # gate boost: coupling capacitors, node capacitance, bias current, the
+    # unit devices' current against gate voltage, mirror ratio
+    c_bn: float
+    c_bp: float
+    c_node_bn: float
+    c_node_bp: float
+    i_bias: float
+    v_bn: float
+    i_dn_unit: Table
+    i_up_unit: Table
+    vdd: float
+    mirror: int = 4
+    # op-amp: unity-gain frequency, second pole, slew rate
+    gbw_hz: float = 0.0
+    p2_hz: float = math.inf
+    slew_v_per_s: float = math.inf
+    notes: dict = field(default_factory=dict)
+
+    # derived operating point of the boost
+    @property
+    def v_gs(self):
+        return self.v_g - self.v_out
+
+    @property
+    def dn_scale(self):
+        """Diode current over mirror-unit current at BN (the units' Vds differ)."""
+        return self.i_bias / self.i_dn_unit(self.v_bn)
+
+    @property
+    def v_bp(self):
+        return self.vdd - self.i_up_unit.inverse(self.i_bias)
+
+    def i_up_diode(self, v_bp):
+        return self.i_up_unit(self.vdd - v_bp)
+
+    # small-signal values at the operating point
+    @property
+    def gm_mp(self):
+        return self.i_mp.slope(self.v_gs)
+
+    @property
+    def c_gs_total(self):
+        return self.c_gs(self.v_gs) + self.c_gs_wiring
+
+    @property
+    def gm_cs(self):
+        return self.i_cs.slope(self.v_fb)
+
+    @property
+    def gm_cur(self):
+        return -self.i_cur.slope(self.v_og)
+
+    @property
+    def gm_bn(self):
+        return self.dn_scale * self.i_dn_unit.slope(self.v_bn)
+
+    @property
+    def gm_dn(self):
+        return self.mirror * self.i_dn_unit.slope(self.v_bn)
+
+    @property
+    def gm_bp(self):
+        return self.i_up_unit.slope(self.vdd - self.v_bp)
+
+    @property
+    def gm_up(self):
+        return self.mirror * self.gm_bp
+
+
+# ------------------------------------------------------------------------------
+# Fast loop: nodal admittance matrix
+# ------------------------------------------------------------------------------
+
+def admittance(p, s, fast_closed=False):
+    """Nodal matrix of G, VOUT, FB, BN and BP at complex frequency s.
+
+    Currents into a node are positive on the right-hand side, so each row is
+    the sum of conductances and capacitances from that node, and a
+    transconductance from node j into node i enters as -gm at [i][j].
+    """
+    y = [[0j] * 5 for _ in range(5)]
+
+    def branch(a, b, admittance_ab):
+        y[a][a] += admittance_ab
+        y[b][b] += admittance_ab
+        y[a][b] -= admittance_ab
+        y[b][a] -= admittance_ab
+
+    def shunt(a, admittance_a):
+        y[a][a] += admittance_a
+
+    # gate node and pass device (source follower, body on VOUT)
+    shunt(G, p.g_g + s * p.c_g0)
+    branch(G, VOUT, s * p.c_gs_total)
+    y[VOUT][G] -= p.gm_mp
+    y[VOUT][VOUT] += p.gm_mp
+
+    # output node and feedback network
+    shunt(VOUT, p.g_out + s * p.c_out)
+    branch(VOUT, FB, p.g1 + s * p.c_ff)
+    shunt(FB, p.g2 + s * p.c_fb)
+
+    # gate boost: diodes at BN and BP, capacitors to VOUT, N-fold mirrors into G
+    shunt(BN, p.gm_bn + s * p.c_node_bn)
+    branch(BN, VOUT, s * p.c_bn)
+    shunt(BP, p.gm_bp + s * p.c_node_bp)
+    branch(BP, VOUT, s * p.c_bp)
+    y[G][BN] += p.gm_dn
+    y[G][BP] += p.gm_up
+
+    # MCS from FB into G when the fast loop is closed
+    if fast_closed:
+        y[G][FB] += p.gm_cs
+    return y
+
+
+def fast_return_ratio(p, frequency):
+    """Return ratio at the CS_IN break with OG held (slow loop open)."""
+    s = 2j * math.pi * frequency
+    currents = [0j] * 5
+    currents[G] = -p.gm_cs
+    voltages = solve(admittance(p, s), currents)
+    return -voltages[FB]
+
+
+def opamp_gain(p, frequency):
+    """OG over FB: an integrator at GBW with a second pole."""
+    s = 2j * math.pi * frequency
+    return 2 * math.pi * p.gbw_hz / (s * (1 + s / (2 * math.pi * p.p2_hz)))
+
+
+def slow_return_ratio(p, frequency):
+    """Return ratio at the OG break with the fast loop closed."""
+    s = 2j * math.pi * frequency
+    currents = [0j] * 5
+    currents[G] = -p.gm_cur
+    voltages = solve(admittance(p, s, fast_closed=True), currents)
+    return -opamp_gain(p, frequency) * voltages[FB]
+
+
+def frequencies(start=1e3, stop=1e9, per_decade=40):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def poles(p):
+    """The fast loop's two main poles, from the closed-form two-node estimate.
+
+    The gate integrator is f_u = beta . gm(MCS) / (2 pi C_G0); the second pole
+    is gm(MP) / (2 pi (C_out + Cgs (1 + C_out / C_G0))), without the boost.
+    """
+    beta_high = p.c_ff / (p.c_ff + p.c_fb)
+    unity = beta_high * p.gm_cs / (2 * math.pi * p.c_g0)
+    second = p.gm_mp / (2 * math.pi * (p.c_out + p.c_gs_total * (1 + p.c_out / p.c_g0)))
+    return unity, second
+
+
+# ------------------------------------------------------------------------------
+# Load step
+# ------------------------------------------------------------------------------
+
+def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s=20e-12):
+    """VOUT against time for a load step from the operating point, by RK4.
+
+    The states are the five nodes and OG, each as its move from the operating
+    point. Every device is a table less its value at the operating point, so
+    the model starts at rest.
+    """
+    v_bp0 = p.v_bp
+    rest = {
+        "mp": p.i_mp(p.v_gs), "cs": p.i_cs(p.v_fb), "cur": p.i_cur(p.v_og),
+        "dn": p.mirror * p.i_dn_unit(p.v_bn), "up": p.mirror * p.i_up_diode(v_bp0),
+    }
+
+    def load(time):
+        return step_a * min(max((time - start_s) / edge_s, 0.0), 1.0)
+
+    def derivative(time, state):
+        dg, dout, dfb, dbn, dbp, dog = state
+        v_gs = p.v_gs + dg - dout
+        i_mp = p.i_mp(v_gs) - rest["mp"]
+        i_cs = p.i_cs(p.v_fb + dfb) - rest["cs"]
+        i_cur = p.i_cur(p.v_og + dog) - rest["cur"]
+        i_dn = p.mirror * p.i_dn_unit(p.v_bn + dbn) - rest["dn"]
+        i_up = p.mirror * p.i_up_diode(v_bp0 + dbp) - rest["up"]
+        i_bn_diode = p.dn_scale * p.i_dn_unit(p.v_bn + dbn) - p.i_bias
+        i_bp_diode = p.i_up_diode(v_bp0 + dbp) - p.i_bias
+
+        currents = [
+            i_cur - i_cs + i_up - i_dn - p.g_g * dg,
+            i_mp - load(time) - p.g_out * dout - p.g1 * (dout - dfb),
+            p.g1 * (dout - dfb) - p.g2 * dfb,
+            -i_bn_diode,
+            i_bp_diode,
+        ]
+        c = p.c_gs(v_gs) + p.c_gs_wiring
+        capacitance = [
+            [p.c_g0 + c, -c, 0.0, 0.0, 0.0],
+            [-c, p.c_out + c + p.c_ff + p.c_bn + p.c_bp, -p.c_ff, -p.c_bn, -p.c_bp],
+            [0.0, -p.c_ff, p.c_fb + p.c_ff, 0.0, 0.0],
+            [0.0, -p.c_bn, 0.0, p.c_node_bn + p.c_bn, 0.0],
+            [0.0, -p.c_bp, 0.0, 0.0, p.c_node_bp + p.c_bp],
+        ]
+        rates = solve(capacitance, currents)
+
+        # op-amp: FB is its non-inverting input
+        og_rate = 2 * math.pi * p.gbw_hz * dfb
+        og_rate = max(-p.slew_v_per_s, min(p.slew_v_per_s, og_rate))
+        return rates + [og_rate]
+
+    state = [0.0] * 6
+    time = 0.0
+    times, vout = [0.0], [p.v_out]
+    while time < stop_s:
+        k1 = derivative(time, state)
+        k2 = derivative(time + dt_s / 2, [x + dt_s / 2 * k for x, k in zip(state, k1)])
+        k3 = derivative(time + dt_s / 2, [x + dt_s / 2 * k for x, k in zip(state, k2)])
+        k4 = derivative(time + dt_s, [x + dt_s * k for x, k in zip(state, k3)])
+        state = [x + dt_s / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4)]
+        time += dt_s
+        if any(math.isnan(x) or abs(x) > 10 for x in state):
+            raise ModelError(f"load step diverged at {time * 1e9:.1f} ns")
+        times.append(time)
+        vout.append(p.v_out + state[1])
+    return times, vout
+
+
+def undershoot(p, **step):
+    times, vout = load_step(p, **step)
+    return p.v_out - min(vout)
+
+
+def pass_device_table(p, currents_a):
+    """MP's Vgs and gate charge (from the operating point) at each current.
+
+    The load step draws this charge from G through the gate boost and MCUR
+    while MP moves up its Id(Vgs) law, so the table shows why end values of
+    gm and Cgs misstate the step.
+    """
+    vgs_of = Table(p.i_mp.ys, p.i_mp.xs)
+    charge = p.c_gs.integral()
+    rows = []
+    for current in currents_a:
+        v_gs = vgs_of(current)
+        q = charge(v_gs) - charge(p.v_gs) + p.c_gs_wiring * (v_gs - p.v_gs)
+        rows.append((current, v_gs, q, p.i_mp.slope(v_gs), p.c_gs(v_gs) + p.c_gs_wiring))
+    return rows

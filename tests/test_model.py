@@ -1,0 +1,232 @@
+# ==============================================================================
+# test_model.py           equations of the model and its bench's readers
+# ==============================================================================
+import math
+import os
+
+import pytest
+
+import apareg_model as model
+import trim_budget
+import model_bench as bench
+
+
+def linear(slope, x0=0.0, y0=0.0, span=2.0, points=401):
+    xs = [x0 - span + 2 * span * i / (points - 1) for i in range(points)]
+    return model.Table(xs, [y0 + slope * (x - x0) for x in xs])
+
+
+def parameters(**change):
+    """A plain source follower: no boost, no slow loop, simple round values."""
+    values = dict(
+        v_out=1.8, v_g=2.6, v_fb=1.2, v_og=2.3, vdd=3.3,
+        c_g0=1e-12, g_g=4e-6,
+        i_mp=linear(3e-3, x0=0.8, y0=0.15e-3), c_gs=linear(0.0, x0=0.8, y0=1e-12), c_gs_wiring=0.0,
+        c_out=10e-12, g_out=80e-6,
+        g1=1 / 60e3, g2=1 / 120e3, c_ff=1.5e-12, c_fb=0.2e-12,
+        i_cs=linear(170e-6, x0=1.2, y0=37e-6), i_cur=linear(-370e-6, x0=2.3, y0=37e-6),
+        c_bn=0.0, c_bp=0.0, c_node_bn=20e-15, c_node_bp=20e-15, i_bias=1e-6, v_bn=0.7,
+        i_dn_unit=model.Table([0.5, 0.7, 0.9], [0.1e-6, 1e-6, 10e-6]),
+        i_up_unit=model.Table([0.6, 0.8, 1.0], [0.1e-6, 1e-6, 10e-6]),
+        gbw_hz=240e3, p2_hz=10e6, slew_v_per_s=1.2e6,
+    )
+    values.update(change)
+    return model.Parameters(**values)
+
+
+# ------------------------------------------------------------------------------
+# Tables and algebra
+# ------------------------------------------------------------------------------
+
+def test_table_interpolates_and_holds_its_ends():
+    table = model.Table([0.0, 1.0, 2.0], [0.0, 10.0, 30.0])
+    assert table(0.5) == pytest.approx(5.0)
+    assert table(1.5) == pytest.approx(20.0)
+    assert table(-1.0) == pytest.approx(0.0)
+    assert table(3.0) == pytest.approx(30.0)
+
+
+def test_table_slope_is_exact_on_a_parabola():
+    xs = [0.1 * i for i in range(21)]
+    table = model.Table(xs, [x * x for x in xs])
+    assert table.slope(1.03) == pytest.approx(2.06, rel=1e-9)
+    assert table.slope(0.5) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_table_integral_and_inverse():
+    table = model.Table([0.0, 1.0, 2.0], [2.0, 2.0, 2.0])
+    assert table.integral()(1.5) == pytest.approx(3.0)
+    rising = model.Table([0.0, 1.0, 2.0], [0.0, 4.0, 5.0])
+    assert rising.inverse(4.5) == pytest.approx(1.5)
+    with pytest.raises(model.ModelError):
+        rising.inverse(6.0)
+
+
+def test_table_refuses_a_sweep_that_does_not_rise():
+    with pytest.raises(model.ModelError):
+        model.Table([0.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(model.ModelError):
+        model.Table([0.0], [1.0])
+
+
+def test_solve_known_answer_in_both_orders():
+    assert model.solve([[2.0, 1.0], [1.0, 3.0]], [3.0, 5.0]) == pytest.approx([0.8, 1.4])
+    assert model.solve([[1.0, 3.0], [2.0, 1.0]], [5.0, 3.0]) == pytest.approx([0.8, 1.4])
+    with pytest.raises(model.ModelError):
+        model.solve([[1.0, 2.0], [2.0, 4.0]], [1.0, 1.0])
+
+
+# ------------------------------------------------------------------------------
+# Loops
+# ------------------------------------------------------------------------------
+
+def test_fast_return_ratio_at_dc():
+    p = parameters()
+    divider = p.g1 * p.g2 / (p.g1 + p.g2)
+    beta = p.g1 / (p.g1 + p.g2)
+    expected = p.gm_cs / p.g_g * p.gm_mp / (p.gm_mp + p.g_out + divider) * beta
+    assert model.fast_return_ratio(p, 0.01).real == pytest.approx(expected, rel=1e-3)
+
+
+def test_fast_loop_is_an_integrator_on_the_gate_node():
+    # between the gate pole and p2 the ratio falls as beta A gm(MCS) / (2 pi f C),
+    # with C_gs bootstrapped by the follower's gain A
+    p = parameters(g_g=1e-9)
+    frequency = 300e3
+    s = 2j * math.pi * frequency
+    beta = (p.g1 + s * p.c_ff) / (p.g1 + p.g2 + s * (p.c_ff + p.c_fb))
+    follower = p.gm_mp / (p.gm_mp + p.g_out + p.g1 * p.g2 / (p.g1 + p.g2))
+    gate_c = p.c_g0 + p.c_gs_total * (1 - follower)
+    expected = abs(beta) * follower * p.gm_cs / (2 * math.pi * frequency * gate_c)
+    assert abs(model.fast_return_ratio(p, frequency)) == pytest.approx(expected, rel=0.02)
+
+
+def test_more_mcs_gain_costs_fast_margin():
+    import loopgain
+    sweep = model.frequencies()
+    low = parameters()
+    high = parameters(i_cs=linear(4 * 170e-6, x0=1.2, y0=37e-6))
+    pm = [loopgain.margin(sweep, [model.fast_return_ratio(p, f) for f in sweep], 0.0)["pm_deg"]
+          for p in (low, high)]
+    assert pm[1] < pm[0] - 10
+
+
+def test_slow_loop_sign_is_negative_feedback():
+    p = parameters()
+    ratio = model.slow_return_ratio(p, 1e3)
+    # an integrator with positive gain: phase near -90 deg at low frequency
+    assert math.degrees(math.atan2(ratio.imag, ratio.real)) == pytest.approx(-90, abs=20)
+
+
+# ------------------------------------------------------------------------------
+# Load step
+# ------------------------------------------------------------------------------
+
+def test_undershoot_of_a_follower_with_its_gate_held():
+    # G held by a huge C_G0 and no coupling: VOUT droops by I / (gm + g)
+    p = parameters(c_g0=1e-3, c_gs=linear(0.0, x0=0.8, y0=0.0), i_cs=linear(0.0, x0=1.2, y0=37e-6),
+                   i_cur=linear(0.0, x0=2.3, y0=37e-6), gbw_hz=0.0)
+    droop = model.undershoot(p, step_a=1e-3, stop_s=400e-9, dt_s=50e-12)
+    divider = p.g1 * p.g2 / (p.g1 + p.g2)
+    assert droop == pytest.approx(1e-3 / (p.gm_mp + p.g_out + divider), rel=0.02)
+
+
+def test_undershoot_grows_with_the_step():
+    p = parameters()
+    small = model.undershoot(p, step_a=1e-3, stop_s=600e-9, dt_s=50e-12)
+    large = model.undershoot(p, step_a=2e-3, stop_s=600e-9, dt_s=50e-12)
+    assert 0 < small < large
+
+
+def test_pass_device_table_reads_its_current_back():
+    p = parameters()
+    rows = model.pass_device_table(p, [0.15e-3, 1e-3])
+    assert rows[0][1] == pytest.approx(0.8, abs=1e-6)
+    assert rows[1][1] == pytest.approx(0.8 + 0.85e-3 / 3e-3, abs=1e-6)
+    assert rows[1][2] == pytest.approx(1e-12 * 0.85e-3 / 3e-3, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Trim budget
+# ------------------------------------------------------------------------------
+
+def test_expected_largest_known_answers():
+    assert trim_budget.expected_largest(1) == pytest.approx(math.sqrt(2 / math.pi), rel=1e-3)
+    assert trim_budget.expected_largest(20, "uniform") == pytest.approx(20 / 21)
+    assert 2.1 < trim_budget.expected_largest(20) < 2.2
+
+
+def test_divider_sigma_scales_with_the_unit():
+    one = trim_budget.sigma_divider_pct(0.01)
+    assert one == pytest.approx(100 * 21 / 63 * 0.01 * math.sqrt(1 / 21 + 1 / 42))
+    assert trim_budget.sigma_divider_pct(0.02) == pytest.approx(2 * one)
+
+
+def test_budget_takes_either_sign_of_the_shift():
+    common = dict(vref_v=1.2, sigma_offset_v=0.0, divider_sigma_pct=0.0, load_shift_v=0.0)
+    high = trim_budget.budget(vout_corner_v=1.818, vout_trim_v=1.800, **common)
+    low = trim_budget.budget(vout_corner_v=1.782, vout_trim_v=1.800, **common)
+    assert high["untrimmed_pct"] == pytest.approx(1.0)
+    assert low["untrimmed_pct"] == pytest.approx(1.0)
+    assert high["trimmed_pct"] == pytest.approx(low["trimmed_pct"])
+    assert high["drift_pct"] == pytest.approx(1.0)
+
+
+def test_offset_sigma_of_the_pair_alone():
+    amp = trim_budget.OpampMismatch(8, 4, 4, 4, 1e-6, 11e-6, 12e-6, 0.0, 0.0, 1e9, 1e9)
+    sigma, terms = amp.sigma_offset_v()
+    assert terms["pair_vth"] == pytest.approx(math.sqrt(2) * 12e-3 / math.sqrt(32))
+    # the mirror term is its gm over the pair's gm
+    assert terms["mirror_vth"] == pytest.approx(12 / 11 * math.sqrt(2) * 8.2e-3 / 4, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Bench readers
+# ------------------------------------------------------------------------------
+
+def test_figures_parse_and_fail():
+    assert bench.figures("a = 1.5\nb = -2e-3\n", ["a", "b"]) == {"a": 1.5, "b": -2e-3}
+    with pytest.raises(bench.BenchError):
+        bench.figures("a = 1.5\n", ["a", "b"])
+    with pytest.raises(bench.BenchError):
+        bench.figures("a = 1..5\n", ["a"])
+
+
+def test_nodal_matrix_recovers_a_known_network(tmp_path):
+    # G, VOUT and FB with known capacitances and conductances; the files hold
+    # the responses to unit currents, as small_signal.sp writes them
+    frequency = 1e6
+    w = 2 * math.pi * frequency
+    y = [[4e-6 + 1j * w * 2.5e-12, -1j * w * 1.5e-12, 0],
+         [-2.8e-3 - 1j * w * 1.5e-12, 3.0e-3 + 1j * w * 13.5e-12, -(1 / 60e3 + 1j * w * 1.6e-12)],
+         [0, -(1 / 60e3 + 1j * w * 1.6e-12), 1 / 40e3 + 1j * w * 1.8e-12]]
+    for column, name in enumerate(("inject_g", "inject_vout", "inject_fb", "drive_cs", "drive_og",
+                                   "drive_boost")):
+        if column < 3:
+            current = [1.0 if k == column else 0.0 for k in range(3)]
+            count = 4
+        else:
+            current = [-170e-6 if column == 3 else 0.0, 0.0, 0.0]
+            count = 5
+        voltages = model.solve(y, current)
+        lines = []
+        for sweep in (frequency, 2 * frequency):
+            fields = []
+            for value in list(voltages) + [0j] * (count - 3):
+                fields += [sweep, value.real, value.imag]
+            lines.append(" ".join(f"{v:.12e}" for v in fields))
+        (tmp_path / f"{name}.txt").write_text("\n".join(lines) + "\n")
+    actual, recovered, drives = bench.nodal_matrix(str(tmp_path), frequency)
+    assert actual == pytest.approx(frequency)
+    assert -recovered[0][1].imag / w == pytest.approx(1.5e-12, rel=1e-6)
+    assert -recovered[1][0].real == pytest.approx(2.8e-3, rel=1e-6)
+    assert -recovered[2][1].imag / w == pytest.approx(1.6e-12, rel=1e-6)
+    assert -drives["drive_cs"][0].real == pytest.approx(170e-6, rel=1e-6)
+
+
+def test_missing_block_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(str(tmp_path / "mp.txt"), 3)
+    (tmp_path / "mp.txt").write_text("0.1 1e-6 0.1\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(str(tmp_path / "mp.txt"), 3)
