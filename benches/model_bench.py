@@ -155,6 +155,7 @@ def parameters(op, folder, devices):
     w = omega_g * f_cap
 
     c_gv = -y_cap[0][1].imag / w
+    c_vg = -y_cap[1][0].imag / w
     c_gg = y_cap[0][0].imag / w
     c_vv = y_cap[1][1].imag / w
     c_ff = -y_cap[2][1].imag / w
@@ -183,6 +184,7 @@ def parameters(op, folder, devices):
         "boost": boost_low / (BOOST_MIRROR * (devices["c_bn_f"] + devices["c_bp_f"])),
     }
     c_gs = model.Table(devices["mp_vgs"], devices["mp_cgs"])
+    c_sg = model.Table(devices["mp_vgs"], devices["mp_csg"])
     up_unit = model.Table(devices["up_vsg"], devices["up_id"])
 
     gbw, p2, excess = opamp_fit(folder)
@@ -190,6 +192,7 @@ def parameters(op, folder, devices):
         v_out=op["op_vout"], v_g=op["op_g"], v_fb=op["op_fb"], v_og=op["op_og"], vdd=op["op_vdd"],
         c_g0=c_gg - c_gv, g_g=y_low[0][0].real,
         i_mp=mp_unit.scaled(scale["mp"]), c_gs=c_gs, c_gs_wiring=c_gv - c_gs(v_gs),
+        c_sg=c_sg, c_sg_wiring=c_vg - c_sg(v_gs),
         c_out=c_vv - c_gv - c_ff, g_out=y_low[1][1].real - gm_mp - g1,
         g1=g1, g2=g2, c_ff=c_ff, c_fb=c_fbfb - c_ff + c_cs_in,
         i_cs=cs_unit.scaled(scale["cs"]), i_cur=cur_unit.scaled(scale["cur"]),
@@ -206,14 +209,14 @@ def parameters(op, folder, devices):
 
 
 def device_tables(folder, op):
-    mp_vgs, (mp_id, mp_cgs, _) = read_columns(os.path.join(folder, "mp.txt"), 3)
+    mp_vgs, (mp_id, mp_cgs, mp_csg) = read_columns(os.path.join(folder, "mp.txt"), 3)
     cs_vgs, (cs_id,) = read_columns(os.path.join(folder, "mcs.txt"), 1)
     cur_vg, (cur_id,) = read_columns(os.path.join(folder, "mcur.txt"), 1)
     dn_vg, (dn_id, dn_cgg) = read_columns(os.path.join(folder, "mdn.txt"), 2)
     up_vg, (up_id, up_cgg) = read_columns(os.path.join(folder, "mup.txt"), 2)
     up_vsg = [op["op_vdd"] - v for v in up_vg]
     return {
-        "mp_vgs": mp_vgs, "mp_id": mp_id, "mp_cgs": mp_cgs,
+        "mp_vgs": mp_vgs, "mp_id": mp_id, "mp_cgs": mp_cgs, "mp_csg": mp_csg,
         "cs_vgs": cs_vgs, "cs_id": cs_id, "cur_vg": cur_vg, "cur_id": cur_id,
         "dn_vg": dn_vg, "dn_id": dn_id, "cgg_dn": model.Table(dn_vg, dn_cgg),
         "up_vsg": up_vsg, "up_id": up_id, "cgg_up": model.Table(up_vsg, up_cgg),
@@ -303,7 +306,8 @@ def main():
         return 1
 
     print_figures({
-        "c_g0_pf": 1e12 * p.c_g0, "c_gs_pf": 1e12 * p.c_gs_total, "c_out_pf": 1e12 * p.c_out,
+        "c_g0_pf": 1e12 * p.c_g0, "c_gs_pf": 1e12 * p.c_gs_total, "c_sg_pf": 1e12 * p.c_sg_total,
+        "c_out_pf": 1e12 * p.c_out,
         "c_ff_pf": 1e12 * p.c_ff, "c_fb_pf": 1e12 * p.c_fb,
         "r1_kohm": 1e-3 / p.g1, "r2_kohm": 1e-3 / p.g2,
         "gm_mp_ms": 1e3 * p.gm_mp, "gm_cs_us": 1e6 * p.gm_cs, "gm_cur_us": 1e6 * p.gm_cur,

@@ -62,7 +62,7 @@ schematic runs named in the README.
      - A model with one gate capacitance misses the undershoot by 65 %
      - medium
      - Two-node model with C_G0 and Cgs as separate parameters
-     - model_agreement (model bench: 3.0 % at tt, 4.6 % and 3.4 % at
+     - model_agreement (model bench: 3.3 % at tt, 4.9 % and 3.8 % at
        ss_cold and ff_hot, extracted core)
    * - R7
      - Headroom margin of 15 to 45 mV at ss_cold with the planned widths
@@ -197,8 +197,8 @@ schematic runs named in the README.
        boost lifts pm_fast (estimated 68 deg with half the bleed)
      - medium
      - Confirmed with the model: half the bleed leaves the model's pm_fast at
-       82.2 deg and the transistor undershoot at 168.5 mV (tt), and even no
-       bleed leaves 66 deg, so no bleed slip can fail model_pm. The planted
+       78.2 deg and the transistor undershoot at 168.5 mV (tt), and even no
+       bleed leaves 64.5 deg, so no bleed slip can fail model_pm. The planted
        slip draws the bleed in 0.35 um poly (a quarter of its current), which
        the model's undershoot (221 mV) and the transistors' (209 mV at tt)
        both fail

@@ -109,10 +109,14 @@ class Parameters:
     # gate node: capacitance to AC ground and conductance (MCS, MCUR, boost)
     c_g0: float
     g_g: float
-    # pass device against Vgs, plus the coupling beyond its own Cgs
+    # pass device against Vgs: current, the capacitance that G sees to VOUT
+    # (cgs + cgb), the one that VOUT sees to G (csg + cbg), and the wiring's
+    # share of each beyond the device
     i_mp: Table
     c_gs: Table
     c_gs_wiring: float
+    c_sg: Table
+    c_sg_wiring: float
     # output node: capacitance to AC ground (10 pF load included) and
     # conductance (bleed and MP's output conductance)
     c_out: float
@@ -170,6 +174,10 @@ class Parameters:
         return self.c_gs(self.v_gs) + self.c_gs_wiring
 
     @property
+    def c_sg_total(self):
+        return self.c_sg(self.v_gs) + self.c_sg_wiring
+
+    @property
     def gm_cs(self):
         return self.i_cs.slope(self.v_fb)
 
@@ -216,10 +224,13 @@ def admittance(p, s, fast_closed=False):
     def shunt(a, admittance_a):
         y[a][a] += admittance_a
 
-    # gate node and pass device (source follower, body on VOUT)
+    # gate node and pass device (source follower, body on VOUT); the gate
+    # couples to VOUT through cgs and VOUT back to the gate through csg
     shunt(G, p.g_g + s * p.c_g0)
-    branch(G, VOUT, s * p.c_gs_total)
-    y[VOUT][G] -= p.gm_mp
+    y[G][G] += s * p.c_gs_total
+    y[G][VOUT] -= s * p.c_gs_total
+    y[VOUT][VOUT] += s * p.c_gs_total
+    y[VOUT][G] -= p.gm_mp + s * p.c_sg_total
     y[VOUT][VOUT] += p.gm_mp
 
     # output node and feedback network
@@ -274,7 +285,8 @@ def poles(p):
     """The fast loop's two main poles, from the closed-form two-node estimate.
 
     The gate integrator is f_u = beta . gm(MCS) / (2 pi C_G0); the second pole
-    is gm(MP) / (2 pi (C_out + Cgs (1 + C_out / C_G0))), without the boost.
+    is gm(MP) / (2 pi (C_out + Cgs (1 + C_out / C_G0))), without the boost and
+    with the gate's coupling taken as reciprocal.
     """
     beta_high = p.c_ff / (p.c_ff + p.c_fb)
     unity = beta_high * p.gm_cs / (2 * math.pi * p.c_g0)
@@ -321,9 +333,10 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
             i_bp_diode,
         ]
         c = p.c_gs(v_gs) + p.c_gs_wiring
+        c_back = p.c_sg(v_gs) + p.c_sg_wiring
         capacitance = [
             [p.c_g0 + c, -c, 0.0, 0.0, 0.0],
-            [-c, p.c_out + c + p.c_ff + p.c_bn + p.c_bp, -p.c_ff, -p.c_bn, -p.c_bp],
+            [-c_back, p.c_out + c + p.c_ff + p.c_bn + p.c_bp, -p.c_ff, -p.c_bn, -p.c_bp],
             [0.0, -p.c_ff, p.c_fb + p.c_ff, 0.0, 0.0],
             [0.0, -p.c_bn, 0.0, p.c_node_bn + p.c_bn, 0.0],
             [0.0, -p.c_bp, 0.0, 0.0, p.c_node_bp + p.c_bp],

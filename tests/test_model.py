@@ -22,6 +22,7 @@ def parameters(**change):
         v_out=1.8, v_g=2.6, v_fb=1.2, v_og=2.3, vdd=3.3,
         c_g0=1e-12, g_g=4e-6,
         i_mp=linear(3e-3, x0=0.8, y0=0.15e-3), c_gs=linear(0.0, x0=0.8, y0=1e-12), c_gs_wiring=0.0,
+        c_sg=linear(0.0, x0=0.8, y0=1e-12), c_sg_wiring=0.0,
         c_out=10e-12, g_out=80e-6,
         g1=1 / 60e3, g2=1 / 120e3, c_ff=1.5e-12, c_fb=0.2e-12,
         i_cs=linear(170e-6, x0=1.2, y0=37e-6), i_cur=linear(-370e-6, x0=2.3, y0=37e-6),
@@ -124,7 +125,8 @@ def test_slow_loop_sign_is_negative_feedback():
 
 def test_undershoot_of_a_follower_with_its_gate_held():
     # G held by a huge C_G0 and no coupling: VOUT droops by I / (gm + g)
-    p = parameters(c_g0=1e-3, c_gs=linear(0.0, x0=0.8, y0=0.0), i_cs=linear(0.0, x0=1.2, y0=37e-6),
+    p = parameters(c_g0=1e-3, c_gs=linear(0.0, x0=0.8, y0=0.0), c_sg=linear(0.0, x0=0.8, y0=0.0),
+                   i_cs=linear(0.0, x0=1.2, y0=37e-6),
                    i_cur=linear(0.0, x0=2.3, y0=37e-6), gbw_hz=0.0)
     droop = model.undershoot(p, step_a=1e-3, stop_s=400e-9, dt_s=50e-12)
     divider = p.g1 * p.g2 / (p.g1 + p.g2)

@@ -70,15 +70,19 @@ vrm     r_m    0      0.1
 .control
 set num_threads=1
 save all @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgb]
++ @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[csg] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cbg]
 + @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgd]
 + @m.xbn.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 + @m.xup.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 + @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xmir.msky130_fd_pr__nfet_g5v0d10v5[gm]
 
-* pass device: current and gate charge against Vgs
+* pass device: current and gate charge against Vgs. The charge model is not
+* reciprocal: G sees cgs + cgb from VOUT, VOUT sees csg + cbg from G, and the
+* rest of a gate move couples to the drain.
 dc vmpg 0.3 1.5 0.005
 let cgs_vout = -(@m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgs] + @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgb])
-wrdata mp.txt -i(vmpd) cgs_vout @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+let csg_vout = -(@m.xmp.msky130_fd_pr__nfet_g5v0d10v5[csg] + @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cbg])
+wrdata mp.txt -i(vmpd) cgs_vout csg_vout
 
 * MCS and MCUR units against their gate
 dc vcsg 0.6 1.8 0.005

@@ -22,45 +22,13 @@ Every block is hand-written SPICE on the kit's devices (5 V transistors,
 res_high_po resistors, MIM capacitors) and runs in ngspice. The fast-loop core
 apareg_core is drawn by a Magic script (layout/) and passes DRC and LVS; every
 row of the regulator's sign-off runs on its capacitance-only extraction, with
-the op-amp, bias, soft-start and logic blocks as schematics.
+the op-amp, bias, soft-start and logic blocks as schematics. A Python model
+(model/) predicts the loops, the load step and the trim budget from block
+simulations. The datasheet is [doc/datasheet.rst](doc/datasheet.rst): ports,
+operating conditions, electrical characteristics, the trim procedure and the
+model.
 
-## 1. Block diagram
-
-```
- VDD ──┬──────────────────────────────────────────┬─────────────────────┐
-       │                                          │ drain               │ DNW
-  MCUR ┤◄─ OG ◄─ apareg_opamp ◄─ (+) FB            MP (body = VOUT)      │
-       │    ▲  ▲                ◄─ (-) VREF_SS     │ source              │
-       │    │  └─ LIM ◄── floor: copy of MCUR vs   │                     │
-       │    └──── push ◄─ replica of MCS at VREF_SS│                     │
- G ────┴──── C_G (MIM) ── MPD (EN_B) ──────────────┴──── VOUT ─┬─ bleed 12.5 kOhm
-       ├◄── gate boost: MDN (BN) and MUP (BP) ◄── C_BN, C_BP ◄──┤  (VOUT_AC)
-       │                                                       │
-  MCS ─┤◄── CS_IN ◄── FB ◄── divider 60k / 120k, C_ff, TRIM ◄──┘
- VSS ──┴───────────────────────────────────────────────────────────────────
- apareg_bias ─► VBP, VBN     apareg_softstart: VREF ─► VREF_SS     apareg_logic: EN, TRIM ─► EN_INT, EN_B, T0..T3
-```
-
-## 2. Ports
-
-The macro has the following ports. EN and TRIM are static levels of the 3.3 V
-domain.
-
-| Port      | Direction | Range               | Function                                              |
-|-----------|-----------|---------------------|-------------------------------------------------------|
-| VDD       | supply    | 3.15 to 3.45 V      | input supply                                          |
-| VSS       | ground    | 0 V                 | ground and substrate                                  |
-| VOUT      | output    | 1.800 V, 0 to 10 mA | regulated output, at most 10 pF                       |
-| VREF      | input     | 1.200 V             | reference, no DC load (tested behind 10 kOhm)         |
-| EN        | input     | 0 or VDD            | high: regulating; low: power-down                     |
-| TRIM[3:0] | input     | 0 or VDD            | output trim; code 8 gives 1.800 V, a higher code a higher VOUT |
-
-The trim code shorts binary-weighted segments at the grounded end of the lower
-leg, so VOUT = VREF x (1 + 21 / (50 - code)) in divider units: 1.704 V at code 0
-and 1.920 V at code 15. A die is trimmed by one reading of VOUT at code 8 (27 C,
-3.3 V, no load) and the code from that table (benches/trim.py, `choose_code`).
-
-## 3. Results
+## 1. Results
 
 The table gives each row of the specification as simulated with the core drawn
 and extracted (capacitance only) by `signoff sim signoff/apareg.toml BENCH
@@ -86,13 +54,15 @@ ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
 | trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.38 | 0.39 | 0.43 |
 | untrimmed error at code 8 (trim, worst of 20) | reported | 0.97 | 0.96 | 1.01 |
-| model against transistors (model)        | ≤ 20 %     | pending: no model yet | | |
+| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.3 | 4.9 (not a row) | 3.8 (not a row) |
 
 The project's own rows cover findings of the design review (doc/design_review.rst):
 
 | Row (bench)                                   | Limit     | tt    | ss_cold | ff_hot |
 |-----------------------------------------------|-----------|-------|---------|--------|
 | pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 75.7  | 75.9    | 76.6   |
+| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 94.3 | 91.6 (not a row) | 110.4 (not a row) |
+| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 132.9 | 106.9 (not a row) | 148.6 (not a row) |
 | pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 88.1  | 84.9    | 101.9  |
 | pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 93.2  | 90.4    | 109.3  |
 | pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 62.6 | 68.2  | 59.8   |
@@ -127,14 +97,54 @@ every crossing. The worst figures there are these:
 | peak_powerup (powerup)          | 1.920 V      | ff, 85 C, 3.45 V, high passives |
 | headroom (headroom)             | 124.8 mV     | ss, -40 C, low passives         |
 
-The load step and the wake-up at tt look as follows (tools/plots.py, which
-reruns the load_step and wakeup benches at tt on the extracted core; the dashed line is 1.98 V).
+The load step at tt looks as follows (tools/plots.py, which reruns the
+load_step bench at tt on the extracted core; the dashed line is 1.98 V). The
+datasheet has the wake-up, both loop gains and the trim error over the samples.
 
 ![Load step at tt](doc/load_step_tt.png)
+## 2. Using the project
 
-![Wake-up at tt](doc/wakeup_tt.png)
+`signoff` is a tool the project needs: it is the project's sign-off, installed
+on the machine, and only its verdict SIGNOFF PASS is signed off. While any row
+stands in signoff/pending the verdict is SIGNOFF OPEN. The project also needs
+ngspice, Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT.
 
-## 4. Design notes
+Two commands do all of the set-up and the checks on a fresh machine:
+
+| Command      | What it does |
+|--------------|--------------|
+| `make`       | runs the whole regulator at typical (function, load_step, loops, quiescent, wakeup) and prints its figures |
+| `make check` | runs the tests (`python3 -m pytest -q tests`), draws the core (`make layout`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+
+The datasheet's own figures come from `make datasheet` (the line bench and the
+model at three corners, by `signoff sim` on datasheet/apareg_datasheet.toml) and
+its plots from `make plots` (tools/plots.py). The production trim script is
+`production/apareg_trim.py VOUT_V` (datasheet, section 7).
+
+`make gmid` writes the gm/ID tables of the 5 V devices (tt, ss_cold, ff_hot)
+into build/gmid, `make crossings` runs the short benches at the crossings,
+`make layout` draws the core and `make wiring` prints its extracted wiring
+capacitance. `$PYTHON_EXE tools/layout_plot.py` writes doc/core_layout.png
+from the drawn GDS.
+.ci/run installs what the checks use and calls `make check`.
+
+| Folder          | Contents |
+|-----------------|----------|
+| spice/          | one hand-written subcircuit a block, and the top level apareg.spice |
+| benches/        | ngspice benches of the rows, the trim, loop and model scripts; blocks/ holds the block benches, model/ the model's block runs |
+| model/          | the Python model: loops, load step, offset and trim budget |
+| production/     | the production trim script |
+| datasheet/      | the configuration of the datasheet's own benches |
+| layout/         | the Magic script of the drawn core and its three parts |
+| signoff/        | the locked limits, the regulator's and the core's configurations, the pending list |
+| tools/          | gm/ID tables, the crossings runner, wiring sums, plots |
+| tests/          | tests of the project's own measurement code; faults/ holds planted faults |
+| doc/            | datasheet, design review and design failures |
+
+There is no synthesised logic: EN and TRIM act through transistor-level gates
+in apareg_logic, so the sign-off's items for RTL, its flow and a logic fault
+have nothing to judge.
+## 3. Design notes
 
 Quiescent current at tt is 221.8 uA (quiescent, extracted): about 144 uA of
 bleed, 10 uA of divider, 37 uA in the common-source stage, 7 uA in the floor's
@@ -184,8 +194,7 @@ The three loops are read in turn so that no return ratio has right-half-plane
 poles: the gate boost with the fast and slow loops opened for AC, the fast loop
 with the slow loop open, the slow loop with both others closed
 (doc/design_review.rst, section 2).
-
-## 5. Layout of the core
+## 4. Layout of the core
 
 apareg_core is drawn by layout/apareg_core.tcl, which places three parts
 (layout/part_pass.tcl, part_rows.tcl, part_divider.tcl) from the kit's Magic
@@ -215,38 +224,3 @@ extracted netlist) is 188 fF on G, 75 fF on FB, 639 fF on VOUT and VOUT_AC, and
 mostly inside drawn devices: MP's own contact stripes give 55 fF from G to VOUT
 and 46 fF from G to VDD, C_ff's plate edge 66 fF from FB to VOUT, and the
 p-well over DNW 149 fF from VOUT to VDD. Every row above holds with them.
-
-## 6. Using the project
-
-`signoff` is a tool the project needs: it is the project's sign-off, installed
-on the machine, and only its verdict SIGNOFF PASS is signed off. While any row
-stands in signoff/pending the verdict is SIGNOFF OPEN. The project also needs
-ngspice, Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT.
-
-Two commands do all of the set-up and the checks on a fresh machine:
-
-| Command      | What it does |
-|--------------|--------------|
-| `make`       | runs the whole regulator at typical (function, load_step, loops, quiescent, wakeup) and prints its figures |
-| `make check` | runs the tests (`python3 -m pytest -q tests`), draws the core (`make layout`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
-
-`make gmid` writes the gm/ID tables of the 5 V devices (tt, ss_cold, ff_hot)
-into build/gmid, `make crossings` runs the short benches at the crossings,
-`make layout` draws the core and `make wiring` prints its extracted wiring
-capacitance. `$PYTHON_EXE tools/layout_plot.py` writes doc/core_layout.png
-from the drawn GDS.
-.ci/run installs what the checks use and calls `make check`.
-
-| Folder          | Contents |
-|-----------------|----------|
-| spice/          | one hand-written subcircuit a block, and the top level apareg.spice |
-| benches/        | ngspice benches of the rows, the trim and loop scripts; blocks/ holds the block benches |
-| layout/         | the Magic script of the drawn core and its three parts |
-| signoff/        | the locked limits, the regulator's and the core's configurations, the pending list |
-| tools/          | gm/ID tables, the crossings runner, wiring sums, plots |
-| tests/          | tests of the project's own measurement code; faults/ holds planted faults |
-| doc/            | design review and design failures |
-
-There is no synthesised logic: EN and TRIM act through transistor-level gates
-in apareg_logic, so the sign-off's items for RTL, its flow and a logic fault
-have nothing to judge.
