@@ -341,6 +341,11 @@ TRIM_POINT = """.temp 27
 .control
 set num_threads=1
 op
+let op_fb_error = abs(v(fb) - v(xdut.vref_ss))
+if op_fb_error gt 0.02
+  echo "model: trim point does not regulate, FB off VREF_SS by $&op_fb_error V"
+  quit 1
+end
 let op_vout = v(vout)
 echo "op_vout = $&op_vout"
 .endc
