@@ -187,14 +187,14 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - loops, three corners
    * - Wake-up to 2 %
      - 1 mA, 10 samples
-     - 2.01
+     - 1.79
      - 2.51
      - 4.14
      - us
      - wakeup, three corners
    * - Output peak in wake-up
      - 1 mA, 10 samples
-     - 1.803
+     - 1.792
      - 1.810
      - 1.829
      - V
@@ -389,9 +389,9 @@ samples as follows.
 =============================== ========= ========= ========= ====
 Figure                          tt        ss_cold   ff_hot    Unit
 =============================== ========= ========= ========= ====
-Sigma of op-amp offset, model   6.17      6.51      5.88      mV
+Sigma of op-amp offset, model   6.20      6.54      5.91      mV
 Sigma of VOUT, model            0.52      0.55      0.49      %
-Untrimmed, worst of 20, model   1.16      1.21      1.15      %
+Untrimmed, worst of 20, model   1.16      1.21      1.16      %
 Untrimmed, worst of 20, trim    0.97      0.96      1.01      %
 Trimmed, worst of 20, model     0.39      0.39      0.42      %
 Trimmed, worst of 20, trim      0.38      0.39      0.43      %

@@ -51,13 +51,17 @@ vcbp    c_bp   0      dc 0 ac 1
 xcc     c_cc   0      sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
 vcc     c_cc   0      dc 0 ac 1
 
-* op-amp input and mirror units at 1 uA, source resistors at 1 uA
-xpair   0      0      s_pair s_pair sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
+* op-amp input and mirror units at 1 uA. Each sits as in the op-amp, with
+* its body I.R away from its source: the pair's body on the tail, 250 kOhm
+* above its source, the mirror's on VSS, 100 kOhm below its source.
+xpair   0      0      s_pair b_pair sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
 +       ad=2.32 as=2.32 pd=16.58 ps=16.58
 ipair   0      s_pair 1u
-xmir    d_mir  d_mir  0      0     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
+vpairb  b_pair s_pair 0.25
+xmir    d_mir  d_mir  s_mir  0     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
 +       ad=1.16 as=1.16 pd=8.58 ps=8.58
 imir    0      d_mir  1u
+vmirs   s_mir  0      0.1
 
 * op-amp source and mirror resistors, two units a side
 xrs1    r_s    r_s1   0      sky130_fd_pr__res_high_po w=0.69 l=264

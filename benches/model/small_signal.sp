@@ -2,34 +2,13 @@
 * The three loops are opened for AC as in benches/loops.sp (1 MH in the loop,
 * 1 F to a rail), and each 1 F sits on a source, so that CS_IN, OG and VOUT_AC
 * can also be driven. Currents are injected at G, VOUT and FB in turn; the
-* three runs give the nodal matrix that benches/model.py inverts.
+* three runs give the nodal matrix that benches/model_bench.py inverts.
 
 .include spice/apareg.spice
 .param code = 8
 
 xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac  apareg_open
-cload   vout    0 10p
-iload   vout    0 dc {iload}
-
-vsup    vdd_src 0 {vdd}
-rsup    vdd_src vdd_pin 1
-vref    vref_src 0 1.2
-rref    vref_src vref 10k
-een     en_src  0 vdd_pin 0 1
-ren     en_src  en 1k
-
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4) - 2*floor(code/8)}
-.param bit3 = {floor(code/8) - 2*floor(code/16)}
-etr0    trim0_src 0 vdd_pin 0 {bit0}
-etr1    trim1_src 0 vdd_pin 0 {bit1}
-etr2    trim2_src 0 vdd_pin 0 {bit2}
-etr3    trim3_src 0 vdd_pin 0 {bit3}
-rtr0    trim0_src trim0 1k
-rtr1    trim1_src trim1 1k
-rtr2    trim2_src trim2 1k
-rtr3    trim3_src trim3 1k
+.include benches/harness_open.inc
 
 * openings, each far side on a drive source
 lfast   fb      cs_in   1e6
