@@ -390,7 +390,7 @@ samples as follows.
 Figure                          tt        ss_cold   ff_hot    Unit
 =============================== ========= ========= ========= ====
 Sigma of op-amp offset, model   6.20      6.54      5.91      mV
-Sigma of VOUT, model            0.52      0.55      0.49      %
+Sigma of VOUT, model            0.52      0.55      0.50      %
 Untrimmed, worst of 20, model   1.16      1.21      1.16      %
 Untrimmed, worst of 20, trim    0.97      0.96      1.01      %
 Trimmed, worst of 20, model     0.39      0.39      0.42      %
