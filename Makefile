@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function load_step loops quiescent wakeup
 
-.PHONY: all gmid layout wiring typical test check signoff pending crossings datasheet plots clean
+.PHONY: all gmid layout wiring typical test check signoff pending crossings datasheet mismatch plots clean
 
 # ------------------------------------------------------------------------------
 # Default: the whole regulator at typical
@@ -71,12 +71,23 @@ crossings:
 # ------------------------------------------------------------------------------
 # Datasheet figures outside CI
 # ------------------------------------------------------------------------------
-# line: line and load regulation and supply steps; model: the model and its
-# block runs, with the offset and trim budget, at the three corners
+# line: line and load regulation and supply steps; psrr: supply rejection
+# curves; model: the model and its block runs, with the offset and trim
+# budget, at the three corners
 
 datasheet: layout
 	$(SIGNOFF) sim datasheet/apareg_datasheet.toml line --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/line
+	$(SIGNOFF) sim datasheet/apareg_datasheet.toml psrr --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/psrr
 	$(SIGNOFF) sim datasheet/apareg_datasheet.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
+
+# load step and the three loop margins over 10 fixed-seed mismatch samples at
+# each corner; signoff sim prints the range of every figure over the samples
+mismatch: layout
+	@mkdir -p build
+	$(SIGNOFF) sim datasheet/apareg_datasheet.toml load_step loops --corner tt,ss_cold,ff_hot \
+	  --samples 10 -j 4 --out build/mismatch > build/mismatch.log 2>&1 \
+	  || { tail -20 build/mismatch.log; exit 1; }
+	@grep " mismatch:" build/mismatch.log
 
 plots: layout
 	$(PYTHON) tools/plots.py --out build/plots

@@ -166,6 +166,14 @@ let band = 0.01 * (1800 + d_10ma_back)
 let outside = (abs(dev - d_10ma_back) gt band) * (time ge 73u) * (time le 82.9u)
 let settle_down_10ma = (vecmax(time * outside) - 73u) * 1e6
 
+* line_step: the largest move from the level before an edge, both loads
+let step_worst = rise_1ma
+foreach name fall_1ma rise_10ma fall_10ma
+  if $name > step_worst
+    let step_worst = $name
+  end
+end
+
 foreach name settle_up_1ma settle_down_1ma settle_up_10ma settle_down_10ma
   if $name < 0
     let $name = 0
@@ -190,5 +198,6 @@ echo "supply_step_10ma_rise_mv = $&rise_10ma"
 echo "supply_step_10ma_fall_mv = $&fall_10ma"
 echo "supply_step_10ma_settle_up_us = $&settle_up_10ma"
 echo "supply_step_10ma_settle_down_us = $&settle_down_10ma"
+echo "line_step_mv = $&step_worst"
 .endc
 .end

@@ -104,7 +104,7 @@ xmup3   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup4   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbp    BP     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcbp    BP     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ------------------------------------------------------------------------------
 * OG floor

@@ -1,53 +1,88 @@
 * ==============================================================================
-* apareg_opamp.spice        slow-loop Miller op-amp
+* apareg_opamp.spice        slow-loop Miller op-amp, output referenced to VDD
 * ==============================================================================
 
 .subckt apareg_opamp VDD VSS INP INN OUT LIM VBP VBN EN_INT EN_B
+
+* The second stage has its source on VDD and the Miller capacitor comes from
+* the first-stage output LIM, which a mirror on VDD loads. Above the first
+* stage's pole both LIM and OUT therefore follow VDD, and MCUR, whose gate is
+* OUT, keeps its source-gate voltage while the supply moves.
 
 * ---- tail ----
 xtail1  TAIL  VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ unit, 1 uA
 xtail2  TAIL  VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ vdsat 0.21 V (tt sweep, L = 2 um)
 
 * ---- input pair, bodies on the tail ----
-xinp    LIM   INP    SP    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID about 11 at 1 uA, 0.125 uA/um (tt, L = 4 um)
-xinn    MIR   INN    SN    TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 32 um2, 50 fF on FB, sigma 2 mV
+* Not degenerated: gm about 11 uS a side puts the slow loop's crossover near
+* 2 MHz, so the loop still corrects the output against supply ripple at 1 MHz
+* (psrr). Its sources sit about 1.1 V above the inputs, so the pair works from
+* 0 V inputs while the fold nodes stay under 1.3 V.
+xinp    FP    INP    TAIL  TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID about 11 at 1 uA (tt, L = 4 um)
+xinn    FN    INN    TAIL  TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 32 um2, 50 fF on FB, sigma 3 mV
 
-* 250 kOhm a side brings Gm/ID down to about 2.5 /V
-xrsp1   TAIL  SP1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
-xrsp2   SP1   SP     VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
-xrsn1   TAIL  SN1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
-xrsn2   SN1   SN     VSS   sky130_fd_pr__res_high_po    w=0.69 l=264
+* ---- folding sinks, 2 x 1 uA a side ----
+* Each unit sits on 200 kOhm, which cuts its gm to 3.6 uS, so a unit's
+* threshold mismatch moves the output current by under 4 nA (0.3 mV at the
+* input).
+xsp1    FP    VSN    RSP1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsp2    FP    VSN    RSP2  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsn1    FN    VSN    RSN1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsn2    FN    VSN    RSN2  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xrsp1   RSP1  VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200                                                 $ 200 kOhm
+xrsp2   RSP2  VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
+xrsn1   RSN1  VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
+xrsn2   RSN2  VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
 
-* ---- mirror load ----
-xmird   MIR   MIR    NM    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gm/ID 12, Vgs 0.92 V at 1 uA
-xmiro   LIM   MIR    NL    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ (tt sweep, L = 4 um)
+* ---- cascodes, 1 uA each ----
+* The cascode under INP drives LIM, so FB rising pulls LIM down, turns the
+* second stage on and raises OG, as the floor's sink on LIM does.
+xcasp   LIM   VCN    FP    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gm/ID 18, vdsat 0.07 V (tt, L = 1 um)
+xcasn   M     VCN    FN    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* 100 kOhm a side trims the mirror's share of offset. More, with larger mirror
-* devices, puts the mirror pole near 1 MHz, where the slow loop resonates with
-* the gate node of MP.
-xrnm1   NM    NM1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
-xrnm2   NM1   VSS    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
-xrnl1   NL    NL1    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
-xrnl2   NL1   VSS    VSS   sky130_fd_pr__res_high_po    w=0.69 l=105
+* ---- mirror on VDD, 200 kOhm each ----
+* Degenerated like the sinks. The diode node sits 1.5 V under VDD at ss_cold,
+* which leaves the cascode under it 0.3 V.
+xmird   M     M      RMD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmiro   LIM   M      RMO   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrmd    RMD   VDD    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
+xrmo    RMO   VDD    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
 
-* ---- second stage ----
-xcs     OUT   LIM    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ Vgs 1.07 V, gm/ID 6.5 at 4 uA (tt sweep, L = 8 um)
-xload1  OUT   VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 4 units, 4 uA
-xload2  OUT   VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xload3  OUT   VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xload4  OUT   VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* ---- sink and cascode bias, 1 uA stacked ----
+* The top diode matches the cascodes, so the fold nodes sit at VSN, about
+* 1.1 V at tt and 1.2 V at ss_cold.
+xbref   VCN   VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xbtop   VCN   VCN    VSN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xbdio   VSN   VSN    RB    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xrb     RB    VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
+
+* ---- second stage, source on VDD, 6 uA ----
+* gm about 58 uS against about 80 fF from OG to VSS and G: OG stays within
+* -29 dB of VDD at 1 MHz (psrr, tt). The load's gate is INN (VREF_SS), a
+* clean 1.2 V on VSS, as MCS and the floor's replica are biased: VBN and VSN
+* carry -35 dB of the supply at 1 MHz from the bias's PMOS mirror and would
+* move OG through the load. The load also ramps with the soft-start.
+xcs     OUT   LIM    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=18   l=2   nf=1 ad=5.22  as=5.22  pd=36.58 ps=36.58 $ gm/ID 9.6 at 0.33 uA/um (tt, L = 2 um)
+xload   OUT   INN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=2   nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 4.07 uA/um at 1.2 V, 3.3 to 4.7 over corners
 
 * ---- compensation ----
-* Cc is 1.6 pF rather than 2 pF so that 2 uA still slews 1 V/us at high
-* capacitance. Rz is about 1/gm of xcs and removes the right-half-plane zero.
-xrz     LIM   CZ     VSS   sky130_fd_pr__res_high_po    w=0.69 l=84                                                 $ 40 kOhm
-xcc     CZ    OUT    sky130_fd_pr__cap_mim_m3_1         w=28.1 l=28.1                                               $ 1.6 pF
+* Rz, about 2.5 times 1/gm of xcs, puts the Miller zero in the left half
+* plane near 2.7 MHz, and its lead holds the slow loop's margin at ff_hot,
+* where the loop crosses near 2.5 MHz. A larger Rz lifts OG's impedance, and
+* the floor's loop, which pushes into OG, crosses higher: with 60 kOhm and
+* 1.15 pF pm_floor fell to 32 deg. Rz and Cc were swept together against
+* pm_slow, pm_floor and psrr_1meg (doc/failures.rst, section 15).
+xrz     LIM   CZ     VSS   sky130_fd_pr__res_high_po    w=0.69 l=90                                                 $ 43 kOhm
+xcc     CZ    OUT    sky130_fd_pr__cap_mim_m3_1         w=26   l=26                                                 $ 1.35 pF
 
 * ---- power-down ----
-* The tail is grounded as well, because a floating tail keeps discharging
-* through the pair and the gate capacitance for milliseconds.
+* LIM is held at VDD with OUT, so the Miller capacitor keeps about its
+* running voltage and a wake-up does not have to recharge it. The tail is
+* grounded, because a floating tail keeps discharging through the pair and
+* the gate capacitance for milliseconds.
 xpdo    OUT   EN_INT VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xpdl    LIM   EN_B   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpda    LIM   EN_INT VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xpdt    TAIL  EN_B   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpdc    VCN   EN_B   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends apareg_opamp

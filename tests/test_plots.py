@@ -13,6 +13,8 @@ import plots
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 TRIM_VALUES = os.path.join(CASES, "trim_values.csv")
 LOOP_RUNS = os.path.join(CASES, "loops_runs")
+PSRR_CURVE = os.path.join(CASES, "psrr_curve.txt")
+PSRR_RUNS = os.path.join(CASES, "psrr_runs")
 
 
 def write(tmp_path, name, text):
@@ -204,11 +206,108 @@ def test_missing_figures_fail(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def test_psrr_curve_known_answer():
+    frequencies, values = plots.read_curve(PSRR_CURVE)
+    assert frequencies[0] == 100.0 and frequencies[-1] == 1e9
+    assert len(values) == 9
+    figures = plots.psrr_figures(frequencies, values)
+    assert figures["psrr_1k_db"] == pytest.approx(-60.0, abs=1e-9)
+    assert figures["psrr_1meg_db"] == pytest.approx(-30.0, abs=1e-9)
+    assert figures["psrr_worst_db"] == -12.0
+    assert figures["psrr_worst_hz"] == pytest.approx(3.16227766e6)
+
+
+def test_psrr_value_interpolates_on_log_frequency():
+    frequencies, values = plots.read_curve(PSRR_CURVE)
+    assert plots.value_at(frequencies, values, 10 ** 3.5) == pytest.approx(-50.0)
+    assert plots.value_at(frequencies, values, 10 ** 5.5) == pytest.approx(-25.0)
+    with pytest.raises(plots.PlotError, match="outside"):
+        plots.value_at(frequencies, values, 50.0)
+
+
+def test_psrr_worst_stays_in_band():
+    frequencies, values = plots.read_curve(PSRR_CURVE)
+    assert plots.highest(frequencies, values, 100.0, 1e9) == (0.0, 1e8)
+    assert plots.highest(frequencies, values, 100.0, 1e7) == (-12.0, pytest.approx(3.16227766e6))
+    edge = [*frequencies[:6], 1e7 * (1 - 1e-11)]
+    assert plots.highest(edge, [*values[:6], 5.0], 100.0, 1e7) == (5.0, edge[-1])
+    with pytest.raises(plots.PlotError, match="spans"):
+        plots.highest(frequencies[:6], values[:6], 100.0, 1e7)
+
+
+@pytest.mark.parametrize("loads", [("1m", "10m"), ("10m", "1m")])
+def test_psrr_loads_in_both_orders(loads):
+    curves = plots.psrr_curves(PSRR_RUNS, loads)
+    assert set(curves) == {"1m", "10m"}
+    light, heavy = curves["1m"][2], curves["10m"][2]
+    assert (light["psrr_1k_db"], light["psrr_worst_db"]) == (-44.0, 9.3)
+    assert light["psrr_worst_hz"] == 8.9125e5
+    assert (heavy["psrr_1k_db"], heavy["psrr_worst_db"]) == (-44.1, 9.4)
+    assert heavy["psrr_worst_hz"] == 2e6
+
+
+def test_psrr_curve_against_printed_figures(tmp_path):
+    runs = tmp_path / "psrr"
+    shutil.copytree(PSRR_RUNS, runs)
+    log = runs / "tt_iload_10m" / "run.log"
+    log.write_text(log.read_text().replace("psrr_worst_db = 9.4", "psrr_worst_db = 9.3"))
+    with pytest.raises(plots.PlotError, match="run.log"):
+        plots.psrr_curves(str(runs), ("1m", "10m"))
+    log.write_text(log.read_text().replace("psrr_worst_db = 9.3\n", ""))
+    with pytest.raises(plots.PlotError, match="no psrr_worst_db"):
+        plots.psrr_curves(str(runs), ("1m", "10m"))
+
+
+def test_psrr_short_sweep_fails(tmp_path):
+    runs = tmp_path / "psrr"
+    shutil.copytree(PSRR_RUNS, runs)
+    curve = runs / "tt_iload_1m" / "psrr_curve.txt"
+    curve.write_text("".join(curve.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(plots.PlotError, match="spans"):
+        plots.psrr_curves(str(runs), ("1m",))
+
+
+def test_psrr_missing_curve_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no curve"):
+        plots.read_curve(str(tmp_path / "psrr_curve.txt"))
+
+
+@pytest.mark.parametrize("old, new", [
+    (" 1.0000000000e+06 -3.0000000000e+01", " 1.0000000000e+06 -3.0000000000e+0l"),
+    (" 1.0000000000e+06 -3.0000000000e+01", " 1.0000000000e+06"),
+    (" 1.0000000000e+06 -3.0000000000e+01", " 1.0000000000e+06 -3.0000000000e+01 -3.0e+01"),
+    (" 1.0000000000e+06 -3.0000000000e+01", " 1.0000000000e+06 nan"),
+    (" 1.0000000000e+06 -3.0000000000e+01", " -1.0000000000e+06 -3.0000000000e+01"),
+    (" 1.0000000000e+06 -3.0000000000e+01", " 1.0000000000e+05 -3.0000000000e+01"),
+])
+def test_garbled_psrr_curve_fails(tmp_path, old, new):
+    with open(PSRR_CURVE) as handle:
+        text = handle.read()
+    assert old in text
+    with pytest.raises(plots.PlotError, match="psrr_curve.txt:5: "):
+        plots.read_curve(write(tmp_path, "psrr_curve.txt", text.replace(old, new, 1)))
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", " 1.0e+03 -6.0e+01 \n"])
+def test_empty_psrr_curve_fails(tmp_path, text):
+    with pytest.raises(plots.PlotError, match="no curve"):
+        plots.read_curve(write(tmp_path, "psrr_curve.txt", text))
+
+
+def test_psrr_limits_are_the_specification_ones():
+    assert [plots.row_limit(name) for name in ("psrr_1k", "psrr_1meg", "psrr_worst")] == [-50, -26, -15]
+
+
+# ------------------------------------------------------------------------------
 # Options
 # ------------------------------------------------------------------------------
 
 def test_only_takes_known_parts():
     assert plots.parts("loops, trim") == ["loops", "trim"]
+    assert plots.parts("psrr") == ["psrr"]
     for text in ("loops,bode", ""):
         with pytest.raises(argparse.ArgumentTypeError):
             plots.parts(text)

@@ -4,10 +4,11 @@
 # ==============================================================================
 """Runs benches by signoff sim on the extracted core and plots them into doc/.
 
-Usage: plots.py [--out build/plots] [--only load_step,wakeup,loops,trim]
+Usage: plots.py [--out build/plots] [--only load_step,wakeup,loops,trim,psrr]
 """
 
 import argparse
+import bisect
 import csv
 import math
 import os
@@ -26,7 +27,7 @@ CONFIG = "signoff/apareg.toml"
 LIMITS = "signoff/apareg.limits.toml"
 CORES = 2
 
-PARTS = ("load_step", "wakeup", "loops", "trim")
+PARTS = ("load_step", "wakeup", "loops", "trim", "psrr")
 
 WAVEFORMS = {
     "load_step": ("doc/load_step_tt.png", (18e-6, 34e-6),
@@ -45,6 +46,16 @@ TRIM_PNG = "doc/trim_error.png"
 TRIM_CORNERS = ("tt", "ss_cold", "ff_hot")
 TRIM_SAMPLES = 20
 TRIM_ROWS = ("untrimmed", "trim")
+
+PSRR_PNG = "doc/psrr_tt.png"
+PSRR_LOADS = (("1m", "1 mA"), ("10m", "10 mA"))
+PSRR_SWEEP_HZ = (100.0, 1e9)
+PSRR_BAND_HZ = (100.0, 10e6)
+PSRR_SPOTS = (("psrr_1k", 1e3), ("psrr_1meg", 1e6))
+PSRR_AGREEMENT_DB = 0.01
+# wrdata keeps 11 digits, so a sweep end such as 10 MHz may come back a hair
+# inside the span it was meant to close.
+SWEEP_SLACK = 1e-9
 
 PNG_SIZE_LIMIT = 120_000
 
@@ -66,7 +77,7 @@ def pyplot():
 # Runs
 # ------------------------------------------------------------------------------
 
-def signoff_sim(bench, folder, *options):
+def signoff_sim(bench, folder, *options, misses_allowed=False):
     """One signoff sim of a bench into folder, its output kept in folder.log."""
     command = ["signoff", "sim", CONFIG, bench, "-j", str(CORES), "--out", folder, *options]
     try:
@@ -76,7 +87,13 @@ def signoff_sim(bench, folder, *options):
     os.makedirs(os.path.dirname(folder), exist_ok=True)
     with open(folder + ".log", "w") as handle:
         handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim exits 1 for a missed row as for a run that crashed. Where a
+    # plot must show a miss, the caller checks each run's own files instead.
+    if result.returncode == 1 and misses_allowed:
+        for line in result.stdout.splitlines():
+            if line.startswith("row "):
+                print(f"{bench}: {line}")
+    elif result.returncode != 0:
         raise PlotError(f"signoff sim exited with {result.returncode} (see {folder}.log)")
     check_extracted(folder)
 
@@ -383,13 +400,19 @@ def worst(values):
     return values[index], index + 1
 
 
-def trim_limit():
-    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
-        limits = tomllib.load(handle)
-    rows = [row for row in limits.get("spec", []) if row.get("name") == "trim"]
+def row_limit(name):
+    """The max of a row, found once in the lock or in the configuration."""
+    rows = []
+    for path in (LIMITS, CONFIG):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            rows += [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == name]
     if len(rows) != 1 or "max" not in rows[0]:
-        raise PlotError(f"{LIMITS}: no limit of the trim row")
+        raise PlotError(f"{LIMITS}, {CONFIG}: no single limit of the {name} row")
     return float(rows[0]["max"])
+
+
+def trim_limit():
+    return row_limit("trim")
 
 
 def plot_trim(out):
@@ -430,6 +453,167 @@ def draw_trim(errors, limit):
 
 
 # ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def read_curve(path):
+    """Frequencies and values of a wrdata file with one frequency column."""
+    frequencies, values = [], []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                try:
+                    if len(fields) != 2:
+                        raise ValueError
+                    frequency, value = float(fields[0]), float(fields[1])
+                    if not (math.isfinite(frequency) and math.isfinite(value) and frequency > 0):
+                        raise ValueError
+                except ValueError:
+                    raise PlotError(f"{path}:{number}: unparsed line") from None
+                if frequencies and frequency <= frequencies[-1]:
+                    raise PlotError(f"{path}:{number}: frequency does not rise")
+                frequencies.append(frequency)
+                values.append(value)
+    except OSError:
+        raise PlotError(f"{path}: no curve") from None
+    if len(frequencies) < 2:
+        raise PlotError(f"{path}: no curve")
+    return frequencies, values
+
+
+def covers(frequencies, start, stop):
+    return (frequencies[0] <= start * (1 + SWEEP_SLACK)
+            and frequencies[-1] >= stop * (1 - SWEEP_SLACK))
+
+
+def value_at(frequencies, values, hertz):
+    """A value interpolated on a logarithmic frequency axis."""
+    if not covers(frequencies, hertz, hertz):
+        raise PlotError(f"{hertz:.4g} Hz is outside the sweep")
+    index = min(max(bisect.bisect_left(frequencies, hertz), 1), len(frequencies) - 1)
+    low, high = frequencies[index - 1], frequencies[index]
+    share = min(max(math.log(hertz / low) / math.log(high / low), 0.0), 1.0)
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def highest(frequencies, values, start, stop):
+    """Highest value from start to stop, which the sweep must cover, and its frequency."""
+    if not covers(frequencies, start, stop):
+        raise PlotError(f"sweep spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, "
+                        f"not {start:.4g} to {stop:.4g} Hz")
+    inside = [(value, frequency) for frequency, value in zip(frequencies, values)
+              if start * (1 - SWEEP_SLACK) <= frequency <= stop * (1 + SWEEP_SLACK)]
+    return max(inside)
+
+
+def psrr_figures(frequencies, values):
+    """The rows' figures in dB as one psrr run prints them."""
+    figures = {f"{name}_db": value_at(frequencies, values, hertz) for name, hertz in PSRR_SPOTS}
+    figures["psrr_worst_db"], figures["psrr_worst_hz"] = highest(frequencies, values, *PSRR_BAND_HZ)
+    return figures
+
+
+PRINTED_FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def printed_figures(path):
+    """The `name = number` lines among the other output of an ngspice run."""
+    figures = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = PRINTED_FIGURE.match(line.strip())
+                if match:
+                    try:
+                        figures[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+    except OSError:
+        raise PlotError(f"{path}: missing") from None
+    return figures
+
+
+def psrr_curve(run):
+    """Curve and figures of one psrr run, checked against what the run printed."""
+    frequencies, values = read_curve(os.path.join(run, "psrr_curve.txt"))
+    if not covers(frequencies, *PSRR_SWEEP_HZ):
+        raise PlotError(f"{run}/psrr_curve.txt: sweep spans {frequencies[0]:.4g} to "
+                        f"{frequencies[-1]:.4g} Hz, not {PSRR_SWEEP_HZ[0]:.4g} to {PSRR_SWEEP_HZ[1]:.4g} Hz")
+    figures = psrr_figures(frequencies, values)
+    printed = printed_figures(os.path.join(run, "run.log"))
+    for key in ("psrr_1k_db", "psrr_1meg_db", "psrr_worst_db"):
+        if key not in printed:
+            raise PlotError(f"{run}/run.log: no {key}")
+        if abs(printed[key] - figures[key]) > PSRR_AGREEMENT_DB:
+            raise PlotError(f"{run}: {key} is {figures[key]:.4f} in the curve, {printed[key]} in run.log")
+    return frequencies, values, figures
+
+
+def psrr_curves(runs, loads):
+    return {load: psrr_curve(run_folder(runs, "tt", {"iload": load})) for load in loads}
+
+
+def plot_psrr(out):
+    limits = {name: row_limit(name) for name in ("psrr_1k", "psrr_1meg", "psrr_worst")}
+    folder = os.path.join(out, "psrr")
+    signoff_sim("psrr", folder, "--corner", "tt", "--at",
+                "iload=" + ",".join(load for load, _ in PSRR_LOADS), misses_allowed=True)
+    curves = psrr_curves(os.path.join(folder, "spec", "psrr"), [load for load, _ in PSRR_LOADS])
+    draw_psrr(curves, limits)
+
+
+def decibel_text(value):
+    return f"{value:+.1f} dB"
+
+
+def draw_psrr(curves, limits):
+    title = "psrr, tt, extracted core: VOUT/VDD, supply through 1 ohm, 10 pF, code 8"
+    figure, axes = pyplot().subplots(figsize=(6, 4.2), dpi=100)
+    styles = {"1m": ("tab:blue", "-"), "10m": ("tab:orange", "--")}
+    for load, label in PSRR_LOADS:
+        frequencies, values, figures = curves[load]
+        colour, style = styles[load]
+        legend = (f"{label}: {decibel_text(figures['psrr_1k_db'])} at 1 kHz, "
+                  f"{decibel_text(figures['psrr_1meg_db'])} at 1 MHz, "
+                  f"worst {decibel_text(figures['psrr_worst_db'])}")
+        axes.plot(frequencies, values, color=colour, linestyle=style, linewidth=1, label=legend)
+        axes.plot([figures["psrr_worst_hz"]], [figures["psrr_worst_db"]], "o", color=colour, markersize=3)
+        print(f"psrr {label}: {figures['psrr_1k_db']:.2f} dB at 1 kHz, "
+              f"{figures['psrr_1meg_db']:.2f} dB at 1 MHz, worst {figures['psrr_worst_db']:.2f} dB "
+              f"at {frequency_text(figures['psrr_worst_hz'])}")
+
+    # rows: two spot limits and one across the band
+    low, high = PSRR_BAND_HZ
+    limit_style = dict(color="tab:red", linewidth=1.2)
+    axes.plot([low, high], [limits["psrr_worst"]] * 2, linestyle="--", **limit_style,
+              label=f"specification: at most {limits['psrr_1k']:g} dB at 1 kHz, "
+                    f"{limits['psrr_1meg']:g} dB at 1 MHz, {limits['psrr_worst']:g} dB from 100 Hz to 10 MHz")
+    for name, hertz in PSRR_SPOTS:
+        axes.plot([hertz / 1.6, hertz * 1.6], [limits[name]] * 2, **limit_style)
+        axes.plot([hertz], [limits[name]], "v", color="tab:red", markersize=4)
+    axes.axvspan(high, PSRR_SWEEP_HZ[1], color="grey", alpha=0.12, linewidth=0)
+    axes.text(high * 1.2, 0.97, "rows end\nat 10 MHz", transform=axes.get_xaxis_transform(),
+              fontsize=7, va="top", color="dimgrey")
+    axes.text(high * 1.2, 0.04, "above the fast loop's\ncrossover G is a\ncapacitive divider\n"
+              "between VDD and VSS", transform=axes.get_xaxis_transform(), fontsize=7,
+              va="bottom", color="dimgrey")
+
+    axes.set_xscale("log")
+    axes.set_xlim(*PSRR_SWEEP_HZ)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VOUT/VDD (dB)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.legend(*axes.get_legend_handles_labels(), loc="lower center", ncol=1, fontsize=7,
+                  frameon=False)
+    figure.tight_layout(rect=(0, 0.13, 1, 1))
+    save(figure, PSRR_PNG, title)
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -467,6 +651,8 @@ def main(argv=None):
                 plot_waveform(part, out)
             elif part == "loops":
                 plot_loops(out)
+            elif part == "psrr":
+                plot_psrr(out)
             else:
                 plot_trim(out)
         except (PlotError, loopgain.LoopError, OSError) as error:

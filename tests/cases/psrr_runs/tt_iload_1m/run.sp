@@ -1,0 +1,6 @@
+* run at tt, 3.3 V, 27 C
+.param iload=1m
+.param iload = 0
+.param code = 8
+.param iload=1m
+.end
