@@ -228,16 +228,16 @@ def device_tables(folder, op):
 # ------------------------------------------------------------------------------
 
 # op-amp first stage and divider unit, as drawn in the schematics
-OPAMP = dict(pair_w_um=8, pair_l_um=4, mirror_w_um=4, mirror_l_um=4,
-             r_source_area_um2=2 * 0.69 * 264, r_mirror_area_um2=2 * 0.69 * 105)
+OPAMP = dict(pair_w_um=8, pair_l_um=4, sink_w_um=8, sink_l_um=8, mirror_w_um=4, mirror_l_um=8,
+             r_sink_area_um2=0.35 * 200, r_mirror_area_um2=0.35 * 200)
 DIVIDER_UNIT = dict(w_um=1.41, l_um=11.2, head_share=278 / 2854)
 
 
 def trim_prediction(op, trim_op, devices):
     amp = trim_budget.OpampMismatch(
         current_a=op["opamp_tail_a"] / 2, gm_pair_s=devices["gm_pair_s"],
-        gm_mirror_s=devices["gm_mirror_s"], r_source_ohm=devices["r_source_ohm"],
-        r_mirror_ohm=devices["r_mirror_ohm"], **OPAMP)
+        gm_sink_s=devices["gm_sink_s"], gm_mirror_s=devices["gm_mirror_s"],
+        r_sink_ohm=devices["r_sink_ohm"], r_mirror_ohm=devices["r_mirror_ohm"], **OPAMP)
     sigma_offset, terms = amp.sigma_offset_v()
     divider = trim_budget.sigma_divider_pct(trim_budget.sigma_unit_resistor(**DIVIDER_UNIT))
     result = trim_budget.budget(
@@ -256,8 +256,8 @@ def trim_prediction(op, trim_op, devices):
 
 OP_NAMES = ["op_vout", "op_g", "op_fb", "op_og", "op_vdd", "op_vref_ss", "op_isup",
             "op_vout_10ma", "opamp_tail_a"]
-DEVICE_NAMES = ["boost_bias_a", "boost_bn_v", "gm_pair_s", "gm_mirror_s", "c_bn_f", "c_bp_f",
-                "c_cc_f", "r_source_ohm", "r_mirror_ohm"]
+DEVICE_NAMES = ["boost_bias_a", "boost_bn_v", "gm_pair_s", "gm_sink_s", "gm_mirror_s", "c_bn_f",
+                "c_bp_f", "c_cc_f", "r_sink_ohm", "r_mirror_ohm"]
 STEP_NAMES = ["undershoot_mv", "vout_before_v"]
 
 

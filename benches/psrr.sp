@@ -57,7 +57,6 @@ let mup = mag(4 * i(vup) / v(vdd_pin)) * 1e6
 let psrr_1k = 1e9
 let psrr_1meg = 1e9
 let psrr_10meg = 1e9
-let psrr_worst = 1e9
 let mcur_1meg = 1e9
 let mcur_10meg = 1e9
 let mup_1meg = 1e9
@@ -65,11 +64,16 @@ let mup_10meg = 1e9
 meas ac psrr_1k    find ratio_db at=1k
 meas ac psrr_1meg  find ratio_db at=1meg
 meas ac psrr_10meg find ratio_db at=10meg
-meas ac psrr_worst max ratio_db from=100 to=10meg
 meas ac mcur_1meg  find mcur at=1meg
 meas ac mcur_10meg find mcur at=10meg
 meas ac mup_1meg   find mup at=1meg
 meas ac mup_10meg  find mup at=10meg
+
+* worst of the rows' band, from the vector itself: a max measure keeps about
+* seven digits and returns 0 over an empty window; an empty band gives -1e9
+let band = (real(frequency) ge 100) * (real(frequency) le 10meg)
+let psrr_worst = vecmax(ratio_db * band - 1e9 * (1 - band))
+let worst_hz = vecmax(real(frequency) * band * (ratio_db ge psrr_worst))
 
 foreach name psrr_1k psrr_1meg psrr_10meg psrr_worst mcur_1meg mcur_10meg mup_1meg mup_10meg
   let value = $name
@@ -78,11 +82,6 @@ foreach name psrr_1k psrr_1meg psrr_10meg psrr_worst mcur_1meg mcur_10meg mup_1m
     quit 1
   end
 end
-
-* frequency of the worst point, from the vector itself
-let band = (frequency ge 100) * (frequency le 10meg)
-let above = band * (ratio_db ge psrr_worst - 1e-6)
-let worst_hz = vecmax(real(frequency) * above)
 
 echo "psrr_1k_db = $&psrr_1k"
 echo "psrr_1meg_db = $&psrr_1meg"

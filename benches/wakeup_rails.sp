@@ -1,9 +1,9 @@
 * wakeup_rails: EN rising at 1 mA with the op-amp's first-stage output at each rail
-* In power-down A, the first-stage output, is held at VDD and OG follows it,
-* so the second stage is off when EN rises. Here A starts at VSS instead (the
+* In power-down LIM, the first-stage output, is held at VDD with OG,
+* so the second stage is off when EN rises. Here LIM starts at VSS instead (the
 * second stage fully on, OG pulled to VDD) and at VDD, set by .ic for the
 * operating point and released at t = 0. EN rises 10 ns later, before the
-* power-down switch can recharge A. A VDD ramp with EN high (powerup) starts
+* power-down switch can recharge LIM. A VDD ramp with EN high (powerup) starts
 * every node, OG included, at VSS.
 
 .include spice/apareg.spice
@@ -16,11 +16,11 @@ rsup    vdd_src vdd_pin 1
 ven     en_src  0 pwl(0 0 10n 0 20n {vdd})
 rload   vout    0 1.8k
 
-.ic v(xdut.xreg.xamp.a)={a_high * vdd}
+.ic v(xdut.xreg.lim)={a_high * vdd}
 
 .control
 set num_threads=1
-save vout xdut.xreg.xamp.a
+save vout xdut.xreg.lim
 set worst_peak = 0
 set worst_time = 0
 
@@ -28,14 +28,14 @@ foreach high 0 1
   alterparam a_high = $high
   reset
   tran 5n 20u
-  meas tran a0 find v(xdut.xreg.xamp.a) at=0
+  meas tran a0 find v(xdut.xreg.lim) at=0
   meas tran v_final avg v(vout) from=19u to=19.9u
   meas tran v_peak max v(vout) from=0 to=19.9u
   let outside = (abs(v(vout) - v_final) gt 0.02 * v_final) * (time le 19.9u)
   let t_settle = (vecmax(time * outside) - 20n) * 1e6
   echo "start at $&a0 V: peak $&v_peak V, settled in $&t_settle us, final $&v_final V"
   if v_final lt 1.7
-    echo "wakeup_rails: output did not come up from A at $&a0 V"
+    echo "wakeup_rails: output did not come up from LIM at $&a0 V"
     quit 1
   end
   if v_peak gt $worst_peak

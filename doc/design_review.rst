@@ -13,7 +13,12 @@ The plan was reviewed before design work by reading and hand calculation.
 A second round (R13 to R20) simulated the built schematic and read the layout
 plan. Revision A, the gate boost on G with its loop reading, was reviewed by a
 fresh reviewer with the specification and the revised plan only, after its
-first simulations and before its layout was joined (R21 to R26). The table
+first simulations and before its layout was joined (R21 to R26). Revision B,
+the op-amp's output referenced to VDD, was reviewed with its plan (R27 and
+R28), then by a fresh reviewer with the specification and the revision only,
+before it was simulated (R31 to R34), and again after it was amended (R35
+onward). R29 and R30 belong to the drawn macro and the 30 mA variant, which are
+not built yet. The table
 below keeps one line for each finding: the failing case, its severity, the
 fix, and the test or run that covers it. Figures quoted as met come from the
 schematic runs named in the README.
@@ -233,6 +238,64 @@ schematic runs named in the README.
      - make wiring counts VOUT_AC with VOUT; BN and BP carry 37.5 and 28.0 fF
        in the rows part's extraction, 8 fF of it beyond their own capacitors
      - make wiring; pending (wiring_budget)
+
+   * - R27
+     - Revision B: the boost's pull-up MUP couples VDD into G above its
+       diode's corner, as MCUR did through OG
+     - medium
+     - Found larger than planned (R31): 10 uA/V at 1 MHz with C_BP of
+       0.39 pF. C_BP cut to 0.2 pF, which halves it; removing MUP was tried
+       and not kept (193 mV undershoot at ss, 85 C, 3.15 V). The psrr bench
+       prints MCUR's and MUP's AC drain current per volt of VDD at 1 and
+       10 MHz
+     - psrr (mcur and mup figures) at every corner and load; pending
+       psrr_worst
+   * - R28
+     - Revision B in the transconductor form: the floor's sink would turn
+       MCUR up, and the transconductor's current has no limit
+     - high
+     - The output-stage form was chosen, which keeps both of the floor's
+       signs; LIM and OUT are held at VDD in power-down
+     - powerup and wakeup at every corner; wakeup_rails (the first-stage
+       output started at VSS and at VDD); powerdown at ff_hot; floor_loop,
+       whose margin reading fails on a wrong DC sign
+   * - R31
+     - Revision B first cut: VOUT/VDD -14 dB at 1 MHz and -6 to -8 dB worst
+       to 10 MHz at every corner and load (limits -26 and -15 dB). OG missed
+       VDD by -26 dB at 1 MHz; MUP and the ripple on VBN each carried a large
+       share; doubling the second stage gained only 1 dB
+     - high
+     - Pair undegenerated so the slow loop crosses at 1.8 to 2.5 MHz, second
+       stage 6 uA with its load on VREF_SS, C_BP 0.2 pF, Rz and Cc swept
+       (doc/failures.rst, sections 15 to 17). psrr_1meg -27.3 dB at worst;
+       psrr_worst stays unmet (section 19)
+     - psrr at every corner and load; the miller_to_vss fault
+   * - R32
+     - The plan's 1 MHz budget had no margin, and its ideal-OG probe was not a
+       floor: with OG held on VDD and the slow loop open the core gives
+       -20 dB at 1 MHz and -12.5 dB at 10 MHz
+     - medium
+     - Budgets taken from runs of the whole regulator with the slow loop
+       closed; the core's own floor (-15.7 dB at 10 MHz without MUP) is why
+       psrr_worst is pending
+     - psrr; doc/failures.rst, section 19
+   * - R33
+     - Revision B first cut: on a wake-up the output rose ahead of the
+       soft-start (1.32 V 250 ns after EN) and then fell back, because the
+       VBN-biased load pulled OG down before the first stage and the floor's
+       sink on the fold node could act
+     - medium
+     - The floor's sink is on the first-stage output LIM again, and the
+       second stage's load is biased from VREF_SS, so it ramps with the
+       soft-start; wake-up peaks are at the final level (1.800 V)
+     - wakeup and wakeup_rails at every corner, wakeup_mismatch
+   * - R34
+     - The plan claimed the input range still reached 0 V; the fold nodes
+       at about 1.2 V take the pair out of saturation for low inputs
+     - low
+     - Text corrected: the floor, not the op-amp, holds the output early in a
+       wake-up
+     - wakeup, powerup
 
 2. Notes
 ========

@@ -26,35 +26,51 @@ SAMPLES = 20
 
 @dataclass
 class OpampMismatch:
-    """The op-amp's first stage: degenerated PMOS pair on an NMOS mirror."""
+    """The op-amp's first stage: PMOS pair, degenerated NMOS sinks and PMOS mirror."""
     pair_w_um: float
     pair_l_um: float
+    sink_w_um: float
+    sink_l_um: float
     mirror_w_um: float
     mirror_l_um: float
     current_a: float
     gm_pair_s: float
+    gm_sink_s: float
     gm_mirror_s: float
-    r_source_ohm: float
+    r_sink_ohm: float
     r_mirror_ohm: float
-    r_source_area_um2: float
+    r_sink_area_um2: float
     r_mirror_area_um2: float
+    sink_units: int = 2
 
     def sigma_offset_v(self):
         """Input-referred sigma of the offset, every term independent."""
-        pair_vth = math.sqrt(2) * SIGMA_VTH_PFET_V_UM / math.sqrt(self.pair_w_um * self.pair_l_um)
-        source_r = math.sqrt(2) * SIGMA_POLY_BODY_UM / math.sqrt(self.r_source_area_um2)
-        mirror_vth = math.sqrt(2) * SIGMA_VTH_NFET_V_UM / math.sqrt(self.mirror_w_um * self.mirror_l_um)
-        mirror_r = math.sqrt(2) * SIGMA_POLY_BODY_UM / math.sqrt(self.r_mirror_area_um2)
+        pair_vth = SIGMA_VTH_PFET_V_UM / math.sqrt(self.pair_w_um * self.pair_l_um)
+        sink_vth = SIGMA_VTH_NFET_V_UM / math.sqrt(self.sink_w_um * self.sink_l_um)
+        sink_r = SIGMA_POLY_BODY_UM / math.sqrt(self.r_sink_area_um2)
+        mirror_vth = SIGMA_VTH_PFET_V_UM / math.sqrt(self.mirror_w_um * self.mirror_l_um)
+        mirror_r = SIGMA_POLY_BODY_UM / math.sqrt(self.r_mirror_area_um2)
 
-        stage_gm = self.gm_pair_s / (1 + self.gm_pair_s * self.r_source_ohm)
-        mirror_gm = self.gm_mirror_s / (1 + self.gm_mirror_s * self.r_mirror_ohm)
+        sink_gm = degenerated_gm(self.gm_sink_s, self.r_sink_ohm)
+        mirror_gm = degenerated_gm(self.gm_mirror_s, self.r_mirror_ohm)
+
+        # one device a side for the pair and the mirror, sink_units a side for
+        # the sinks; the offset is the difference of the two sides
+        sides = math.sqrt(2)
+        sinks = sides * math.sqrt(self.sink_units)
         terms = {
-            "pair_vth": pair_vth,
-            "pair_resistors": self.current_a * self.r_source_ohm * source_r,
-            "mirror_vth": mirror_gm * mirror_vth / stage_gm,
-            "mirror_resistors": mirror_gm * self.current_a * self.r_mirror_ohm * mirror_r / stage_gm,
+            "pair_vth": sides * pair_vth,
+            "sink_vth": sinks * sink_gm * sink_vth / self.gm_pair_s,
+            "sink_resistors": sinks * sink_gm * self.current_a * self.r_sink_ohm * sink_r / self.gm_pair_s,
+            "mirror_vth": sides * mirror_gm * mirror_vth / self.gm_pair_s,
+            "mirror_resistors": sides * mirror_gm * self.current_a * self.r_mirror_ohm * mirror_r / self.gm_pair_s,
         }
         return math.sqrt(sum(value ** 2 for value in terms.values())), terms
+
+
+def degenerated_gm(gm, r_source):
+    """Transconductance of a device with a resistor in its source."""
+    return gm / (1 + gm * r_source)
 
 
 def sigma_unit_resistor(w_um, l_um, head_share):

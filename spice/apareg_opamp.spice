@@ -16,8 +16,9 @@ xtail2  TAIL  VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 
 * ---- input pair, bodies on the tail ----
 * Not degenerated: gm about 11 uS a side puts the slow loop's crossover near
 * 2 MHz, so the loop still corrects the output against supply ripple at 1 MHz
-* (psrr). Its sources sit about 1.1 V above the inputs, so the pair works from
-* 0 V inputs while the fold nodes stay under 1.3 V.
+* (psrr). Its source sits 1.2 to 1.3 V above the inputs and the fold nodes
+* near 1.2 V, so the pair leaves saturation for inputs under about 0.2 V;
+* that early in a wake-up the floor holds the output.
 xinp    FP    INP    TAIL  TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ gm/ID about 11 at 1 uA (tt, L = 4 um)
 xinn    FN    INN    TAIL  TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 32 um2, 50 fF on FB, sigma 3 mV
 
@@ -41,16 +42,16 @@ xcasp   LIM   VCN    FP    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   nf=1 
 xcasn   M     VCN    FN    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---- mirror on VDD, 200 kOhm each ----
-* Degenerated like the sinks. The diode node sits 1.5 V under VDD at ss_cold,
-* which leaves the cascode under it 0.3 V.
+* Degenerated like the sinks. The diode node sits 1.6 V under VDD at ss_cold,
+* which leaves the cascode under it 0.36 V.
 xmird   M     M      RMD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmiro   LIM   M      RMO   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=8   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xrmd    RMD   VDD    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
 xrmo    RMO   VDD    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
 
 * ---- sink and cascode bias, 1 uA stacked ----
-* The top diode matches the cascodes, so the fold nodes sit at VSN, about
-* 1.1 V at tt and 1.2 V at ss_cold.
+* The top diode matches the cascodes, so the fold nodes sit at VSN, 1.18 to
+* 1.20 V (tt, ss_cold).
 xbref   VCN   VBP    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xbtop   VCN   VCN    VSN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xbdio   VSN   VSN    RB    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
@@ -71,7 +72,7 @@ xload   OUT   INN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=2   nf=1 
 * where the loop crosses near 2.5 MHz. A larger Rz lifts OG's impedance, and
 * the floor's loop, which pushes into OG, crosses higher: with 60 kOhm and
 * 1.15 pF pm_floor fell to 32 deg. Rz and Cc were swept together against
-* pm_slow, pm_floor and psrr_1meg (doc/failures.rst, section 15).
+* pm_slow, pm_floor and psrr_1meg (doc/failures.rst, section 17).
 xrz     LIM   CZ     VSS   sky130_fd_pr__res_high_po    w=0.69 l=90                                                 $ 43 kOhm
 xcc     CZ    OUT    sky130_fd_pr__cap_mim_m3_1         w=26   l=26                                                 $ 1.35 pF
 

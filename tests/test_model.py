@@ -3,6 +3,7 @@
 # ==============================================================================
 import math
 import os
+import re
 
 import pytest
 
@@ -174,12 +175,54 @@ def test_budget_takes_either_sign_of_the_shift():
     assert high["drift_pct"] == pytest.approx(1.0)
 
 
-def test_offset_sigma_of_the_pair_alone():
-    amp = trim_budget.OpampMismatch(8, 4, 4, 4, 1e-6, 11e-6, 12e-6, 0.0, 0.0, 1e9, 1e9)
-    sigma, terms = amp.sigma_offset_v()
+def opamp(**change):
+    """The first stage with round values: 1 uA, 200 kOhm, 70 um2 resistors."""
+    values = dict(pair_w_um=8, pair_l_um=4, sink_w_um=8, sink_l_um=8, mirror_w_um=4, mirror_l_um=8,
+                  current_a=1e-6, gm_pair_s=10e-6, gm_sink_s=30e-6, gm_mirror_s=20e-6,
+                  r_sink_ohm=200e3, r_mirror_ohm=200e3, r_sink_area_um2=70, r_mirror_area_um2=70)
+    values.update(change)
+    return trim_budget.OpampMismatch(**values)
+
+
+def test_offset_terms_equal_their_formulas():
+    sigma, terms = opamp().sigma_offset_v()
+    sink_gm = 30e-6 / (1 + 30e-6 * 200e3)
+    mirror_gm = 20e-6 / (1 + 20e-6 * 200e3)
+    resistor = 2.06e-2 / math.sqrt(70)
     assert terms["pair_vth"] == pytest.approx(math.sqrt(2) * 12e-3 / math.sqrt(32))
-    # the mirror term is its gm over the pair's gm
-    assert terms["mirror_vth"] == pytest.approx(12 / 11 * math.sqrt(2) * 8.2e-3 / 4, rel=1e-6)
+    assert terms["sink_vth"] == pytest.approx(2 * sink_gm * 8.2e-3 / 8 / 10e-6)
+    assert terms["sink_resistors"] == pytest.approx(2 * sink_gm * 0.2 * resistor / 10e-6)
+    assert terms["mirror_vth"] == pytest.approx(math.sqrt(2) * mirror_gm * 12e-3 / math.sqrt(32) / 10e-6)
+    assert terms["mirror_resistors"] == pytest.approx(math.sqrt(2) * mirror_gm * 0.2 * resistor / 10e-6)
+    assert sigma == pytest.approx(math.sqrt(sum(value ** 2 for value in terms.values())))
+
+
+def test_offset_counts_two_sink_units_a_side():
+    # two units a side add in power, so one unit a side reads sqrt(2) lower;
+    # the pair's and the mirror's terms do not move
+    _, two = opamp().sigma_offset_v()
+    _, one = opamp(sink_units=1).sigma_offset_v()
+    for name in ("sink_vth", "sink_resistors"):
+        assert two[name] == pytest.approx(math.sqrt(2) * one[name])
+        assert two[name] != pytest.approx(2 * one[name])
+    for name in ("pair_vth", "mirror_vth", "mirror_resistors"):
+        assert two[name] == pytest.approx(one[name])
+
+
+def test_offset_refers_currents_through_the_pair_gm():
+    _, low = opamp().sigma_offset_v()
+    _, high = opamp(gm_pair_s=20e-6).sigma_offset_v()
+    assert high["pair_vth"] == pytest.approx(low["pair_vth"])
+    for name in ("sink_vth", "sink_resistors", "mirror_vth", "mirror_resistors"):
+        assert high[name] == pytest.approx(low[name] / 2)
+
+
+def test_offset_needs_every_device_figure():
+    with pytest.raises(TypeError):
+        trim_budget.OpampMismatch(pair_w_um=8, pair_l_um=4, sink_w_um=8, sink_l_um=8, mirror_w_um=4,
+                                  mirror_l_um=8, current_a=1e-6, gm_pair_s=10e-6, gm_mirror_s=20e-6,
+                                  r_sink_ohm=200e3, r_mirror_ohm=200e3, r_sink_area_um2=70,
+                                  r_mirror_area_um2=70)
 
 
 # ------------------------------------------------------------------------------
@@ -232,3 +275,24 @@ def test_missing_block_file_fails(tmp_path):
     (tmp_path / "mp.txt").write_text("0.1 1e-6 0.1\n")
     with pytest.raises(bench.BenchError):
         bench.read_columns(str(tmp_path / "mp.txt"), 3)
+
+
+def test_devices_deck_prints_every_device_figure():
+    deck = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "model",
+                        "devices.sp")
+    with open(deck) as handle:
+        printed = re.findall(r'^echo "(\w+) = ', handle.read(), re.MULTILINE)
+    assert not set(bench.DEVICE_NAMES) - set(printed)
+
+
+def test_trim_prediction_reads_the_device_figures():
+    devices = dict(gm_pair_s=10e-6, gm_sink_s=30e-6, gm_mirror_s=20e-6, r_sink_ohm=200e3,
+                   r_mirror_ohm=200e3)
+    op = dict(opamp_tail_a=2e-6, op_vref_ss=1.2, op_vout=1.8, op_vout_10ma=1.8)
+    result = bench.trim_prediction(op, {"op_vout": 1.8}, devices)
+    _, terms = opamp().sigma_offset_v()
+    assert result["offset_sink_vth_mv"] == pytest.approx(1e3 * terms["sink_vth"])
+    assert result["offset_mirror_resistors_mv"] == pytest.approx(1e3 * terms["mirror_resistors"])
+    del devices["gm_sink_s"]
+    with pytest.raises(KeyError):
+        bench.trim_prediction(op, {"op_vout": 1.8}, devices)

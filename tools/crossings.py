@@ -17,12 +17,14 @@ import sys
 CONFIG = "crossings/apareg_crossings.toml"
 CORNERS = ("ss_cold_lowrc", "ff_hot_lowv", "tt_highrc", "tt_lowrc", "ff_hot_highr",
            "ss_hot_lowv", "ff_cold_highv")
-BENCHES = ("function", "load_step", "loops", "floor_loop", "wakeup", "headroom", "powerup", "bias_start")
+BENCHES = ("function", "load_step", "loops", "floor_loop", "wakeup", "wakeup_rails", "headroom", "powerup",
+           "bias_start", "psrr", "line")
 
 
 def run(bench, corner, out):
     folder = os.path.join(out, f"{bench}.{corner}")
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder],
+    # one core a run, so that --jobs sets the load
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", folder],
                             capture_output=True, text=True)
     rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
     return bench, corner, result.returncode, rows, result.stdout[-500:] + result.stderr[-500:]

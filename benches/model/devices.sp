@@ -48,28 +48,31 @@ vcbn    c_bn   0      dc 0 ac 1
 vcbp    c_bp   0      dc 0 ac 1
 
 * op-amp Miller capacitor alone
-xcc     c_cc   0      sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
+xcc     c_cc   0      sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 vcc     c_cc   0      dc 0 ac 1
 
-* op-amp input and mirror units at 1 uA. Each sits as in the op-amp, with
-* its body I.R away from its source: the pair's body on the tail, 250 kOhm
-* above its source, the mirror's on VSS, 100 kOhm below its source.
-xpair   0      0      s_pair b_pair sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
+* op-amp pair, sink and mirror units at 1 uA, biased as in the op-amp: the
+* pair's body on its source, the sink's body on VSS and the mirror's on VDD,
+* each 0.2 V (1 uA in 200 kOhm) from its source
+xpair   0      0      s_pair s_pair sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1
 +       ad=2.32 as=2.32 pd=16.58 ps=16.58
 ipair   0      s_pair 1u
-vpairb  b_pair s_pair 0.25
-xmir    d_mir  d_mir  s_mir  0     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
+xsink   d_sink d_sink s_sink 0     sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+isink   0      d_sink 1u
+vsinks  s_sink 0      0.2
+xmir    d_mir  d_mir  s_mir  b_mir sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1
 +       ad=1.16 as=1.16 pd=8.58 ps=8.58
-imir    0      d_mir  1u
-vmirs   s_mir  0      0.1
+imir    d_mir  0      1u
+vmirb   b_mir  0      {op_vdd}
+vmirs   b_mir  s_mir  0.2
 
-* op-amp source and mirror resistors, two units a side
-xrs1    r_s    r_s1   0      sky130_fd_pr__res_high_po w=0.69 l=264
-xrs2    r_s1   0      0      sky130_fd_pr__res_high_po w=0.69 l=264
-vrs     r_s    0      0.25
-xrm1    r_m    r_m1   0      sky130_fd_pr__res_high_po w=0.69 l=105
-xrm2    r_m1   0      0      sky130_fd_pr__res_high_po w=0.69 l=105
-vrm     r_m    0      0.1
+* op-amp sink and mirror resistors, one unit each, bodies on VSS
+xrs     r_s    0      0      sky130_fd_pr__res_high_po w=0.35 l=200
+vrs     r_s    0      0.2
+xrm     r_m    r_mv   0      sky130_fd_pr__res_high_po w=0.35 l=200
+vrmv    r_mv   0      {op_vdd}
+vrm     r_mv   r_m    0.2
 
 .control
 set num_threads=1
@@ -78,7 +81,8 @@ save all @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xmp.msky130_fd_pr__nfet_g5
 + @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgd]
 + @m.xbn.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 + @m.xup.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-+ @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xmir.msky130_fd_pr__nfet_g5v0d10v5[gm]
++ @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[gm]
++ @m.xmir.msky130_fd_pr__pfet_g5v0d10v5[gm]
 
 * pass device: current and gate charge against Vgs. The charge model is not
 * reciprocal: G sees cgs + cgb from VOUT, VOUT sees csg + cbg from G, and the
@@ -106,14 +110,16 @@ let bias_n = -i(vbs)
 let bias_bn = v(bn)
 let cgg_bn = @m.xbn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 let gm_pair = @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let gm_mir = @m.xmir.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gm_sink = @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gm_mir = @m.xmir.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let r_sink = -0.2 / i(vrs)
+let r_mirror = -0.2 / i(vrm)
 echo "boost_bias_a = $&bias_n"
 echo "boost_bn_v = $&bias_bn"
 echo "gm_pair_s = $&gm_pair"
-let r_source = -0.25 / i(vrs)
-let r_mirror = -0.1 / i(vrm)
+echo "gm_sink_s = $&gm_sink"
 echo "gm_mirror_s = $&gm_mir"
-echo "r_source_ohm = $&r_source"
+echo "r_sink_ohm = $&r_sink"
 echo "r_mirror_ohm = $&r_mirror"
 
 * capacitors at 1 MHz
