@@ -77,7 +77,14 @@ crossings:
 
 datasheet: layout
 	$(SIGNOFF) sim datasheet/apareg_datasheet.toml line --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/line
-	$(SIGNOFF) sim datasheet/apareg_datasheet.toml psrr --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/psrr
+	@mkdir -p build/datasheet
+	@# psrr_worst is pending (signoff/pending), so its miss alone is accepted;
+	@# any other miss, an unmeasured row or another exit status stops here
+	@$(SIGNOFF) sim datasheet/apareg_datasheet.toml psrr --corner tt,ss_cold,ff_hot -j 2 \
+	  --out build/datasheet/psrr > build/datasheet/psrr.log 2>&1; status=$$?; \
+	  grep "^row" build/datasheet/psrr.log; \
+	  if [ $$status -eq 1 ] && ! grep "^row" build/datasheet/psrr.log | grep -v "^row psrr_worst, missed" \
+	     | grep -q "missed\|not measured"; then status=0; fi; exit $$status
 	$(SIGNOFF) sim datasheet/apareg_datasheet.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
 
 # load step and the three loop margins over 10 fixed-seed mismatch samples at

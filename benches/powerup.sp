@@ -1,4 +1,4 @@
-* powerup: VDD ramps in 10 us and in 1 ms with EN tied high, at 0 and 1 mA
+* powerup: VDD ramps in 1 us, 10 us and 1 ms with EN tied high, at 0 and 1 mA
 * The 1 mA load is a 1.8 kOhm resistor, which draws nothing before VOUT rises.
 
 .include spice/apareg.spice
@@ -61,6 +61,31 @@ echo "vout_peak_1ms_0ma_v = $&p4"
 echo "vout_end_1ms_0ma_v = $&f4"
 if p4 > $worst
   set worst = "$&p4"
+end
+
+* 1 us ramp, 1 mA and 0 mA: the op-amp meets the largest error while OG is
+* still at VDD
+alterparam tramp = 1u
+alterparam rload = 1.8k
+reset
+tran 10n 40u uic
+meas tran p5 max v(vout)
+meas tran f5 find v(vout) at=39.9u
+echo "vout_peak_1us_1ma_v = $&p5"
+echo "vout_end_1us_1ma_v = $&f5"
+if p5 > $worst
+  set worst = "$&p5"
+end
+
+alterparam rload = 1e12
+reset
+tran 10n 40u uic
+meas tran p6 max v(vout)
+meas tran f6 find v(vout) at=39.9u
+echo "vout_peak_1us_0ma_v = $&p6"
+echo "vout_end_1us_0ma_v = $&f6"
+if p6 > $worst
+  set worst = "$&p6"
 end
 
 echo "vout_peak_v = $worst"

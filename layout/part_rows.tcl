@@ -29,7 +29,7 @@ namespace eval apareg_layout {
     variable rows_cg_side   13.2    ;# C_G
     variable rows_cff_side  27.4    ;# C_ff
     variable rows_cbn_side  18.0    ;# C_BN
-    variable rows_cbp_side  10.0    ;# C_BP
+    variable rows_cbp_side  8.0     ;# C_BP
 
     # --------------------------------------------------------------------------
     # Layout constants (um)

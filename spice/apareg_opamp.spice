@@ -57,23 +57,29 @@ xbtop   VCN   VCN    VSN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1   nf=1 
 xbdio   VSN   VSN    RB    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xrb     RB    VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
 
-* ---- second stage, source on VDD, 6 uA ----
-* gm about 58 uS against about 80 fF from OG to VSS and G: OG stays within
-* -29 dB of VDD at 1 MHz (psrr, tt). The load's gate is INN (VREF_SS), a
-* clean 1.2 V on VSS, as MCS and the floor's replica are biased: VBN and VSN
-* carry -35 dB of the supply at 1 MHz from the bias's PMOS mirror and would
-* move OG through the load. The load also ramps with the soft-start.
-xcs     OUT   LIM    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=18   l=2   nf=1 ad=5.22  as=5.22  pd=36.58 ps=36.58 $ gm/ID 9.6 at 0.33 uA/um (tt, L = 2 um)
+* ---- second stage, source on VDD, 8 uA ----
+* gm about 75 uS against about 80 fF from OG to VSS and G keeps OG on VDD at
+* 1 MHz (psrr). Most of the load's gate is INN (VREF_SS), a clean 1.2 V on
+* VSS biased as MCS and the floor's replica are: VBN carries -35 dB of the
+* supply at 1 MHz from the bias's PMOS mirror and would move OG. Two units
+* stay on VBN, because a load that waits for VREF_SS let the op-amp meet a
+* large error with OG still at VDD and slew past the floor: 2.05 V on a
+* wake-up at ss, -40 C, low passives, 2.14 V on a 0.5 us supply ramp
+* (doc/failures.rst, section 20).
+xcs     OUT   LIM    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24   l=2   nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ gm/ID 9.6 at 0.33 uA/um (tt, L = 2 um)
 xload   OUT   INN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=2   nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 4.07 uA/um at 1.2 V, 3.3 to 4.7 over corners
+xloadb1 OUT   VBN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ units of the bias's 1 uA
+xloadb2 OUT   VBN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---- compensation ----
 * Rz, about 2.5 times 1/gm of xcs, puts the Miller zero in the left half
-* plane near 2.7 MHz, and its lead holds the slow loop's margin at ff_hot,
+* plane near 3.5 MHz, and its lead holds the slow loop's margin at ff_hot,
 * where the loop crosses near 2.5 MHz. A larger Rz lifts OG's impedance, and
-* the floor's loop, which pushes into OG, crosses higher: with 60 kOhm and
-* 1.15 pF pm_floor fell to 32 deg. Rz and Cc were swept together against
-* pm_slow, pm_floor and psrr_1meg (doc/failures.rst, section 17).
-xrz     LIM   CZ     VSS   sky130_fd_pr__res_high_po    w=0.69 l=90                                                 $ 43 kOhm
+* the floor's loop, which pushes into OG, crosses higher; a smaller one lets OG
+* follow VDD less well at 1 MHz. Rz and Cc were swept together against
+* pm_slow, pm_floor (down to 36 deg at ff_hot_highr with 40 kOhm) and
+* psrr_1meg (doc/failures.rst, sections 17 and 20).
+xrz     LIM   CZ     VSS   sky130_fd_pr__res_high_po    w=0.69 l=72                                                 $ 34 kOhm
 xcc     CZ    OUT    sky130_fd_pr__cap_mim_m3_1         w=26   l=26                                                 $ 1.35 pF
 
 * ---- power-down ----
