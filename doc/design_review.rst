@@ -297,6 +297,30 @@ schematic runs named in the README.
        wake-up
      - wakeup, powerup
 
+   * - R35
+     - Amended revision B: a VDD ramp of 1 to 3 us with EN high at ss, -40 C,
+       3.45 V peaks at 1.998 V, and 2.03 to 2.11 V with low passives, because
+       the second stage's load on VREF_SS stays off and the op-amp then slews
+       OG past the floor
+     - high
+     - Two load units on VBN (section 20 of doc/failures.rst); second stage
+       8 uA, Rz 34 kOhm, C_BP 0.13 pF. The same runs peak at 1.799 V
+     - powerup (now with 1 us ramps) at every corner; make crossings
+       (ss_cold_lowrc wake-up and powerup)
+   * - R36
+     - Amended revision B: psrr_1meg estimated near -24.4 dB at the crossing
+       ss, 85 C, 3.15 V, high passives, which the sign-off corners do not hold
+     - medium
+     - Measured instead: make crossings runs psrr at all seven crossings on the
+       extracted core (section 4 of the README gives the worst)
+     - make crossings (psrr at every crossing and load)
+   * - R37
+     - psrr_worst was called out of reach without the three recorded attempts
+     - low
+     - The attempts and the core's own floor are recorded (doc/failures.rst,
+       section 19); the row stays pending with its best figure
+     - psrr; signoff/pending
+
 2. Notes
 ========
 

@@ -51,15 +51,24 @@ renb     enbs   enb    1k
 * ------------------------------------------------------------------------------
 * Transient copy: unity-gain follower
 * ------------------------------------------------------------------------------
-* The degenerated pair switches fully only beyond about 0.8 V, so this
-* 1.1 V step is mostly linear settling. Slew is taken from the slew copy.
+* The pair switches fully within about 0.1 V, so this 1.1 V step slews.
+* Slew is taken from the slew copy.
 vstep    steps  0      pwl(0 {vcm} 40u {vcm} 40.01u {vlow} 50u {vlow} 50.01u {vcm})
 rstep    steps  inp1   10k
-rfb1     out1   inn1   10k
+rfb1     fbo1   inn1   10k
+sfb1     out1   fbo1   0      enb1   swfb
+.model swfb sw(vt=-1.65 vh=0.1 ron=1 roff=1e12)
 cl1      out1   0      0.15p
 isink1   lim1   0      pwl(0 0 60u 0 60.1u {isink} 75u {isink} 75.1u 0)
 vidd1    vdd    vdd1   0
 x1       vdd1   0      inp1   inn1   out1   lim1   vbp1   vbn1   en1    enb1   apareg_opamp
+
+* INN also biases the second stage's load, and in the regulator it is VREF_SS,
+* which the soft-start discharges in power-down. The follower would hold it at
+* OUT (VDD), so in power-down the feedback opens and INN is discharged as
+* the soft-start does.
+sdis1    inn1   0      enb1   0      swdis
+.model swdis sw(vt=1.65 vh=0.1 ron=2k roff=1e12)
 
 * ------------------------------------------------------------------------------
 * AC copy: loop opened for ac, closed for dc
