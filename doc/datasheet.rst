@@ -15,7 +15,10 @@ source follower (MP, 1.3 mm, isolated p-well over deep n-well with its body on
 VOUT) passes the load current. Two loops share its gate G. The fast loop is a
 common-source NMOS (MCS, gate on the divider tap FB) with a PMOS current source
 (MCUR). The slow loop is a two-stage Miller op-amp that sets the gate OG of
-MCUR so that FB equals the soft-started reference VREF_SS. A gate boost of two
+MCUR so that FB equals the soft-started reference VREF_SS. The op-amp's output
+stage has its source on VDD and takes its Miller capacitor from a first-stage
+output loaded by a mirror on VDD, so OG follows the supply and MCUR's
+source-gate voltage stays put when VDD moves. A gate boost of two
 small class-AB drivers on G, coupled to the output by MIM capacitors, damps
 the gate and output nodes and speeds G on load steps. A floor on OG bounds the
 current of MCUR during wake-up and supply ramps. A 12.5 kOhm bleed keeps about
@@ -103,139 +106,206 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - Run
    * - Output after production trim
      - 0, 1, 10 mA, 20 samples a corner
-     - 0.008
-     - 0.22 (mean)
-     - 0.434
+     - 0.013
+     - 0.20 (mean)
+     - 0.371
      - %
      - trim, three corners
    * - Output error untrimmed (code 8)
      - 0, 1, 10 mA, 20 samples a corner
-     - 0.028
-     - 0.48 (mean)
-     - 1.007
+     - 0.013
+     - 0.23 (mean)
+     - 0.624
      - %
      - trim, three corners
    * - Quiescent current
      - enabled, no load
-     - 191.9 (ss_cold)
-     - 221.8
-     - 258 (ff_hot)
+     - 197.0 (ss_cold)
+     - 228.9
+     - 267 (ff_hot)
      - uA
      - quiescent, three corners
    * - Power-down current
      - EN low, no load
-     - 0.003 (ss_cold)
-     - 0.005
-     - 0.066 (ff_hot)
+     - 0.002 (ss_cold)
+     - 0.003
+     - 0.064 (ff_hot)
      - uA
      - powerdown, three corners
    * - Line regulation
      - 3.15 to 3.45 V, 1 mA
+     - 0.08
+     - 0.12
      - 0.18
-     - 0.25
-     - 0.43
      - mV/V
      - line, three corners
    * - Line regulation
      - 3.15 to 3.45 V, 10 mA
-     - 0.18
-     - 0.26
-     - 0.54
+     - 0.09
+     - 0.12
+     - 0.21
      - mV/V
      - line, three corners
    * - Load regulation
      - 0 to 10 mA, DC
-     - -0.0097
-     - -0.0006
-     - -0.0003
+     - -0.0022
+     - -0.0002
+     - -0.0001
      - mV/mA
      - line, three corners
    * - Undershoot
      - 0 to 10 mA step
-     - 101.9
-     - 128.6
-     - 143.2
+     - 105.9
+     - 133.3
+     - 148.4
      - mV
      - load_step, three corners
    * - Peak after release
      - 10 to 0 mA step
-     - 1.900
-     - 1.923
-     - 1.940
+     - 1.880
+     - 1.896
+     - 1.905
      - V
      - load_step, three corners
    * - Recovery to 1 %
      - 0 to 10 mA step
-     - 209
-     - 261
-     - 329
+     - 41
+     - 43
+     - 151
      - ns
      - load_step, three corners
    * - Phase margin, fast loop
      - 0 to 10 mA, code 0, 8, 15
-     - 84.9
-     - 90.2
+     - 86.1
+     - 89.9
      - 
      - deg
      - loops, three corners
    * - Phase margin, slow loop
      - 0 to 10 mA
-     - 69.7
-     - 75.3
+     - 64.6
+     - 72.3
      - 
      - deg
      - loops, three corners
    * - Wake-up to 2 %
      - 1 mA, 10 samples
-     - 1.79
-     - 2.51
-     - 4.14
+     - 2.10
+     - 2.59
+     - 3.11
      - us
      - wakeup, three corners
    * - Output peak in wake-up
      - 1 mA, 10 samples
-     - 1.792
-     - 1.810
-     - 1.829
+     - 1.791
+     - 1.799
+     - 1.807
      - V
      - wakeup, three corners
    * - Output peak on supply ramp
-     - EN high, 10 us and 1 ms ramps
-     - 1.868
-     - 1.896
-     - 1.907
+     - EN high, 1 us, 10 us and 1 ms ramps
+     - 1.799
+     - 1.799
+     - 1.800
      - V
      - powerup, three corners
+   * - Supply rejection, VOUT/VDD
+     - 1 kHz, 0 to 10 mA
+     - 
+     - -78.4
+     - -76.1
+     - dB
+     - psrr, three corners
+   * - Supply rejection, VOUT/VDD
+     - 1 MHz, 0 to 10 mA
+     - 
+     - -28.8
+     - -27.4
+     - dB
+     - psrr, three corners
+   * - Supply rejection, VOUT/VDD
+     - 10 MHz, 0 to 10 mA
+     - 
+     - -6.6
+     - -5.6
+     - dB
+     - psrr, three corners
+   * - Output move on a supply step
+     - 3.15 to 3.45 to 3.15 V, 1 us edges, 1 and 10 mA
+     - 2.29
+     - 2.44
+     - 2.45
+     - mV
+     - line, three corners
 
 The specification holds quiescent current at tt only (230 uA); at ff_hot the
 bleed and the divider draw more, as their resistors are low. The phase margins
-are the least over 0, 0.1, 1 and 10 mA; the fast loop crosses 0 dB at 17.4 MHz
-at no load and 11.8 MHz at 10 mA (tt), the slow loop at about 0.48 MHz.
+are the least over 0, 0.1, 1 and 10 mA; the fast loop crosses 0 dB at 11.5 to
+14.5 MHz, the slow loop at 1.6 to 3.0 MHz (loops, three corners).
 
 The loop gains at tt are shown below (loops bench, extracted core, the return
 ratios that pm_fast and pm_slow are read from).
 
 .. image:: loop_gain_tt.png
 
-The response to a step of the supply is large, because the op-amp holds OG
-against VSS while MCUR's source moves with VDD. The table gives the output's
-move for VDD stepping between 3.15 and 3.45 V with 1 us edges (line bench).
+Under mismatch the load step and the three loop margins move as follows (make
+mismatch: load_step and loops with 10 fixed-seed samples at each corner,
+extracted core, outside sign-off; the loops at no load and code 8). Each
+figure is the worst sample.
+
+=============================== ============ ============ ============
+Figure, worst of 10 samples     tt           ss_cold      ff_hot
+=============================== ============ ============ ============
+Undershoot, 0 to 10 mA          134.2 mV     106.8 mV     149.0 mV
+Peak after 10 to 0 mA           1.905 V      1.889 V      1.914 V
+pm_fast at no load              85.9 deg     83.5 deg     94.7 deg
+pm_slow at no load              71.0 deg     75.8 deg     63.6 deg
+pm_boost at no load             85.2 deg     81.9 deg     88.8 deg
+=============================== ============ ============ ============
+
+The regulator rejects supply ripple in two ways. Below the slow loop's
+crossover the loop holds FB on VREF_SS. Above it the op-amp's output follows
+VDD: its second stage has its source on VDD, and its Miller capacitor comes
+from the first-stage output LIM, which a mirror on VDD loads, so OG moves with
+VDD and MCUR's current stays put. The supply rejection at tt is shown below
+(psrr bench, extracted core, supply through 1 ohm, 10 pF, code 8).
+
+.. image:: psrr_tt.png
+
+The psrr rows hold VOUT/VDD at 1 kHz, at 1 MHz and at its worst from 100 Hz
+to 10 MHz, at 0, 1 and 10 mA. The rows stop at 10 MHz. Near the fast loop's
+crossover G is a capacitive divider between its capacitance to VDD (MP's
+drain-gate capacitance, MCUR's drain junctions) and the fast loop, and VOUT
+follows G whatever OG does. The rows at 1 kHz and 1 MHz are met; the worst up
+to 10 MHz is not, and stands in signoff/pending.
 
 =============================== ============ ============ ============
 Figure                          tt           ss_cold      ff_hot
 =============================== ============ ============ ============
-Rise on 3.15 to 3.45 V, 1 mA    92.3 mV      81.8 mV      98.2 mV
-Fall on 3.45 to 3.15 V, 1 mA    294.1 mV     314.4 mV     240.6 mV
-Settling to 1 %, falling, 1 mA  1.78 us      2.26 us      1.49 us
-Rise on 3.15 to 3.45 V, 10 mA   86.7 mV      77.6 mV      91.4 mV
-Fall on 3.45 to 3.15 V, 10 mA   294.1 mV     314.5 mV     240.7 mV
-Settling to 1 %, falling, 10 mA 1.79 us      2.27 us      1.49 us
+VOUT/VDD at 1 kHz (worst load)  -78.4 dB     -79.5 dB     -76.1 dB
+VOUT/VDD at 1 MHz               -28.8 dB     -27.4 dB     -30.6 dB
+VOUT/VDD at 10 MHz              -6.6 dB      -7.9 dB      -5.6 dB
+MCUR current per volt, 1 MHz    8.9 uA/V     8.9 uA/V     8.8 uA/V
+MUP current per volt, 1 MHz     3.3 uA/V     3.6 uA/V     4.0 uA/V
+MCUR current per volt, 10 MHz   46.8 uA/V    43.6 uA/V    52.5 uA/V
+MUP current per volt, 10 MHz    24.3 uA/V    24.2 uA/V    24.9 uA/V
 =============================== ============ ============ ============
 
-The output leaves 2 % on every such edge and recovers without ringing. Supply
-edges this fast must be kept off VDD, or filtered ahead of the macro, where the
-1.8 V domain cannot take a 0.3 V dip. The specification sets no limit on
-supply steps.
+The last four lines are the AC drain currents of MCUR (five units) and of the
+boost's pull-up MUP (four units) per volt of VDD, from lone copies of one unit
+of each on the same voltages, so that each supply path into G is seen alone.
+With OG tied to VSS, as before this revision, MCUR carried 397 uA/V at 1 MHz
+and VOUT/VDD was +9.3 dB.
+
+A supply step between 3.15 and 3.45 V with 1 us edges moves the output by
+2.3 to 2.5 mV at 1 and 10 mA (line bench), with no excursion beyond 1 %
+(line_step row, at most 20 mV).
+
+Output noise is not given. ngspice's .noise gives a fully-on
+nfet_g5v0d10v5 a thermal noise of nan: at code 8 the two fingers of the T3
+trim switch and the enable pull-downs at zero drain voltage read -nan in a
+trial .noise run of the whole regulator (tt, 1 mA, extracted core), so the
+output density cannot be trusted with any trim switch on.
 
 5. Load step and load path
 ==========================
@@ -259,15 +329,20 @@ Wiring beyond the VOUT pin adds its own drop outside the loop.
 6. Wake-up and power-down
 =========================
 
-With EN low, MPD holds G at VSS, OG is held at VDD, the bias is cut, C_ss is
+With EN low, MPD holds G at VSS, OG and the op-amp's first-stage output are
+held at VDD, the bias is cut, C_ss is
 discharged and VREF is disconnected, and the macro draws at most 0.066 uA
 (ff_hot). On EN rising the bias starts in about 50 ns, VREF_SS rises as an RC
 ramp (300 kOhm, 2 pF), and the floor makes MCUR follow it through the replica
 of MCS, so the output follows the ramp with no overshoot; the op-amp takes
-over as the ramp flattens. The output is within 2 % in 2.5 us at tt and at
-most 4.14 us over the corners and samples, and peaks at 1.829 V at most. A
-100 ns EN-low pulse restarts the ramp (wakeup_modes rows), and supply ramps of
-10 us and 1 ms with EN high peak at 1.907 V at most (powerup).
+over as the ramp flattens. Most of the op-amp's second-stage load is biased
+from VREF_SS, so it ramps with the soft-start; two units on VBN bring OG down
+as soon as the bias runs, which keeps the op-amp from meeting a large error
+late and slewing past the floor. The output is within 2 % in 2.6 us at tt and
+at most 3.11 us over the corners and samples (3.67 us with the first-stage
+output started at VSS, wakeup_rails), and peaks at 1.807 V at most. A 100 ns
+EN-low pulse restarts the ramp (wakeup_modes rows), and supply ramps of 1 us,
+10 us and 1 ms with EN high peak at 1.800 V at most (powerup).
 
 The wake-up at tt with a 1 mA load is shown below (wakeup bench, extracted
 core, EN rising at 2 us).
@@ -325,19 +400,19 @@ operating point (tables, capacitors, bias); and the operating point at 27 C and
 ======================== ========= ========= ========= ======
 Parameter                tt        ss_cold   ff_hot    Unit
 ======================== ========= ========= ========= ======
-C_G0                     0.971     1.011     0.937     pF
-Cgs, G to VOUT (wiring)  1.495     1.522     1.472     pF
+C_G0                     0.970     1.010     0.936     pF
+Cgs, G to VOUT (wiring)  1.492     1.519     1.470     pF
 Csg, VOUT to G (wiring)  1.168     1.172     1.168     pF
 C_out (with 10 pF)       10.50     10.53     10.47     pF
 C_ff                     1.574     1.759     1.399     pF
-C_FB                     0.231     0.242     0.223     pF
+C_FB                     0.244     0.254     0.237     pF
 R1, R2                   60.0, 120 65.9, 132 53.2, 107 kOhm
 gm(MP) at no load        2.80      3.26      2.66      mS
-gm(MCS)                  173       186       164       uS
+gm(MCS)                  173       185       164       uS
 gm(MCUR)                 373       364       382       uS
-Boost, 4 (C_BN + C_BP)   4.52      5.03      4.00      pF
-Op-amp GBW               238       192       302       kHz
-Op-amp slew              1.25      0.75      2.01      V/us
+Boost, 4 (C_BN + C_BP)   3.45      3.89      3.01      pF
+Op-amp GBW               1298      1020      1664      kHz
+Op-amp slew              1.49      0.89      2.40      V/us
 ======================== ========= ========= ========= ======
 
 MP is not linear over the step, so the model takes its Vgs and gate charge
@@ -360,28 +435,31 @@ undershoot error to 20 % at tt.
 =============================== ========= ========= ========= ====
 Figure                          tt        ss_cold   ff_hot    Unit
 =============================== ========= ========= ========= ====
-Undershoot, model               132.9     106.9     148.6     mV
-Undershoot, transistors         128.6     101.9     143.2     mV
-Undershoot error                3.3       4.9       3.8       %
-pm_fast at no load, model       94.3      91.6      110.4     deg
-pm_fast, transistors (least)    90.2      87.1      104.9     deg
-pm_slow at no load, model       80.4      83.9      76.6      deg
-pm_slow, transistors (least)    75.3      79.9      69.7      deg
+Undershoot, model               132.4     106.7     147.7     mV
+Undershoot, transistors         133.3     105.9     148.4     mV
+Undershoot error                0.71      0.72      0.50      %
+pm_fast at no load, model       97.6      94.2      112.1     deg
+pm_fast, transistors (least)    89.9      88.2      97.6      deg
+pm_slow at no load, model       71.4      74.2      68.1      deg
+pm_slow, transistors (least)    72.3      77.9      64.6      deg
 =============================== ========= ========= ========= ====
 
-The model reads its margins 4 to 7 deg high. Its capacitances are taken at
-1 MHz and its conductances at 10 kHz, while the fast loop crosses near 16 MHz,
-where the extracted nodal matrix has moved (C_G0 about 2 % lower, the
-divider's poly adding conductance on FB). With the nodal matrix measured at
-each frequency in place of the lumped values, and the model's own gate boost,
-the fast margin at tt reads 89.9 deg against the transistors' 90.2 deg (the
-model bench's block runs, evaluated once outside CI). MP's charge model is not
-reciprocal: G sees 1.50 pF to VOUT, but VOUT sees only 1.17 pF from G, because
+The model reads its fast margin 6 to 15 deg high and its slow margin within
+4 deg. Its capacitances are taken at 1 MHz and its conductances at 10 kHz,
+while the fast loop crosses near 12 to 16 MHz, where the extracted nodal matrix
+has moved (C_G0 about 2 % lower, the divider's poly adding conductance on FB).
+The gap is widest at ff_hot, where the model crosses at 11.3 MHz with
+112.1 deg and the transistors at no load at 13.9 MHz with 97.6 deg (loops
+bench, ff_hot, extracted core). Before revision B the gap was 4 to 7 deg; the
+smaller C_BP and the op-amp's output on VDD are what changed for the fast
+loop, and the cause of the wider gap was not traced. MP's charge model is not
+reciprocal: G sees 1.49 pF to VOUT, but VOUT sees only 1.17 pF from G, because
 part of a gate move couples to the drain. The model keeps both.
 
 The offset and trim budget adds the op-amp's input offset (Pelgrom
-coefficients of the kit's 5 V devices and res_high_po, with the pair's and
-mirror's gm and resistors from the block runs), the divider's ratio error, the
+coefficients of the kit's 5 V devices and res_high_po, with the pair's gm
+and the gm and degeneration resistors of the folding sinks and the mirror from
+the block runs), the divider's ratio error, the
 trim step and the shift from the trim conditions to the corner. The model's
 expected worst of 20 samples stands beside the trim rows' worst of their 20
 samples as follows.
@@ -389,22 +467,25 @@ samples as follows.
 =============================== ========= ========= ========= ====
 Figure                          tt        ss_cold   ff_hot    Unit
 =============================== ========= ========= ========= ====
-Sigma of op-amp offset, model   6.20      6.54      5.91      mV
-Sigma of VOUT, model            0.52      0.55      0.50      %
-Untrimmed, worst of 20, model   1.16      1.21      1.16      %
-Untrimmed, worst of 20, trim    0.97      0.96      1.01      %
-Trimmed, worst of 20, model     0.39      0.39      0.42      %
-Trimmed, worst of 20, trim      0.38      0.39      0.43      %
+Sigma of op-amp offset, model   3.17      3.13      3.22      mV
+Sigma of VOUT, model            0.27      0.27      0.28      %
+Untrimmed, worst of 20, model   0.64      0.62      0.67      %
+Untrimmed, worst of 20, trim    0.60      0.58      0.62      %
+Trimmed, worst of 20, model     0.39      0.40      0.40      %
+Trimmed, worst of 20, trim      0.36      0.37      0.37      %
 =============================== ========= ========= ========= ====
 
 The trimmed error is half a trim step (0.41 %) and the small drift between the
-trim conditions and the corner, and model and samples agree. The untrimmed
-worst is about 20 % lower in the samples than the model predicts. The model
-expects the worst of 20 samples at 2.16 sigma; the samples' mean error of
-0.48 % (tt) implies a sigma of 0.60 % for a centred normal spread, so their
-worst fell at about 1.6 sigma, within the spread of a maximum of 20. The
-offset is dominated by the op-amp's NMOS mirror (5.4 mV of 6.2 mV at tt)
-rather than its input pair.
+trim conditions and the corner; the samples' worst is 0.03 to 0.04 % below
+the model's. The untrimmed worst of the samples is 0.04 to 0.05 % below the
+model's at every corner; their spread (sigma of the read VOUT 4.8 mV, 0.27 %,
+trim bench at tt) is the model's. The model expects the worst of 20
+samples at 2.16 sigma plus the systematic error (0.05 % at tt). The offset is
+the input pair's (3.0 mV of 3.17 mV at tt); the folding sinks add 0.65 mV and
+0.32 mV (threshold and resistors) and the PMOS mirror 0.70 mV and 0.16 mV in
+quadrature, as their 200 kOhm degeneration lowers their gm against the
+pair's. Before
+revision B the NMOS mirror of the first stage dominated with 5.4 mV of 6.2 mV.
 
 9. Layout and area
 ==================
@@ -431,10 +512,18 @@ than implied.
   diode gave ngspice a false operating point with EN low.
 - The op-amp, bias, soft-start and logic are schematics with estimated wire
   loads; only the core is drawn.
-- Noise and PSRR over frequency were not run; the supply step of section 4 is
-  the only supply-rejection figure.
-- Mismatch was run for the trim (20 samples) and wake-up (10 samples) rows
-  only; the loop margins and the load step are nominal at each corner.
+- Output noise: ngspice's .noise reads nan for a fully-on trim switch
+  (section 4), so no noise figure is given.
+- Supply rejection above 10 MHz is shown as a curve at tt only; the rows stop
+  at 10 MHz, and the worst figure up to 10 MHz is not met.
+- Mismatch was run for the trim (20 samples a corner) and wake-up (10 samples)
+  rows, and once for the load step and the three loop margins (10 samples a
+  corner, section 4); the loop margins under mismatch are at no load and code
+  8 only. The floor's margin and the supply rejection are nominal.
+- Supply ramps shorter than 1 us and ripple on EN or TRIM alone were not run;
+  the psrr bench moves EN and TRIM with VDD.
+- The model reads the fast loop's margin 6 to 15 deg above the transistors'
+  since revision B; the cause was not traced (section 8).
 - Reliability (electromigration beyond the load path's widths, ageing,
   latch-up) was not analysed.
 - There is no synthesised logic, so the sign-off's RTL, flow and logic-fault
@@ -444,7 +533,8 @@ than implied.
 ================
 
 signoff/pending lists what is not met, and CI prints it. At this revision it
-holds the stretch undershoot (128.6 mV at tt and 143.2 mV at ff_hot against
-120 mV, load_step, extracted), the p-well junction's stand-in, and the wiring
-capacitance of the drawn core above the plan's budgets (every row holds with
-it).
+holds the stretch undershoot (133.3 mV at tt and 148.4 mV at ff_hot against
+120 mV, load_step, extracted), the worst supply rejection up to 10 MHz
+(-5.6 dB at ff_hot against -15 dB, psrr, extracted; unmet after three recorded
+attempts), the p-well junction's stand-in, and the wiring capacitance of the
+drawn core above the plan's budgets (every row holds with it).

@@ -167,9 +167,9 @@ def run_folder(runs, corner, wanted):
 # Load step and wake-up
 # ------------------------------------------------------------------------------
 
-def read_waveform(path):
-    """Times and values of a two-column wrdata file."""
-    times, values = [], []
+def read_pairs(path, kind):
+    """Line numbers and the two finite values of each line of a wrdata file."""
+    rows = []
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
@@ -179,18 +179,26 @@ def read_waveform(path):
                 try:
                     if len(fields) != 2:
                         raise ValueError
-                    moment, value = float(fields[0]), float(fields[1])
+                    first, second = float(fields[0]), float(fields[1])
+                    if not (math.isfinite(first) and math.isfinite(second)):
+                        raise ValueError
                 except ValueError:
                     raise PlotError(f"{path}:{number}: unparsed line") from None
-                if times and moment < times[-1]:
-                    raise PlotError(f"{path}:{number}: time runs backwards")
-                times.append(moment)
-                values.append(value)
+                rows.append((number, first, second))
     except OSError:
-        raise PlotError(f"{path}: no waveform") from None
-    if len(times) < 2:
-        raise PlotError(f"{path}: no waveform")
-    return times, values
+        raise PlotError(f"{path}: no {kind}") from None
+    if len(rows) < 2:
+        raise PlotError(f"{path}: no {kind}")
+    return rows
+
+
+def read_waveform(path):
+    """Times and values of a two-column wrdata file."""
+    rows = read_pairs(path, "waveform")
+    for (_, before, _), (number, moment, _) in zip(rows, rows[1:]):
+        if moment < before:
+            raise PlotError(f"{path}:{number}: time runs backwards")
+    return [row[1] for row in rows], [row[2] for row in rows]
 
 
 def window(times, values, start, stop):
@@ -458,30 +466,14 @@ def draw_trim(errors, limit):
 
 def read_curve(path):
     """Frequencies and values of a wrdata file with one frequency column."""
-    frequencies, values = [], []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields:
-                    continue
-                try:
-                    if len(fields) != 2:
-                        raise ValueError
-                    frequency, value = float(fields[0]), float(fields[1])
-                    if not (math.isfinite(frequency) and math.isfinite(value) and frequency > 0):
-                        raise ValueError
-                except ValueError:
-                    raise PlotError(f"{path}:{number}: unparsed line") from None
-                if frequencies and frequency <= frequencies[-1]:
-                    raise PlotError(f"{path}:{number}: frequency does not rise")
-                frequencies.append(frequency)
-                values.append(value)
-    except OSError:
-        raise PlotError(f"{path}: no curve") from None
-    if len(frequencies) < 2:
-        raise PlotError(f"{path}: no curve")
-    return frequencies, values
+    rows = read_pairs(path, "curve")
+    for number, frequency, _ in rows:
+        if frequency <= 0:
+            raise PlotError(f"{path}:{number}: unparsed line")
+    for (_, before, _), (number, frequency, _) in zip(rows, rows[1:]):
+        if frequency <= before:
+            raise PlotError(f"{path}:{number}: frequency does not rise")
+    return [row[1] for row in rows], [row[2] for row in rows]
 
 
 def covers(frequencies, start, stop):
@@ -595,8 +587,8 @@ def draw_psrr(curves, limits):
         axes.plot([hertz / 1.6, hertz * 1.6], [limits[name]] * 2, **limit_style)
         axes.plot([hertz], [limits[name]], "v", color="tab:red", markersize=4)
     axes.axvspan(high, PSRR_SWEEP_HZ[1], color="grey", alpha=0.12, linewidth=0)
-    axes.text(high * 1.2, 0.97, "rows end\nat 10 MHz", transform=axes.get_xaxis_transform(),
-              fontsize=7, va="top", color="dimgrey")
+    axes.text(high * 1.2, 0.30, "rows end\nat 10 MHz", transform=axes.get_xaxis_transform(),
+              fontsize=7, va="bottom", color="dimgrey")
     axes.text(high * 1.2, 0.04, "above the fast loop's\ncrossover G is a\ncapacitive divider\n"
               "between VDD and VSS", transform=axes.get_xaxis_transform(), fontsize=7,
               va="bottom", color="dimgrey")

@@ -10,7 +10,10 @@ capacitor. Two loops share one pass device. The fast loop is a common-source
 NMOS (MCS, gate on the divider tap FB) with a PMOS current source (MCUR)
 driving the gate G of an NMOS source follower (MP, 1.3 mm, isolated p-well over
 deep n-well, body on VOUT). The slow loop is a two-stage Miller op-amp that sets
-the gate OG of MCUR against the soft-started reference VREF_SS. A gate boost
+the gate OG of MCUR against the soft-started reference VREF_SS. Its output
+stage has its source on VDD and its Miller capacitor comes from a first-stage
+output loaded by a mirror on VDD, so OG follows the supply and MCUR's
+source-gate voltage stays put when VDD moves. A gate boost
 of two small class-AB drivers on G, whose gates are coupled to the output by
 MIM capacitors, damps the gate and output nodes and speeds G on load steps and
 releases. A floor on OG limits MCUR to 1.25 times what a replica of MCS draws
@@ -39,67 +42,88 @@ ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
 
 | Row (bench)                              | Limit      | tt      | ss_cold | ff_hot  |
 |------------------------------------------|------------|---------|---------|---------|
-| function: settled error, code 8          | ≤ 1.5 %    | 0.037   | 0.025   | 0.081   |
-| undershoot, 0 to 10 mA (load_step)       | ≤ 200 mV   | 128.6   | 101.9   | 143.2   |
-| undershoot, stretch (load_step)          | ≤ 120 mV   | 128.6 (missed) | 101.9 | 143.2 (missed) |
-| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 261     | 329     | 209     |
-| peak after 10 to 0 mA (load_step)        | ≤ 1.98 V   | 1.923   | 1.900   | 1.940   |
-| pm_fast (loops)                          | ≥ 50 deg   | 90.2    | 87.1    | 104.9   |
-| pm_slow (loops)                          | ≥ 50 deg   | 75.3    | 79.9    | 69.7    |
+| function: settled error, code 8          | ≤ 1.5 %    | 0.052   | 0.039   | 0.076   |
+| undershoot, 0 to 10 mA (load_step)       | ≤ 200 mV   | 133.3   | 105.9   | 148.4   |
+| undershoot, stretch (load_step)          | ≤ 120 mV   | 133.3 (missed) | 105.9 | 148.4 (missed) |
+| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 43      | 41      | 151     |
+| peak after 10 to 0 mA (load_step)        | ≤ 1.98 V   | 1.896   | 1.880   | 1.905   |
+| pm_fast (loops)                          | ≥ 50 deg   | 89.9    | 88.2    | 97.6    |
+| pm_slow (loops)                          | ≥ 50 deg   | 72.3    | 77.9    | 64.6    |
 | headroom margin at 10 mA (headroom)      | ≥ 0 mV     | 345 (not a row) | 125 | 567 (not a row) |
-| quiescent current (quiescent)            | ≤ 230 uA   | 221.8   | 191.9 (not a row) | 258 (not a row) |
-| power-down current (powerdown)           | ≤ 2 uA     | 0.005 (not a row) | 0.003 (not a row) | 0.066 |
-| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.51    | 3.75    | 2.01    |
-| peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.810   | 1.819   | 1.803   |
+| quiescent current (quiescent)            | ≤ 230 uA   | 228.9   | 197.0 (not a row) | 267 (not a row) |
+| power-down current (powerdown)           | ≤ 2 uA     | 0.003 (not a row) | 0.002 (not a row) | 0.064 |
+| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.59    | 3.10    | 2.10    |
+| peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.799   | 1.799   |
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
-| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.38 | 0.39 | 0.43 |
-| untrimmed error at code 8 (trim, worst of 20) | reported | 0.97 | 0.96 | 1.01 |
-| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.3 | 4.9 (not a row) | 3.8 (not a row) |
+| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.36 | 0.37 | 0.37 |
+| untrimmed error at code 8 (trim, worst of 20) | reported | 0.60 | 0.58 | 0.62 |
+| model against transistors, undershoot (model) | ≤ 20 %, tt | 0.71 | 0.72 (not a row) | 0.50 (not a row) |
 
-The project's own rows cover findings of the design review (doc/design_review.rst):
+The project's own rows cover findings of the design review (doc/design_review.rst)
+and the supply rejection:
 
 | Row (bench)                                   | Limit     | tt    | ss_cold | ff_hot |
 |-----------------------------------------------|-----------|-------|---------|--------|
-| pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 75.7  | 75.9    | 76.6   |
-| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 94.3 | 91.6 (not a row) | 110.4 (not a row) |
-| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 132.9 | 106.9 (not a row) | 148.6 (not a row) |
-| pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 88.1  | 84.9    | 101.9  |
-| pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 93.2  | 90.4    | 109.3  |
-| pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 62.6 | 68.2  | 59.8   |
-| wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.50 | 3.74 | 1.97 |
-| wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.810 | 1.820   | 1.802  |
-| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.70  | 4.14    | 2.12   |
-| peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.819 | 1.829   | 1.814  |
-| peak_powerup, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.896 | 1.868 | 1.907 |
+| psrr_1k, VOUT/VDD at 1 kHz, 0, 1, 10 mA (psrr) | ≤ -50 dB | -78.4 | -79.5   | -76.1  |
+| psrr_1meg, at 1 MHz (psrr)                    | ≤ -26 dB  | -28.8 | -27.4   | -30.6  |
+| psrr_worst, 100 Hz to 10 MHz (psrr)           | ≤ -15 dB  | -6.6 (missed) | -7.9 (missed) | -5.6 (missed) |
+| line_step, VDD 3.15-3.45-3.15 V in 1 us, 1 and 10 mA (line) | ≤ 20 mV | 2.44 | 2.39 | 2.45 |
+| pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 90.1  | 88.0    | 92.9   |
+| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 97.6 | 94.2 (not a row) | 112.1 (not a row) |
+| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 132.4 | 106.7 (not a row) | 147.7 (not a row) |
+| pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 87.9  | 86.1    | 95.3   |
+| pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 92.7  | 91.2    | 100.7  |
+| pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 74.2 | 75.7  | 72.9   |
+| wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.56 | 3.05 | 2.08 |
+| wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
+| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.60  | 3.11    | 2.11   |
+| peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.806 | 1.807   | 1.806  |
+| wakeup_rails_time, first-stage output from VSS and VDD (wakeup_rails) | ≤ 5 us | 2.58 | 3.67 | 2.09 |
+| wakeup_rails_peak (wakeup_rails)              | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
+| peak_powerup, 1 us, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.799 | 1.799 | 1.800 |
 | trim_codes_rising, trim_table, trim_vref_low/high (trim_range) | see signoff/apareg.toml | tt only | | |
 
-The trim figures are from `signoff run signoff/apareg.toml` on a clean clone
-(build/signoff/apareg/spec/values.csv). Figures not met, and parts not built, are listed in
-signoff/pending with their reasons.
+The rows are from `signoff sim signoff/apareg.toml BENCH --corner tt,ss_cold,ff_hot`
+on the design as committed, the trim rows from the trim bench with 20 samples at each corner (run by
+`make plots`, which calls `signoff sim` on signoff/apareg.toml), the model rows from `make datasheet` (model bench on
+datasheet/apareg_datasheet.toml, extracted core). psrr_worst is unmet and pending: its worst point is
+always at 10 MHz, where G is a capacitive divider between VDD and VSS near the
+fast loop's crossover, and the extracted core gives only -15.7 dB there even with
+OG held ideally on VDD and the boost's pull-up removed (doc/failures.rst,
+section 19).
+
+Figures not met, and parts not built, are listed in signoff/pending with their
+reasons.
 
 The crossings of the ranges (ss at -40 C with low passives, ss at 85 C and
 3.15 V, ff at 85 C and 3.15 V, ff at -40 C and 3.45 V, ff at 85 C and 3.45 V
 with high passives, tt with high and with low passives) were run outside CI on
-the extracted core by `signoff sim` on crossings/apareg_crossings.toml, one run
-for each bench and crossing as `make crossings` does (load_step, loops,
-floor_loop, wakeup, powerup, function, headroom, bias_start). Every row held at
-every crossing. The worst figures there are these:
+the extracted core by `make crossings` (tools/crossings.py: function,
+load_step, loops, floor_loop, wakeup, wakeup_rails, headroom, powerup,
+bias_start, psrr and line at every crossing). Every row held at every crossing
+except psrr_worst, which is pending. The worst figures there are these:
 
 | Figure (bench)                  | Worst        | Crossing                        |
 |---------------------------------|--------------|---------------------------------|
-| peak after release (load_step)  | 1.956 V      | ss, 85 C, 3.15 V                |
-| undershoot (load_step)          | 167.0 mV     | ss, 85 C, 3.15 V                |
-| pm_fast (loops)                 | 87.1 deg     | tt, high passives               |
-| pm_boost (loops)                | 71.6 deg     | ff, 85 C, 3.45 V, high passives |
-| pm_slow (loops)                 | 69.7 deg     | ff_hot itself                   |
-| pm_floor (floor_loop)           | 56.7 deg     | ff, -40 C, 3.45 V               |
-| wake-up time (wakeup)           | 3.80 us      | ff, 85 C, 3.45 V, high passives |
-| peak_powerup (powerup)          | 1.920 V      | ff, 85 C, 3.45 V, high passives |
-| headroom (headroom)             | 124.8 mV     | ss, -40 C, low passives         |
+| peak after release (load_step)  | 1.925 V      | ss, 85 C, 3.15 V                |
+| undershoot (load_step)          | 174.7 mV     | ss, 85 C, 3.15 V                |
+| pm_fast (loops)                 | 87.8 deg     | tt, high passives               |
+| pm_boost (loops)                | 86.0 deg     | ff, -40 C, 3.45 V               |
+| pm_slow (loops)                 | 64.9 deg     | tt, low passives                |
+| pm_floor (floor_loop)           | 54.7 deg     | ff, 85 C, 3.45 V, high passives |
+| wake-up time (wakeup)           | 3.48 us      | ff, 85 C, 3.45 V, high passives |
+| wake-up peak (wakeup, wakeup_rails) | 1.799 V  | every crossing                  |
+| peak_powerup (powerup)          | 1.802 V      | tt, low passives                |
+| headroom (headroom)             | 125.1 mV     | ss, -40 C, low passives         |
+| psrr_1k (psrr)                  | -71.1 dB     | ss, 85 C, 3.15 V, 10 mA         |
+| psrr_1meg (psrr)                | -27.4 dB     | ss, 85 C, 3.15 V, 0 mA          |
+| psrr_worst (psrr, pending)      | -5.2 dB      | ss, 85 C, 3.15 V, 0 mA          |
+| line_step (line)                | 2.86 mV      | ss, 85 C, 3.15 V                |
 
 The load step at tt looks as follows (tools/plots.py, which reruns the
 load_step bench at tt on the extracted core; the dashed line is 1.98 V). The
-datasheet has the wake-up, both loop gains and the trim error over the samples.
+datasheet has the wake-up, the loop gains, the supply rejection and the trim
+error over the samples.
 
 ![Load step at tt](doc/load_step_tt.png)
 ## 2. Using the project
@@ -116,9 +140,11 @@ Two commands do all of the set-up and the checks on a fresh machine:
 | `make`       | runs the whole regulator at typical (function, load_step, loops, quiescent, wakeup) and prints its figures |
 | `make check` | runs the tests (`python3 -m pytest -q tests`), draws the core (`make layout`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 
-The datasheet's own figures come from `make datasheet` (the line bench and the
-model at three corners, by `signoff sim` on datasheet/apareg_datasheet.toml) and
-its plots from `make plots` (tools/plots.py). The production trim script is
+The datasheet's own figures come from `make datasheet` (the line and psrr
+benches and the model at three corners, by `signoff sim` on
+datasheet/apareg_datasheet.toml) and `make mismatch` (the load step and the
+loop margins over 10 samples a corner), its plots from `make plots`
+(tools/plots.py). The production trim script is
 `production/apareg_trim.py VOUT_V` (datasheet, section 7).
 
 `make gmid` writes the gm/ID tables of the 5 V devices (tt, ss_cold, ff_hot)
@@ -146,10 +172,10 @@ in apareg_logic, so the sign-off's items for RTL, its flow and a logic fault
 have nothing to judge.
 ## 3. Design notes
 
-Quiescent current at tt is 221.8 uA (quiescent, extracted): about 144 uA of
+Quiescent current at tt is 228.9 uA (quiescent, extracted): about 144 uA of
 bleed, 10 uA of divider, 37 uA in the common-source stage, 7 uA in the floor's
-copy of MCUR, about 7 uA in the gate boost, 6 uA in the op-amp and 9 uA in the
-bias. The floor is a current comparison, not a voltage clamp. A one-unit copy of
+copy of MCUR, about 7 uA in the gate boost, 13 uA in the op-amp (tail 2,
+folding mirror 2, its bias branch 1, second stage 8) and 9 uA in the bias. The floor is a current comparison, not a voltage clamp. A one-unit copy of
 MCUR, cascoded from a divider tap at 0.74 VOUT so that it sees about the Vsd of
 MCUR, feeds a one-unit replica of MCS with its gate on VREF_SS. When the copy
 carries more than the replica can sink, the excess flows into five diode units
@@ -163,7 +189,8 @@ The gate boost holds two drivers on G. Four NMOS units (MDN) sink from G with
 their gates on a diode (BN), four PMOS units (MUP) source into G with their
 gates on a diode (BP), each about 1.4 uA at rest, biased as copies of MCUR
 through OG so that they come up with MCUR on a wake-up. C_BN (0.65 pF) and
-C_BP (0.39 pF) couple the output into BN and BP. Below a few MHz the current
+C_BP (0.13 pF, cut from 0.39 pF so that MUP follows VDD less) couple the
+output into BN and BP. Below a few MHz the current
 through the capacitors flows into the diodes and is copied four times into G,
 above it the output moves the gates directly; either way a rise of VOUT pulls G
 down and a fall pushes it up, exponentially for large steps because the units
@@ -179,7 +206,7 @@ figures, from the committed blocks, are these:
 
 | Block (bench)             | Figure at tt |
 |---------------------------|--------------|
-| apareg_opamp (opamp_tb)   | 83.6 dB, GBW 234 kHz, 88.9 deg in unity gain with 0.15 pF, slew 1.21 V/us, 6.2 uA |
+| apareg_opamp (opamp_tb)   | 93.8 dB, GBW 1.28 MHz, 92.8 deg in unity gain with 0.15 pF, slew 1.42 V/us, offset 0.25 mV, 12.9 uA |
 | apareg_bias (bias_tb)     | 9.0 uA, unit currents 1.06 uA (VBP) and 1.02 uA (VBN), start 48 ns after EN, starts in all three cases |
 | apareg_logic (logic_tb)   | EN thresholds 1.98 V and 1.41 V (570 mV hysteresis), EN to EN_INT 2.4 ns |
 
@@ -219,7 +246,7 @@ VDD and 17.1 um wide over 48.5 um on VOUT, 1.50 mV at 10 mA from the drawn
 widths and 0.047 ohm/sq (printed by `make layout`). The divider senses VOUT at
 the pin on its own metal4 wire and the bleed has another, so neither carries the
 load current. The extraction's wiring capacitance (`make wiring`, on the
-extracted netlist) is 188 fF on G, 75 fF on FB, 639 fF on VOUT and VOUT_AC, and
+extracted netlist) is 188 fF on G, 75 fF on FB, 621 fF on VOUT and VOUT_AC (639 fF before C_BP was cut to 0.13 pF), and
 67 fF from G to VOUT. These exceed the plan's budgets of 60, 40, 300 and 50 fF,
 mostly inside drawn devices: MP's own contact stripes give 55 fF from G to VOUT
 and 46 fF from G to VDD, C_ff's plate edge 66 fF from FB to VOUT, and the
