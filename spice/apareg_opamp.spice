@@ -73,7 +73,7 @@ xloadb2 OUT   VBN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 
 
 * ---- compensation ----
 * Rz, about 2.5 times 1/gm of xcs, puts the Miller zero in the left half
-* plane near 3.5 MHz, and its lead holds the slow loop's margin at ff_hot,
+* plane near 3.5 MHz; its phase holds the slow loop's margin at ff_hot,
 * where the loop crosses near 2.5 MHz. A larger Rz lifts OG's impedance, and
 * the floor's loop, which pushes into OG, crosses higher; a smaller one lets OG
 * follow VDD less well at 1 MHz. Rz and Cc were swept together against
