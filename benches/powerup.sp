@@ -17,75 +17,37 @@ set num_threads=1
 save vout
 set worst = 0
 
-* 10 us ramp, 0 mA
-tran 10n 40u uic
-meas tran p1 max v(vout)
-meas tran f1 find v(vout) at=39.9u
-echo "vout_peak_10us_0ma_v = $&p1"
-echo "vout_end_10us_0ma_v = $&f1"
-if p1 > $worst
-  set worst = "$&p1"
-end
-
-* 10 us ramp, 1 mA
-alterparam rload = 1.8k
-reset
-tran 10n 40u uic
-meas tran p2 max v(vout)
-meas tran f2 find v(vout) at=39.9u
-echo "vout_peak_10us_1ma_v = $&p2"
-echo "vout_end_10us_1ma_v = $&f2"
-if p2 > $worst
-  set worst = "$&p2"
-end
-
-* 1 ms ramp, 1 mA
-alterparam tramp = 1m
-reset
-tran 100n 1.03m uic
-meas tran p3 max v(vout)
-meas tran f3 find v(vout) at=1.029m
-echo "vout_peak_1ms_1ma_v = $&p3"
-echo "vout_end_1ms_1ma_v = $&f3"
-if p3 > $worst
-  set worst = "$&p3"
-end
-
-* 1 ms ramp, 0 mA
-alterparam rload = 1e12
-reset
-tran 100n 1.03m uic
-meas tran p4 max v(vout)
-meas tran f4 find v(vout) at=1.029m
-echo "vout_peak_1ms_0ma_v = $&p4"
-echo "vout_end_1ms_0ma_v = $&f4"
-if p4 > $worst
-  set worst = "$&p4"
-end
-
-* 1 us ramp, 1 mA and 0 mA: the op-amp meets the largest error while OG is
-* still at VDD
-alterparam tramp = 1u
-alterparam rload = 1.8k
-reset
-tran 10n 40u uic
-meas tran p5 max v(vout)
-meas tran f5 find v(vout) at=39.9u
-echo "vout_peak_1us_1ma_v = $&p5"
-echo "vout_end_1us_1ma_v = $&f5"
-if p5 > $worst
-  set worst = "$&p5"
-end
-
-alterparam rload = 1e12
-reset
-tran 10n 40u uic
-meas tran p6 max v(vout)
-meas tran f6 find v(vout) at=39.9u
-echo "vout_peak_1us_0ma_v = $&p6"
-echo "vout_end_1us_0ma_v = $&f6"
-if p6 > $worst
-  set worst = "$&p6"
+* Each ramp at 0 mA and at 1 mA. The peak and the end are read from the vector
+* itself, so neither can fail silently, and a run whose output has not come
+* within 2 % of 1.8 V by the end stops the bench: a regulator that never
+* starts must not pass the peak row. The 1 us ramp is the hardest case: the
+* op-amp meets the largest error while OG is still at VDD.
+foreach tr 10u 1m 1u
+  alterparam tramp = $tr
+  foreach ma 0 1
+    if $ma > 0
+      alterparam rload = 1.8k
+    else
+      alterparam rload = 1e12
+    end
+    reset
+    if $tr > 100u
+      tran 100n 1.03m uic
+    else
+      tran 10n 40u uic
+    end
+    let peak = vecmax(v(vout))
+    let vend = v(vout)[length(time) - 1]
+    echo "vout_peak_{$tr}s_{$ma}ma_v = $&peak"
+    echo "vout_end_{$tr}s_{$ma}ma_v = $&vend"
+    if abs(vend - 1.8) > 0.036
+      echo "powerup: output at $&vend V at the end of the {$tr}s ramp at $ma mA"
+      quit 1
+    end
+    if peak > $worst
+      set worst = "$&peak"
+    end
+  end
 end
 
 echo "vout_peak_v = $worst"

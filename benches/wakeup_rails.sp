@@ -28,9 +28,12 @@ foreach high 0 1
   alterparam a_high = $high
   reset
   tran 5n 20u
-  meas tran a0 find v(xdut.xreg.lim) at=0
+  * the start and the peak from the vectors; v_final starts at -1e9, so a
+  * failed measure stops the run below
+  let a0 = v(xdut.xreg.lim)[0]
+  let v_peak = vecmax(v(vout) * (time le 19.9u))
+  let v_final = -1e9
   meas tran v_final avg v(vout) from=19u to=19.9u
-  meas tran v_peak max v(vout) from=0 to=19.9u
   let outside = (abs(v(vout) - v_final) gt 0.02 * v_final) * (time le 19.9u)
   let t_settle = (vecmax(time * outside) - 20n) * 1e6
   echo "start at $&a0 V: peak $&v_peak V, settled in $&t_settle us, final $&v_final V"
