@@ -8,8 +8,9 @@
 .include spice/apareg.spice
 .param iload = 0
 .param code = 8
+.param cload = 10p
 
-xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout  apareg_open
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout fb  apareg_open
 .include benches/harness_open.inc
 
 * clamp forced through the fast loop

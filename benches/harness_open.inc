@@ -2,9 +2,9 @@
 * harness_open.inc          bench sources around the split regulator
 * ==============================================================================
 * The deck instantiates apareg_open as xdut (it chooses the net on VOUT_AC),
-* defines iload and code, then includes this file.
+* defines iload, code and cload, then includes this file.
 
-cload   vout    0 10p
+cload   vout    0 {cload}
 iload   vout    0 dc {iload}
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 # ==============================================================================
 # loopgain.py             return ratios and phase margins from Tian probes
 # ==============================================================================
-"""Reads the six AC runs of benches/loops.sp and prints the loop figures.
+"""Reads the eight AC runs of benches/loops.sp and prints the loop figures.
 
 Usage: loopgain.py [--floor] [folder]   (default: $SIGNOFF_DIR, else the current folder)
 With --floor it reads the floor_loop bench's OG probe instead.
@@ -14,6 +14,7 @@ import sys
 
 SLOW_TO_FAST_RATIO = 3.0
 SLOW_LOW_PHASE_DEG = -45.0
+LOOP_LOW_PHASE_DEG = -45.0
 FAST_LOW_PHASE_DEG = 0.0
 BOOST_LOW_PHASE_DEG = 90.0
 FLOOR_LOW_PHASE_DEG = -45.0
@@ -143,6 +144,20 @@ def margin(frequencies, ratios, low_phase_deg):
     }
 
 
+def least_margin_above_unity(frequencies, ratios):
+    """Least of 180 degrees less the phase's size wherever |T| is above 1.
+
+    This is the whole loop's mid-band margin: a gain drop that brought the
+    crossing down to that frequency would leave this much phase.
+    """
+    phases = unwrapped_phases(ratios)
+    above = [(180.0 - abs(phase), frequency)
+             for frequency, ratio, phase in zip(frequencies, ratios, phases) if abs(ratio) > 1.0]
+    if not above:
+        raise LoopError("return ratio never above 1")
+    return min(above)
+
+
 def loop_figures(fast_frequencies, fast_ratios, slow_frequencies, slow_ratios):
     """pm_fast and pm_slow, with the fast crossing held above the slow one."""
     slow = margin(slow_frequencies, slow_ratios, SLOW_LOW_PHASE_DEG)
@@ -186,7 +201,10 @@ def main(argv=None):
         else:
             fast, slow = loop_figures(*probe_ratio(folder, "fast"), *probe_ratio(folder, "slow"))
             boost = margin(*probe_ratio(folder, "boost"), BOOST_LOW_PHASE_DEG)
-            figures = {"boost": boost, "fast": fast, "slow": slow}
+            whole_frequencies, whole_ratios = probe_ratio(folder, "whole")
+            loop = margin(whole_frequencies, whole_ratios, LOOP_LOW_PHASE_DEG)
+            loop["mid_deg"], loop["mid_hz"] = least_margin_above_unity(whole_frequencies, whole_ratios)
+            figures = {"boost": boost, "fast": fast, "slow": slow, "loop": loop}
     except (OSError, LoopError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
@@ -194,6 +212,9 @@ def main(argv=None):
         print_figures(name, loop_figures_of)
     for name, loop_figures_of in figures.items():
         print(f"pm_{name}_deg = {loop_figures_of['pm_deg']:.3f}")
+    if "loop" in figures:
+        print(f"pm_loop_mid_deg = {figures['loop']['mid_deg']:.3f}")
+        print(f"loop_mid_hz = {figures['loop']['mid_hz']:.6g}")
     return 0
 
 

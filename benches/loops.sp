@@ -3,14 +3,18 @@
 * current source into that net. The loops are read in turn so that no return
 * ratio has right-half-plane poles: the boost with the fast and slow loops
 * opened for AC (DC kept), the fast loop with the slow loop open and the boost
-* closed, the slow loop with both others closed. benches/loopgain.py turns the
-* six runs into return ratios and margins.
+* closed, the slow loop with both others closed. Last the whole loop is read at
+* the divider tap: the op-amp's input sits on CS_IN, so the CS_IN probe with
+* both openings shorted breaks the fast and slow loops together, with the boost
+* closed. benches/loopgain.py turns the eight runs into return ratios and
+* margins.
 
 .include spice/apareg.spice
 .param iload = 0
 .param code = 8
+.param cload = 10p
 
-xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac  apareg_open
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac cs_in  apareg_open
 .include benches/harness_open.inc
 
 * probes
@@ -81,5 +85,15 @@ alter vps acmag=0
 alter ips acmag=1
 ac dec 40 1k 1g
 wrdata slow_i.txt v(og_amp) v(og_cs) i(vps)
+alter ips acmag=0
+
+* whole loop at the divider tap, fast and slow loops broken together
+alter vpf acmag=1
+ac dec 40 1k 1g
+wrdata whole_v.txt v(fb) v(cs_in) i(vpf)
+alter vpf acmag=0
+alter ipf acmag=1
+ac dec 40 1k 1g
+wrdata whole_i.txt v(fb) v(cs_in) i(vpf)
 .endc
 .end

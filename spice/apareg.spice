@@ -6,17 +6,19 @@
 * ------------------------------------------------------------------------------
 * Loops split for the probes
 * ------------------------------------------------------------------------------
-* FB is the divider tap and CS_IN the gate of MCS; OG_AMP is the op-amp output,
-* with the floor's push, and OG_CS the gate of MCUR; VOUT_AC is the output as
-* the gate boost's capacitors see it. apareg joins each pair.
+* FB is the divider tap, CS_IN the gate of MCS and AMP_IN the op-amp's
+* non-inverting input; OG_AMP is the op-amp output, with the floor's push, and
+* OG_CS the gate of MCUR; VOUT_AC is the output as the gate boost's capacitors
+* see it. apareg joins each group. A probe between FB and CS_IN with AMP_IN on
+* CS_IN breaks the fast and slow loops together (the whole loop).
 
 .subckt apareg_open VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3
-+ FB CS_IN OG_AMP OG_CS VOUT_AC
++ FB CS_IN OG_AMP OG_CS VOUT_AC AMP_IN
 
 xlogic  VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 EN_INT EN_B T0 T1 T2 T3  apareg_logic
 xbias   VDD VSS EN_INT EN_B VBN VBP                                  apareg_bias
 xss     VDD VSS VREF VREF_SS EN_INT EN_B                             apareg_softstart
-xamp    VDD VSS FB VREF_SS OG_AMP LIM VBP VBN EN_INT EN_B            apareg_opamp
+xamp    VDD VSS AMP_IN VREF_SS OG_AMP LIM VBP VBN EN_INT EN_B        apareg_opamp
 xcore   VDD VSS VOUT G FB CS_IN OG_CS VREF_SS LIM EN_B T0 T1 T2 T3 VOUT_AC OG_AMP  apareg_core
 
 * Deep n-well of MP, tied to VDD. They stay here so that an extracted core
@@ -54,5 +56,5 @@ cwt3    T3       VSS  15f
 * ------------------------------------------------------------------------------
 
 .subckt apareg VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3
-xreg    VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 FB FB OG OG VOUT  apareg_open
+xreg    VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 FB FB OG OG VOUT FB  apareg_open
 .ends apareg

@@ -6,8 +6,9 @@
 
 .include spice/apareg.spice
 .param code = 8
+.param cload = 10p
 
-xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac  apareg_open
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac fb  apareg_open
 .include benches/harness_open.inc
 
 * openings, each far side on a drive source
