@@ -4,8 +4,9 @@
 # ==============================================================================
 """Reads the eight AC runs of benches/loops.sp and prints the loop figures.
 
-Usage: loopgain.py [--floor] [folder]   (default: $SIGNOFF_DIR, else the current folder)
-With --floor it reads the floor_loop bench's OG probe instead.
+Usage: loopgain.py [--floor | --whole] [folder]   (default: $SIGNOFF_DIR, else the current folder)
+With --floor it reads the floor_loop bench's OG probe instead, with --whole
+only the whole loop (the load-capacitance sweep).
 """
 
 import math
@@ -190,21 +191,31 @@ def print_figures(name, figures):
     print(f"{name}_crossover_hz = {figures['crossing_hz']:.6g}")
 
 
+def whole_loop(folder):
+    """The whole loop's figures, with its mid-band least margin."""
+    frequencies, ratios = probe_ratio(folder, "whole")
+    loop = margin(frequencies, ratios, LOOP_LOW_PHASE_DEG)
+    loop["mid_deg"], loop["mid_hz"] = least_margin_above_unity(frequencies, ratios)
+    return loop
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    floor = "--floor" in argv
-    argv = [arg for arg in argv if arg != "--floor"]
+    modes = [arg for arg in argv if arg in ("--floor", "--whole")]
+    argv = [arg for arg in argv if arg not in modes]
+    if len(modes) > 1:
+        print("loopgain: --floor and --whole exclude each other", file=sys.stderr)
+        return 1
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if floor:
+        if modes == ["--floor"]:
             figures = {"floor": margin(*probe_ratio(folder, "floor"), FLOOR_LOW_PHASE_DEG)}
+        elif modes == ["--whole"]:
+            figures = {"loop": whole_loop(folder)}
         else:
             fast, slow = loop_figures(*probe_ratio(folder, "fast"), *probe_ratio(folder, "slow"))
             boost = margin(*probe_ratio(folder, "boost"), BOOST_LOW_PHASE_DEG)
-            whole_frequencies, whole_ratios = probe_ratio(folder, "whole")
-            loop = margin(whole_frequencies, whole_ratios, LOOP_LOW_PHASE_DEG)
-            loop["mid_deg"], loop["mid_hz"] = least_margin_above_unity(whole_frequencies, whole_ratios)
-            figures = {"boost": boost, "fast": fast, "slow": slow, "loop": loop}
+            figures = {"boost": boost, "fast": fast, "slow": slow, "loop": whole_loop(folder)}
     except (OSError, LoopError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
