@@ -4,7 +4,7 @@
 # ==============================================================================
 """Runs benches by signoff sim on the extracted core and plots them into doc/.
 
-Usage: plots.py [--out build/plots] [--only load_step,wakeup,loops,trim,psrr]
+Usage: plots.py [--out build/plots] [--only load_step,wakeup,loops,trim,psrr,zout]
 """
 
 import argparse
@@ -24,10 +24,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loopgain  # noqa: E402
 
 CONFIG = "signoff/apareg.toml"
+DATASHEET_CONFIG = "datasheet/apareg_datasheet.toml"
 LIMITS = "signoff/apareg.limits.toml"
 CORES = 2
 
-PARTS = ("load_step", "wakeup", "loops", "trim", "psrr")
+PARTS = ("load_step", "wakeup", "loops", "trim", "psrr", "zout")
 
 WAVEFORMS = {
     "load_step": ("doc/load_step_tt.png", (18e-6, 34e-6),
@@ -57,6 +58,11 @@ PSRR_AGREEMENT_DB = 0.01
 # inside the span it was meant to close.
 SWEEP_SLACK = 1e-9
 
+ZOUT_PNG = "doc/zout_tt.png"
+ZOUT_LOADS = (("0", "0 mA"), ("100u", "0.1 mA"), ("1m", "1 mA"), ("10m", "10 mA"))
+ZOUT_SWEEP_HZ = (10e3, 1e9)
+ZOUT_AGREEMENT = 1e-3
+
 PNG_SIZE_LIMIT = 120_000
 
 
@@ -65,8 +71,7 @@ class PlotError(Exception):
 
 
 def pyplot():
-    # Imported only to draw, because the tests run where matplotlib is not
-    # installed (requirements.txt holds pytest alone).
+    # Imported only to draw, so that the readers' tests need no matplotlib.
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot
@@ -77,9 +82,9 @@ def pyplot():
 # Runs
 # ------------------------------------------------------------------------------
 
-def signoff_sim(bench, folder, *options, misses_allowed=False):
+def signoff_sim(bench, folder, *options, misses_allowed=False, config=CONFIG):
     """One signoff sim of a bench into folder, its output kept in folder.log."""
-    command = ["signoff", "sim", CONFIG, bench, "-j", str(CORES), "--out", folder, *options]
+    command = ["signoff", "sim", config, bench, "-j", str(CORES), "--out", folder, *options]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
@@ -292,15 +297,18 @@ def crossing_phase(frequencies, phases, crossing_hz):
 
 
 def loop_curves(run):
-    """Fast and slow return ratios of one loops run, checked against its post."""
+    """Fast, slow and whole-loop return ratios of one loops run, checked against its post."""
     fast_frequencies, fast_ratios = loopgain.probe_ratio(run, "fast")
     slow_frequencies, slow_ratios = loopgain.probe_ratio(run, "slow")
     fast, slow = loopgain.loop_figures(fast_frequencies, fast_ratios, slow_frequencies, slow_ratios)
+    whole_frequencies, whole_ratios = loopgain.probe_ratio(run, "whole")
+    whole = loopgain.margin(whole_frequencies, whole_ratios, loopgain.LOOP_LOW_PHASE_DEG)
     printed = read_figures(os.path.join(run, "post.log"))
     curves = {}
-    for name, frequencies, ratios, figures in (("fast", fast_frequencies, fast_ratios, fast),
-                                               ("slow", slow_frequencies, slow_ratios, slow)):
-        key = f"pm_{name}_deg"
+    for name, key, frequencies, ratios, figures in (
+            ("fast", "pm_fast_deg", fast_frequencies, fast_ratios, fast),
+            ("slow", "pm_slow_deg", slow_frequencies, slow_ratios, slow),
+            ("whole", "pm_loop_deg", whole_frequencies, whole_ratios, whole)):
         if key not in printed:
             raise PlotError(f"{run}/post.log: no {key}")
         if abs(printed[key] - figures["pm_deg"]) > PM_AGREEMENT_DEG:
@@ -324,11 +332,11 @@ def plot_loops(out):
     curves = {load: loop_curves(run_folder(runs, "tt", {"iload": load, "code": LOOP_CODE}))
               for load, _ in LOOP_LOADS}
 
-    title = "loops, tt, extracted core: fast and slow return ratios (Tian probes)"
+    title = "loops, tt, extracted core: fast, slow and whole-loop return ratios (Tian probes)"
     plt = pyplot()
     from matplotlib.ticker import MultipleLocator
-    figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
-    colours = {"fast": "tab:blue", "slow": "tab:orange"}
+    figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 5.6), dpi=100)
+    colours = {"fast": "tab:blue", "slow": "tab:orange", "whole": "tab:green"}
     styles = {"0": "-", "10m": "--"}
     for load, label in LOOP_LOADS:
         for name, (frequencies, magnitude, phase, figures) in curves[load].items():
@@ -606,6 +614,74 @@ def draw_psrr(curves, limits):
 
 
 # ------------------------------------------------------------------------------
+# Output impedance
+# ------------------------------------------------------------------------------
+
+def zout_curve(run):
+    """Magnitude and phase of one zout run, checked against what the run printed."""
+    frequencies, magnitude = read_curve(os.path.join(run, "zout_mag.txt"))
+    phase_frequencies, phase = read_curve(os.path.join(run, "zout_phase.txt"))
+    if phase_frequencies != frequencies:
+        raise PlotError(f"{run}: magnitude and phase have different frequencies")
+    if not covers(frequencies, *ZOUT_SWEEP_HZ):
+        raise PlotError(f"{run}/zout_mag.txt: sweep spans {frequencies[0]:.4g} to "
+                        f"{frequencies[-1]:.4g} Hz, not {ZOUT_SWEEP_HZ[0]:.4g} to {ZOUT_SWEEP_HZ[1]:.4g} Hz")
+    printed = printed_figures(os.path.join(run, "run.log"))
+    for key, hertz in (("zout_100k_ohm", 1e5), ("zout_1meg_ohm", 1e6), ("zout_10meg_ohm", 1e7)):
+        if key not in printed:
+            raise PlotError(f"{run}/run.log: no {key}")
+        if not math.isclose(value_at(frequencies, magnitude, hertz), printed[key], rel_tol=ZOUT_AGREEMENT):
+            raise PlotError(f"{run}: {key} is {value_at(frequencies, magnitude, hertz):.5g} in the curve, "
+                            f"{printed[key]} in run.log")
+    return frequencies, magnitude, phase
+
+
+def negative_real_band(frequencies, phase):
+    """Lowest and highest frequency at which the phase lies beyond +-90 degrees, or None."""
+    beyond = [frequency for frequency, value in zip(frequencies, phase) if abs(value) > 90.0]
+    return (beyond[0], beyond[-1]) if beyond else None
+
+
+def plot_zout(out):
+    folder = os.path.join(out, "zout")
+    signoff_sim("zout", folder, "--corner", "tt", "--at",
+                "iload=" + ",".join(load for load, _ in ZOUT_LOADS), config=DATASHEET_CONFIG)
+    runs = os.path.join(folder, "spec", "zout")
+    curves = {load: zout_curve(run_folder(runs, "tt", {"iload": load})) for load, _ in ZOUT_LOADS}
+
+    title = "zout, tt, extracted core: closed-loop output impedance, 10 pF, code 8"
+    plt = pyplot()
+    from matplotlib.ticker import MultipleLocator
+    figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
+    for load, label in ZOUT_LOADS:
+        frequencies, magnitude, phase = curves[load]
+        peak = max(magnitude)
+        magnitude_axes.plot(frequencies, magnitude, linewidth=1,
+                            label=f"{label}: peak {peak:.3g} ohm at "
+                                  f"{frequency_text(frequencies[magnitude.index(peak)])}")
+        phase_axes.plot(frequencies, phase, linewidth=1)
+        band = negative_real_band(frequencies, phase)
+        where = (f"{frequency_text(band[0])} to {frequency_text(band[1])}" if band else "nowhere")
+        print(f"zout {label}: peak {peak:.4g} ohm, {value_at(frequencies, magnitude, 1e6):.4g} ohm at 1 MHz, "
+              f"real part negative from {where}")
+    phase_axes.axhline(90, color="grey", linestyle=":", linewidth=0.8)
+    phase_axes.axhline(-90, color="grey", linestyle=":", linewidth=0.8)
+    magnitude_axes.set_xscale("log")
+    magnitude_axes.set_yscale("log")
+    magnitude_axes.set_xlim(*ZOUT_SWEEP_HZ)
+    magnitude_axes.set_ylabel("|Zout| (ohm)")
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.yaxis.set_major_locator(MultipleLocator(45))
+    phase_axes.set_xlabel("frequency (Hz)")
+    magnitude_axes.set_title(title, fontsize=9)
+    magnitude_axes.legend(fontsize=7)
+    for axes in (magnitude_axes, phase_axes):
+        axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    save(figure, ZOUT_PNG, title)
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -645,6 +721,8 @@ def main(argv=None):
                 plot_loops(out)
             elif part == "psrr":
                 plot_psrr(out)
+            elif part == "zout":
+                plot_zout(out)
             else:
                 plot_trim(out)
         except (PlotError, loopgain.LoopError, OSError) as error:
