@@ -15,6 +15,7 @@ TRIM_VALUES = os.path.join(CASES, "trim_values.csv")
 LOOP_RUNS = os.path.join(CASES, "loops_runs")
 PSRR_CURVE = os.path.join(CASES, "psrr_curve.txt")
 PSRR_RUNS = os.path.join(CASES, "psrr_runs")
+NOISE_RUN = os.path.join(CASES, "noise_run")
 
 
 def write(tmp_path, name, text):
@@ -302,12 +303,68 @@ def test_psrr_limits_are_the_specification_ones():
 
 
 # ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("loads", [("0ma", "1ma", "10ma"), ("10ma", "1ma", "0ma")])
+def test_noise_curves_in_both_orders(loads):
+    curves = plots.noise_curves(NOISE_RUN, loads)
+    assert set(curves) == {"0ma", "1ma", "10ma"}
+    frequencies, densities, figures = curves["1ma"]
+    assert frequencies[0] == 10.0 and frequencies[-1] == 1e8
+    assert densities[2] == 2.1e-7
+    assert figures == {"noise_1k_nv_1ma": 210.0, "noise_int_uv_1ma": 49.2}
+    assert curves["10ma"][2]["noise_1k_nv_10ma"] == 220.0
+    assert curves["0ma"][1][-1] == 1e-9
+
+
+def copy_noise_run(tmp_path):
+    run = tmp_path / "tt"
+    shutil.copytree(NOISE_RUN, run)
+    return run
+
+
+def test_noise_curve_against_printed_figures(tmp_path):
+    run = copy_noise_run(tmp_path)
+    log = run / "command.log"
+    log.write_text(log.read_text().replace("noise_1k_nv_1ma = 210", "noise_1k_nv_1ma = 105"))
+    with pytest.raises(plots.PlotError, match="command.log"):
+        plots.noise_curve(str(run), "1ma")
+    log.write_text(log.read_text().replace("noise_int_uv_1ma = 49.2\n", ""))
+    with pytest.raises(plots.PlotError, match="no noise_int_uv_1ma"):
+        plots.noise_curve(str(run), "1ma")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("1.5000000000e-07", "-1.5000000000e-07", "density"),
+    ("1.5000000000e-07", "nan", "unparsed"),
+    ("1.5000000000e-07", "1.5000000000e-0x7", "unparsed"),
+    (" 1.0000000000e+08  5.0000000000e-09 \n", "", "spans"),
+])
+def test_bad_noise_curve_fails(tmp_path, old, new, message):
+    run = copy_noise_run(tmp_path)
+    curve = run / "noise_1ma.txt"
+    assert old in curve.read_text()
+    curve.write_text(curve.read_text().replace(old, new, 1))
+    with pytest.raises(plots.PlotError, match=message):
+        plots.noise_curve(str(run), "1ma")
+
+
+def test_missing_noise_curve_fails(tmp_path):
+    run = copy_noise_run(tmp_path)
+    (run / "noise_10ma.txt").unlink()
+    with pytest.raises(plots.PlotError, match="no curve"):
+        plots.noise_curves(str(run), ("0ma", "10ma"))
+
+
+# ------------------------------------------------------------------------------
 # Options
 # ------------------------------------------------------------------------------
 
 def test_only_takes_known_parts():
     assert plots.parts("loops, trim") == ["loops", "trim"]
     assert plots.parts("psrr") == ["psrr"]
+    assert plots.parts("noise") == ["noise"]
     for text in ("loops,bode", ""):
         with pytest.raises(argparse.ArgumentTypeError):
             plots.parts(text)

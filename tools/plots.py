@@ -4,7 +4,7 @@
 # ==============================================================================
 """Runs benches by signoff sim on the extracted core and plots them into doc/.
 
-Usage: plots.py [--out build/plots] [--only load_step,wakeup,loops,trim,psrr]
+Usage: plots.py [--out build/plots] [--only load_step,wakeup,loops,trim,psrr,noise]
 """
 
 import argparse
@@ -24,10 +24,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loopgain  # noqa: E402
 
 CONFIG = "signoff/apareg.toml"
+DATASHEET_CONFIG = "datasheet/apareg_datasheet.toml"
 LIMITS = "signoff/apareg.limits.toml"
 CORES = 2
 
-PARTS = ("load_step", "wakeup", "loops", "trim", "psrr")
+PARTS = ("load_step", "wakeup", "loops", "trim", "psrr", "noise")
 
 WAVEFORMS = {
     "load_step": ("doc/load_step_tt.png", (18e-6, 34e-6),
@@ -57,6 +58,12 @@ PSRR_AGREEMENT_DB = 0.01
 # inside the span it was meant to close.
 SWEEP_SLACK = 1e-9
 
+NOISE_PNG = "doc/noise_tt.png"
+NOISE_LOADS = (("0ma", "0 mA"), ("1ma", "1 mA"), ("10ma", "10 mA"))
+NOISE_SWEEP_HZ = (10.0, 100e6)
+NOISE_SPOT_HZ = 1e3
+NOISE_AGREEMENT = 1e-3
+
 PNG_SIZE_LIMIT = 120_000
 
 
@@ -77,9 +84,9 @@ def pyplot():
 # Runs
 # ------------------------------------------------------------------------------
 
-def signoff_sim(bench, folder, *options, misses_allowed=False):
+def signoff_sim(bench, folder, *options, misses_allowed=False, config=CONFIG):
     """One signoff sim of a bench into folder, its output kept in folder.log."""
-    command = ["signoff", "sim", CONFIG, bench, "-j", str(CORES), "--out", folder, *options]
+    command = ["signoff", "sim", config, bench, "-j", str(CORES), "--out", folder, *options]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
@@ -606,6 +613,68 @@ def draw_psrr(curves, limits):
 
 
 # ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+def noise_curve(run, load):
+    """Density curve of one load from a noise run, checked against its printed figures."""
+    path = os.path.join(run, f"noise_{load}.txt")
+    frequencies, densities = read_curve(path)
+    if not covers(frequencies, *NOISE_SWEEP_HZ):
+        raise PlotError(f"{path}: sweep spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, "
+                        f"not {NOISE_SWEEP_HZ[0]:.4g} to {NOISE_SWEEP_HZ[1]:.4g} Hz")
+    for frequency, density in zip(frequencies, densities):
+        if density <= 0:
+            raise PlotError(f"{path}: density {density} at {frequency:.4g} Hz")
+    printed = printed_figures(os.path.join(run, "command.log"))
+    figures = {}
+    for name in (f"noise_1k_nv_{load}", f"noise_int_uv_{load}"):
+        if name not in printed:
+            raise PlotError(f"{run}/command.log: no {name}")
+        figures[name] = printed[name]
+    spot = 1e9 * value_at(frequencies, densities, NOISE_SPOT_HZ)
+    if abs(spot / figures[f"noise_1k_nv_{load}"] - 1) > NOISE_AGREEMENT:
+        raise PlotError(f"{run}: {spot:.4f} nV/sqrt(Hz) at 1 kHz in the curve, "
+                        f"{figures[f'noise_1k_nv_{load}']} in command.log")
+    return frequencies, densities, figures
+
+
+def noise_curves(run, loads):
+    return {load: noise_curve(run, load) for load in loads}
+
+
+def plot_noise(out):
+    folder = os.path.join(out, "noise")
+    signoff_sim("noise", folder, "--corner", "tt", config=DATASHEET_CONFIG)
+    curves = noise_curves(os.path.join(folder, "spec", "noise", "tt"), [load for load, _ in NOISE_LOADS])
+    draw_noise(curves)
+
+
+def draw_noise(curves):
+    title = "noise, tt, extracted core: output density, 10 pF, code 8, VREF behind 10 kOhm"
+    figure, axes = pyplot().subplots(figsize=(6, 3.8), dpi=100)
+    styles = {"0ma": ("tab:grey", ":"), "1ma": ("tab:blue", "-"), "10ma": ("tab:orange", "--")}
+    for load, label in NOISE_LOADS:
+        frequencies, densities, figures = curves[load]
+        colour, style = styles[load]
+        spot, integral = figures[f"noise_1k_nv_{load}"], figures[f"noise_int_uv_{load}"]
+        axes.plot(frequencies, [1e9 * density for density in densities], color=colour, linestyle=style,
+                  linewidth=1, label=f"{label}: {spot:.0f} nV/sqrt(Hz) at 1 kHz, "
+                                     f"{integral:.1f} uV rms from 10 Hz to 100 kHz")
+        print(f"noise {label}: {spot:.1f} nV/sqrt(Hz) at 1 kHz, {integral:.2f} uV rms 10 Hz to 100 kHz")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlim(*NOISE_SWEEP_HZ)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VOUT noise (nV/sqrt(Hz))")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    save(figure, NOISE_PNG, title)
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -645,6 +714,8 @@ def main(argv=None):
                 plot_loops(out)
             elif part == "psrr":
                 plot_psrr(out)
+            elif part == "noise":
+                plot_noise(out)
             else:
                 plot_trim(out)
         except (PlotError, loopgain.LoopError, OSError) as error:
