@@ -301,11 +301,83 @@ A supply step between 3.15 and 3.45 V with 1 us edges moves the output by
 2.3 to 2.5 mV at 1 and 10 mA (line bench), with no excursion beyond 1 %
 (line_step row, at most 20 mV).
 
-Output noise is not given. ngspice's .noise gives a fully-on
-nfet_g5v0d10v5 a thermal noise of nan: at code 8 the two fingers of the T3
-trim switch and the enable pull-downs at zero drain voltage read -nan in a
-trial .noise run of the whole regulator (tt, 1 mA, extracted core), so the
-output density cannot be trusted with any trim switch on.
+4.1 Output noise
+----------------
+
+The output noise density at tt is shown below (noise bench, extracted core,
+supply through 1 ohm, VREF 1.200 V behind 10 kOhm, 10 pF, code 8). Below a
+few kHz the flicker noise of the op-amp's input pair dominates. From there to
+the soft-start's corner near 260 kHz the soft-start's 300 kOhm (about
+106 nV/sqrt(Hz) at the output) is as large as the pair's thermal noise. Above
+that corner the pair and the 200 kOhm degeneration of the op-amp's folding
+sinks dominate, until the density falls off above a few MHz. The load moves
+the density by less than 0.3 % up to 1 MHz.
+
+.. image:: noise_tt.png
+
+The densities (nV/sqrt(Hz)) and the integral (uV rms) at tt are as follows
+(noise bench, extracted core).
+
+======= ========== ========== ========== ==================
+Load    1 kHz      100 kHz    1 MHz      10 Hz to 100 kHz
+======= ========== ========== ========== ==================
+0 mA    207.2      147.3      116.4      49.28
+1 mA    207.2      147.3      116.2      49.28
+10 mA   207.3      147.3      116.1      49.29
+======= ========== ========== ========== ==================
+
+Over the corners the highest figure of the three loads is as follows (noise
+bench, extracted core, one run at each corner).
+
+=============================== ============ ============ ============
+Figure, worst of 0, 1 and 10 mA tt           ss_cold      ff_hot
+=============================== ============ ============ ============
+Density at 1 kHz                207.3        189.1        221.2
+Density at 100 kHz              147.3        134.9        153.9
+Density at 1 MHz                116.4        104.3        122.3
+Integral, 10 Hz to 100 kHz      49.29        45.34        51.36
+=============================== ============ ============ ============
+
+The figures include the bench's own resistors (19.3 nV/sqrt(Hz) at 1 kHz at
+tt, mostly the 10 kOhm on VREF) but not the reference's own noise, because the
+bench's source is ideal. A reference's noise reaches the output 1.5 times
+larger up to the soft-start's corner. The kit's poly resistors make noise in
+these runs. At 1 kHz and tt they give 130.9 nV/sqrt(Hz) together, of which
+the soft-start gives 105.8 and the core's divider and bleed 38.6.
+
+The runs deviate from the kit in one point. The kit's thermal noise model of
+nfet_g5v0d10v5 (tnoimod 1) gives a device in deep triode a negative density,
+which ngspice reads as nan, while in saturation it is sound. The noise bench
+therefore finds every nfet_g5v0d10v5 whose gate is more than 1 V above its
+lower terminal and which has less than 20 mV across it, in an operating
+point of the regulator at each load, and moves exactly those to the
+charge-based thermal model (tnoimod 0) before .noise. At code 8 it finds 11
+devices at every load and corner: the two halves of the closed T3 trim switch,
+the soft-start's series switch on VREF, and eight logic pull-downs whose
+outputs are low (two in the EN Schmitt trigger, one each in the EN
+pre-driver and the EN_B driver, and four in the trim buffers). With the kit's
+model ten of them read nan, all but the soft-start's switch, and the total at
+1 kHz and tt reads 0.1 nV/sqrt(Hz) lower, because they lie off the signal
+path.
+
+The charge-based model was first checked on a lone trim switch (w = 20 um,
+l = 0.5 um, two fingers, gate at VDD, 10 uA and about 1 mV across it) in the
+same bench run. The kit's model reads nan at 1 kHz and 1 MHz. With tnoimod 0
+the density squared is the following share of 4kT Ron, with Ron taken from a
+step of the drain current from 10 to 20 uA.
+
+=============================== ============ ============ ============
+Lone trim switch                tt           ss_cold      ff_hot
+=============================== ============ ============ ============
+Ron                             105.6 ohm    90.5 ohm     117.6 ohm
+Share of 4kT Ron at 1 kHz       0.82         0.78         0.85
+Share of 4kT Ron at 1 MHz       0.80         0.76         0.84
+=============================== ============ ============ ============
+
+The charge-based model thus reads a closed switch 8 to 13 % low in density.
+The 11 devices give 9.0 nV/sqrt(Hz) at the output at 1 kHz and tt against
+207 nV/sqrt(Hz) in all, so that error moves no figure above by more than
+0.1 %.
 
 5. Load step and load path
 ==========================
@@ -512,8 +584,9 @@ than implied.
   diode gave ngspice a false operating point with EN low.
 - The op-amp, bias, soft-start and logic are schematics with estimated wire
   loads; only the core is drawn.
-- Output noise: ngspice's .noise reads nan for a fully-on trim switch
-  (section 4), so no noise figure is given.
+- Output noise was run at code 8 only, without the reference's own noise,
+  and with the devices in deep triode on the charge-based thermal model
+  (section 4.1).
 - Supply rejection above 10 MHz is shown as a curve at tt only; the rows stop
   at 10 MHz, and the worst figure up to 10 MHz is not met.
 - Mismatch was run for the trim (20 samples a corner) and wake-up (10 samples)
