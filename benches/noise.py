@@ -44,8 +44,9 @@ SWITCH_SPOTS = (("1k", 1e3), ("1meg", 1e6))
 SWITCH_STEP_A = 10e-6
 SWITCH_RATIO_RANGE = (0.6, 1.4)
 
-# ngspice's integral and this one use the same log-log segments
-INTEGRAL_AGREEMENT = 1e-3
+# ngspice integrates on the same log-log segments, and the breakdown run
+# repeats the curve's points
+AGREEMENT = 1e-3
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -606,7 +607,7 @@ def regulator(folder, header, netlist, netlist_text, tag, load):
     for spot, hertz in SPOTS:
         figures[f"noise_{spot}_nv_{tag}"] = 1e9 * density_at(frequencies, densities, hertz)
     integral = integral_rms(frequencies, densities, *BAND_HZ)
-    if abs(integral / band_total - 1) > INTEGRAL_AGREEMENT:
+    if abs(integral / band_total - 1) > AGREEMENT:
         raise NoiseError(f"{tag}: integral {integral:.5g} V here, {band_total:.5g} V from ngspice")
     figures[f"noise_int_uv_{tag}"] = 1e6 * integral
 
@@ -617,7 +618,7 @@ def regulator(folder, header, netlist, netlist_text, tag, load):
             raise NoiseError(f"{tag}: {len(bad)} noise generators read nan at {frequency_text(hertz)}, "
                              f"first {bad[0]}")
         total = generators["onoise_spectrum"]
-        if abs(total / density_at(frequencies, densities, hertz) - 1) > INTEGRAL_AGREEMENT:
+        if abs(total / density_at(frequencies, densities, hertz) - 1) > AGREEMENT:
             raise NoiseError(f"{tag}: breakdown and curve differ at {frequency_text(hertz)}")
         parts = groups(elements, chosen)
         if not parts["poly"] > 0:
