@@ -2,14 +2,15 @@
 # Makefile                apareg build, typical run and checks
 # ==============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function load_step loops quiescent wakeup
 
-.PHONY: all gmid layout wiring typical test check signoff pending crossings datasheet mismatch plots clean
+.PHONY: all venv gmid layout wiring typical test check signoff pending crossings datasheet cload mismatch plots clean
 
 # ------------------------------------------------------------------------------
 # Default: the whole regulator at typical
@@ -22,8 +23,22 @@ typical: layout
 	  $(SIGNOFF) sim signoff/apareg.toml $$bench --corner tt --out build/typical/$$bench || exit 1; \
 	done
 
-gmid:
+gmid: venv
 	$(PYTHON) tools/gmid.py --out build/gmid
+
+# ------------------------------------------------------------------------------
+# Python packages that the scripts and tests import
+# ------------------------------------------------------------------------------
+# The system Python 3 makes the virtual environment, so a fresh machine needs
+# only python3-venv and the package registry.
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@rm -rf $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Drawn core
@@ -38,7 +53,7 @@ build/layout/apareg_core.gds: layout/apareg_core.tcl layout/part_pass.tcl layout
 	@grep -E "^(core_|load path|load_path)" build/layout/magic.log
 	@test -s $@
 
-wiring: layout
+wiring: layout venv
 	$(SIGNOFF) extract signoff/apareg_core.toml apareg_core
 	$(PYTHON) tools/wiring.py build/extracted/apareg_core.spice
 
@@ -46,7 +61,7 @@ wiring: layout
 # Checks
 # ------------------------------------------------------------------------------
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -65,7 +80,7 @@ check: test layout signoff pending
 # Crossings outside CI (slow with low passives, fast and hot at low supply)
 # ------------------------------------------------------------------------------
 
-crossings:
+crossings: venv
 	$(PYTHON) tools/crossings.py --out build/crossings
 
 # ------------------------------------------------------------------------------
@@ -73,7 +88,7 @@ crossings:
 # ------------------------------------------------------------------------------
 # line: line and load regulation and supply steps; psrr: supply rejection
 # curves; model: the model and its block runs, with the offset and trim
-# budget, at the three corners
+# budget, at the three corners; noise: output noise at 0, 1 and 10 mA
 
 datasheet: layout
 	$(SIGNOFF) sim datasheet/apareg_datasheet.toml line --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/line
@@ -86,6 +101,17 @@ datasheet: layout
 	  if [ $$status -eq 1 ] && ! grep "^row" build/datasheet/psrr.log | grep -v "^row psrr_worst, missed" \
 	     | grep -q "missed\|not measured"; then status=0; fi; exit $$status
 	$(SIGNOFF) sim datasheet/apareg_datasheet.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/model
+	$(SIGNOFF) sim datasheet/apareg_datasheet.toml noise --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/noise
+
+# the whole loop swept in load capacitance at 0 and 0.1 mA, codes 0, 8 and
+# 15; a point past the range misses its row, so only exit status 1 is taken,
+# and tools/cload_range.py fails on any run that left no return ratio
+cload: layout venv
+	@mkdir -p build/datasheet
+	@$(SIGNOFF) sim datasheet/apareg_datasheet.toml cload --corner tt,ss_cold,ff_hot -j 4 \
+	  --out build/datasheet/cload > build/datasheet/cload.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ] && [ $$status -ne 1 ]; then tail -20 build/datasheet/cload.log; exit $$status; fi
+	$(PYTHON) tools/cload_range.py build/datasheet/cload
 
 # load step and the three loop margins over 10 fixed-seed mismatch samples at
 # each corner; signoff sim prints the range of every figure over the samples
@@ -96,8 +122,9 @@ mismatch: layout
 	  || { tail -20 build/mismatch.log; exit 1; }
 	@grep " mismatch:" build/mismatch.log
 
-plots: layout
+plots: layout venv
 	$(PYTHON) tools/plots.py --out build/plots
+	$(PYTHON) tools/layout_plot.py
 
 clean:
 	rm -rf build

@@ -247,3 +247,68 @@ def test_boost_files_are_required(tmp_path):
     for name in ("fast_v", "fast_i", "slow_v", "slow_i"):
         (tmp_path / (name + ".txt")).write_text(line)
     assert loopgain.main([str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Whole loop: least margin where the gain is above 1
+# ------------------------------------------------------------------------------
+
+def mid_dip_ratios():
+    """Integrator with a pole-zero pair: phase dips to -144.9 deg at 316 kHz, |T| = 10 there."""
+    return [1e7 / (1j * f) * (1 + 1j * f / 1e6) / (1 + 1j * f / 1e5) for f in frequencies()]
+
+
+def test_mid_band_margin_known_answer():
+    least, where = loopgain.least_margin_above_unity(frequencies(), mid_dip_ratios())
+    dip = math.degrees(math.atan(math.sqrt(10)) - math.atan(math.sqrt(0.1)))
+    assert least == pytest.approx(90 - dip, abs=0.05)
+    assert where == pytest.approx(math.sqrt(1e5 * 1e6), rel=0.03)
+    # the crossing itself keeps more phase than the dip
+    assert loopgain.margin(frequencies(), mid_dip_ratios(), loopgain.LOOP_LOW_PHASE_DEG)["pm_deg"] > least + 10
+
+
+def test_mid_band_margin_in_both_orders():
+    forward = loopgain.least_margin_above_unity(frequencies(), mid_dip_ratios())
+    backward = loopgain.least_margin_above_unity(frequencies()[::-1], mid_dip_ratios()[::-1])
+    assert backward == pytest.approx(forward)
+
+
+def test_mid_band_margin_ignores_phase_below_unity():
+    # a two-pole loop: the phase keeps falling past the crossing, where |T| < 1
+    ratios = two_pole(1000, 10e3, 5e6)
+    least, where = loopgain.least_margin_above_unity(frequencies(), ratios)
+    pm = loopgain.margin(frequencies(), ratios, 0.0)
+    # the last point above 1 lies one step of 40 a decade before the crossing
+    assert where < pm["crossing_hz"]
+    assert pm["pm_deg"] < least < pm["pm_deg"] + 2.0
+
+
+def test_mid_band_margin_of_a_loop_never_above_one_fails():
+    with pytest.raises(loopgain.LoopError, match="never above 1"):
+        loopgain.least_margin_above_unity(frequencies(), [0.5 + 0j for _ in frequencies()])
+
+
+def test_whole_mode_reads_only_the_whole_loop(tmp_path):
+    # Tian runs of a unilateral loop T: the voltage run gives T, the current
+    # run a ratio far above T (1e9), so the reading is T within 1e-4
+    lines_v, lines_i = [], []
+    for f, ratio in zip(frequencies(), mid_dip_ratios()):
+        i_probe = 1e9 / (1 + 1e9)
+        lines_v.append(f"{f} {-ratio.real} {-ratio.imag} {f} 1 0 {f} 0 0")
+        lines_i.append(f"{f} 0 0 {f} 0 0 {f} {i_probe.real} {i_probe.imag}")
+    (tmp_path / "whole_v.txt").write_text("\n".join(lines_v) + "\n")
+    (tmp_path / "whole_i.txt").write_text("\n".join(lines_i) + "\n")
+    figures = loopgain.whole_loop(str(tmp_path))
+    assert figures["mid_deg"] == pytest.approx(
+        loopgain.least_margin_above_unity(frequencies(), mid_dip_ratios())[0], abs=0.05)
+    assert loopgain.main(["--whole", str(tmp_path)]) == 0
+    # the other loops' files are missing, so the full reading fails
+    assert loopgain.main([str(tmp_path)]) == 1
+
+
+def test_whole_mode_without_its_files_fails(tmp_path):
+    assert loopgain.main(["--whole", str(tmp_path)]) == 1
+
+
+def test_floor_and_whole_together_fail(tmp_path):
+    assert loopgain.main(["--floor", "--whole", str(tmp_path)]) == 1

@@ -303,6 +303,60 @@ def test_psrr_limits_are_the_specification_ones():
 
 
 # ------------------------------------------------------------------------------
+# Output impedance
+# ------------------------------------------------------------------------------
+
+def zout_run(tmp_path, printed_1meg=None):
+    """A zout run of an inductive output, |Z| = 2 pi f 1 uH, phase 100 deg below 1 MHz."""
+    frequencies = [1e4 * 10 ** (index / 10) for index in range(51)]
+    magnitude = "".join(f"{f:.10e} {2 * 3.141592653589793 * f * 1e-6:.10e}\n" for f in frequencies)
+    phase = "".join(f"{f:.10e} {100.0 if f < 0.99e6 else 60.0:.10e}\n" for f in frequencies)
+    (tmp_path / "zout_mag.txt").write_text(magnitude)
+    (tmp_path / "zout_phase.txt").write_text(phase)
+    at_1meg = 2 * 3.141592653589793 * 1e6 * 1e-6 if printed_1meg is None else printed_1meg
+    (tmp_path / "run.log").write_text(
+        "Circuit: zout\n"
+        f"zout_100k_ohm = {2 * 3.141592653589793 * 1e5 * 1e-6:.6g}\n"
+        f"zout_1meg_ohm = {at_1meg:.6g}\n"
+        f"zout_10meg_ohm = {2 * 3.141592653589793 * 1e7 * 1e-6:.6g}\n")
+    return str(tmp_path)
+
+
+def test_zout_curve_known_answer(tmp_path):
+    frequencies, magnitude, phase = plots.zout_curve(zout_run(tmp_path))
+    assert plots.value_at(frequencies, magnitude, 1e6) == pytest.approx(6.2832, rel=1e-4)
+    assert plots.negative_real_band(frequencies, phase) == (pytest.approx(1e4), pytest.approx(10 ** 5.9))
+
+
+def test_zout_curve_against_printed_figures(tmp_path):
+    with pytest.raises(plots.PlotError, match="zout_1meg_ohm"):
+        plots.zout_curve(zout_run(tmp_path, printed_1meg=3.1416))
+
+
+def test_zout_missing_phase_fails(tmp_path):
+    run = zout_run(tmp_path)
+    (tmp_path / "zout_phase.txt").unlink()
+    with pytest.raises(plots.PlotError, match="no curve"):
+        plots.zout_curve(run)
+
+
+def test_zout_short_sweep_fails(tmp_path):
+    run = zout_run(tmp_path)
+    for name in ("zout_mag.txt", "zout_phase.txt"):
+        lines = (tmp_path / name).read_text().splitlines(keepends=True)
+        (tmp_path / name).write_text("".join(lines[:-1]))
+    with pytest.raises(plots.PlotError, match="spans"):
+        plots.zout_curve(run)
+
+
+def test_negative_real_band_both_signs_and_none():
+    frequencies = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert plots.negative_real_band(frequencies, [80, -95, 10, -100, 0]) == (2.0, 4.0)
+    assert plots.negative_real_band(frequencies, [0, 100, 120, 10, 0]) == (2.0, 3.0)
+    assert plots.negative_real_band(frequencies, [89, -89, 0, 45, 90]) is None
+
+
+# ------------------------------------------------------------------------------
 # Output noise
 # ------------------------------------------------------------------------------
 

@@ -4,8 +4,8 @@
 # ==============================================================================
 """Renders build/layout/apareg_core.gds into doc/core_layout.png.
 
-Usage: $PYTHON_EXE tools/layout_plot.py [--gds build/layout/apareg_core.gds]
-Needs the klayout module (in $PYTHON_EXE here) and a GDS from make layout.
+Usage: layout_plot.py [--gds build/layout/apareg_core.gds]   (make plots runs it)
+Needs the klayout module (requirements.txt) and a GDS from make layout.
 """
 
 import argparse
