@@ -4,10 +4,11 @@
 # ==============================================================================
 """Runs the model's block simulations and one transistor load step at a corner.
 
-small_signal.sp gives the operating point, the nodal matrix of G, VOUT and FB,
-the transconductances into G and the op-amp's gain; devices.sp gives the lone
-devices' tables at that operating point; load_step.sp, the row's own deck,
-gives the transistor undershoot. The model is built from the first two only.
+small_signal.sp gives the operating point, the nodal matrix of G, VOUT, FB, BN
+and BP, the transconductances into G and the op-amp's gain; devices.sp gives
+the lone devices' tables at that operating point; load_step.sp, the row's own
+deck, gives the transistor undershoot. The model is built from the first two
+only.
 
 Usage: model_bench.py    (a signoff command bench: SIGNOFF_HEADER,
                           SIGNOFF_NETLIST, SIGNOFF_DIR)
@@ -45,9 +46,17 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 
 def run_deck(folder, name, header, netlist, body, params):
-    """Writes one deck with the sign-off's header and cells, runs it, returns stdout."""
+    """Writes one deck with the sign-off's header and cells, runs it, returns stdout.
+
+    The parameters go just before the control block, after the deck's own
+    defaults, so that they win over them.
+    """
     lines = [f"* model block run {name}", f".include {header}", f".include {netlist}"]
-    lines += [f".param {key} = {value!r}" for key, value in params.items()]
+    settings = "".join(f".param {key} = {value!r}\n" for key, value in params.items())
+    body, found = re.subn(r"^\.control\b", lambda match: settings + match.group(0), body, count=1,
+                          flags=re.MULTILINE)
+    if not found:
+        raise BenchError(f"{name} has no control block")
     # the run's own folder takes the wrdata files, so the project's includes
     # are made absolute
     root = os.getcwd()
@@ -121,58 +130,109 @@ def read_complex_at(path, count, frequency):
 # ------------------------------------------------------------------------------
 
 def nodal_matrix(folder, frequency):
-    """Y of G, VOUT and FB from the three injections, and the drive runs."""
+    """Y of the model's five nodes from their injections, and the drive runs.
+
+    Each drive's entry is Y times the node voltages that it causes: the
+    current that the driven pin sends into each node, negated.
+    """
+    size = len(model.NODES)
     columns, actual = [], None
-    for name in ("inject_g", "inject_vout", "inject_fb"):
-        actual, vector = read_complex_at(os.path.join(folder, name + ".txt"), 4, frequency)
-        columns.append(vector[:3])
-    impedance = [[columns[j][i] for j in range(3)] for i in range(3)]
-    admittance = [model.solve(impedance, [1.0 if k == j else 0.0 for k in range(3)]) for j in range(3)]
-    y = [[admittance[j][i] for j in range(3)] for i in range(3)]
+    for node in model.NODES:
+        actual, vector = read_complex_at(os.path.join(folder, f"inject_{node}.txt"), size + 1, frequency)
+        columns.append(vector[:size])
+    impedance = [[columns[j][i] for j in range(size)] for i in range(size)]
+    admittance = [model.solve(impedance, [1.0 if k == j else 0.0 for k in range(size)]) for j in range(size)]
+    y = [[admittance[j][i] for j in range(size)] for i in range(size)]
     drives = {}
     for name in ("drive_cs", "drive_og", "drive_boost"):
-        _, vector = read_complex_at(os.path.join(folder, name + ".txt"), 5, frequency)
-        voltages = vector[:3]
-        drives[name] = [sum(y[i][j] * voltages[j] for j in range(3)) for i in range(3)]
-        drives[name + "_source"] = vector[4]
+        _, vector = read_complex_at(os.path.join(folder, name + ".txt"), size + 2, frequency)
+        voltages = vector[:size]
+        drives[name] = [sum(y[i][j] * voltages[j] for j in range(size)) for i in range(size)]
+        drives[name + "_voltages"] = voltages
+        drives[name + "_source"] = vector[size + 1]
     return actual, y, drives
 
 
 def opamp_fit(folder):
     """GBW from |OG/FB| where it falls as an integrator, second pole from phase."""
-    low_hz, low = read_complex_at(os.path.join(folder, "inject_fb.txt"), 4, GBW_HZ)
-    gbw = abs(low[3] / low[2]) * low_hz
-    high_hz, high = read_complex_at(os.path.join(folder, "inject_fb.txt"), 4, P2_HZ)
-    excess = -(math.degrees(math.atan2((high[3] / high[2]).imag, (high[3] / high[2]).real)) + 90.0)
+    fb, og = model.FB, len(model.NODES)
+    low_hz, low = read_complex_at(os.path.join(folder, "inject_fb.txt"), og + 1, GBW_HZ)
+    gbw = abs(low[og] / low[fb]) * low_hz
+    high_hz, high = read_complex_at(os.path.join(folder, "inject_fb.txt"), og + 1, P2_HZ)
+    ratio = high[og] / high[fb]
+    excess = -(math.degrees(math.atan2(ratio.imag, ratio.real)) + 90.0)
     p2 = high_hz / math.tan(math.radians(excess)) if 0.5 < excess < 89.5 else math.inf
     return gbw, p2, excess
 
 
+def cs_input(current, v_gate, omega):
+    """CS_IN's capacitance and the part of it that sees G, from the CS_IN drive.
+
+    The current into CS_IN per volt there is s (C_in - C_gd V_G), with V_G the
+    gate node's answer to the same drive. MCS's gain makes V_G large and
+    partly imaginary, so the real part gives C_gd and the rest C_in.
+    """
+    if abs(v_gate.imag) < 0.1 * abs(v_gate):
+        raise BenchError(f"G answers the CS_IN drive with {v_gate:.3g} V/V, too close to real "
+                         "to part CS_IN's capacitance")
+    c_gd = current.real / (omega * v_gate.imag)
+    c_in = (current.imag + omega * c_gd * v_gate.real) / omega
+    if not (c_in > 0 and 0 <= c_gd < c_in):
+        raise BenchError(f"CS_IN reads {1e15 * c_in:.3g} fF with {1e15 * c_gd:.3g} fF to G")
+    return c_in, c_gd
+
+
+def boost_capacitances(y, drive_boost, omega):
+    """C_BN, C_BP, the rest of BN's and BP's capacitance and their coupling to G.
+
+    The capacitors, as drawn and with their wiring, are what the VOUT_AC
+    drive sends into BN and BP. Left out of the matrix, BN and BP would fold
+    into G's row, which then moves near the fast crossover.
+    """
+    G, BN, BP = model.G, model.BN, model.BP
+    c_bn = drive_boost[BN].imag / omega
+    c_bp = drive_boost[BP].imag / omega
+    values = dict(
+        c_bn=c_bn, c_bp=c_bp,
+        c_node_bn=y[BN][BN].imag / omega - c_bn, c_node_bp=y[BP][BP].imag / omega - c_bp,
+        c_dn_dg=-y[G][BN].imag / omega, c_dn_gd=-y[BN][G].imag / omega,
+        c_up_dg=-y[G][BP].imag / omega, c_up_gd=-y[BP][G].imag / omega,
+    )
+    if not all(values[name] > 0 for name in ("c_bn", "c_bp", "c_node_bn", "c_node_bp")):
+        raise BenchError("boost nodes read " + ", ".join(
+            f"{name} {1e15 * values[name]:.4g} fF" for name in ("c_bn", "c_bp", "c_node_bn", "c_node_bp")))
+    return values
+
+
 def parameters(op, folder, devices):
-    omega_g = 2 * math.pi
     f_low, y_low, drives_low = nodal_matrix(folder, CONDUCTANCE_HZ)
     f_cap, y_cap, drives_cap = nodal_matrix(folder, CAPACITANCE_HZ)
-    w = omega_g * f_cap
+    w = 2 * math.pi * f_cap
 
-    c_gv = -y_cap[0][1].imag / w
-    c_vg = -y_cap[1][0].imag / w
-    c_gg = y_cap[0][0].imag / w
-    c_vv = y_cap[1][1].imag / w
-    c_ff = -y_cap[2][1].imag / w
-    c_fbfb = y_cap[2][2].imag / w
-    g1 = -y_low[2][1].real
-    g2 = y_low[2][2].real - g1
+    G, VOUT, FB, BN, BP = model.G, model.VOUT, model.FB, model.BN, model.BP
+    c_gv = -y_cap[G][VOUT].imag / w
+    c_vg = -y_cap[VOUT][G].imag / w
+    c_gg = y_cap[G][G].imag / w
+    c_vv = y_cap[VOUT][VOUT].imag / w
+    c_ff = -y_cap[FB][VOUT].imag / w
+    c_fbfb = y_cap[FB][FB].imag / w
+    g1 = -y_low[FB][VOUT].real
+    g2 = y_low[FB][FB].real - g1
+
+    boost = boost_capacitances(y_cap, drives_cap["drive_boost"], w)
 
     # CS_IN's own capacitance (MCS gates and wire) joins FB in the closed
-    # loop; the drive source's current is the current into CS_IN, negated
-    c_cs_in = -drives_cap["drive_cs_source"].imag / w
+    # loop. The drive source's current, negated, enters CS_IN, and part of it
+    # flows through MCS's gate-drain charge from G, which swings many times
+    # CS_IN at 1 MHz, so it is parted from the gate's own capacitance.
+    c_cs_in, c_cs_gd = cs_input(-drives_cap["drive_cs_source"], drives_cap["drive_cs_voltages"][G], w)
+    c_cs_dg = drives_cap["drive_cs"][G].imag / w
 
     # Lone devices give the shape of each law; the core's own block run gives
     # its size, so that the tables match the measured transconductances.
-    gm_mp = -y_low[1][0].real
-    gm_cs = -drives_low["drive_cs"][0].real
-    gm_cur = -drives_low["drive_og"][0].real
-    boost_low = -drives_low["drive_boost"][0].imag / (omega_g * f_low)
+    gm_mp = -y_low[VOUT][G].real
+    gm_cs = -drives_low["drive_cs"][G].real
+    gm_cur = -drives_low["drive_og"][G].real
     v_gs = op["op_g"] - op["op_vout"]
     mp_unit = model.Table(devices["mp_vgs"], devices["mp_id"])
     cs_unit = model.Table(devices["cs_vgs"], devices["cs_id"])
@@ -181,7 +241,6 @@ def parameters(op, folder, devices):
         "mp": gm_mp / mp_unit.slope(v_gs),
         "cs": gm_cs / cs_unit.slope(op["op_fb"]),
         "cur": -gm_cur / cur_unit.slope(op["op_og"]),
-        "boost": boost_low / (BOOST_MIRROR * (devices["c_bn_f"] + devices["c_bp_f"])),
     }
     c_gs = model.Table(devices["mp_vgs"], devices["mp_cgs"])
     c_sg = model.Table(devices["mp_vgs"], devices["mp_csg"])
@@ -190,20 +249,26 @@ def parameters(op, folder, devices):
     gbw, p2, excess = opamp_fit(folder)
     p = model.Parameters(
         v_out=op["op_vout"], v_g=op["op_g"], v_fb=op["op_fb"], v_og=op["op_og"], vdd=op["op_vdd"],
-        c_g0=c_gg - c_gv, g_g=y_low[0][0].real,
+        c_g0=c_gg - c_gv, g_g=y_low[G][G].real,
         i_mp=mp_unit.scaled(scale["mp"]), c_gs=c_gs, c_gs_wiring=c_gv - c_gs(v_gs),
         c_sg=c_sg, c_sg_wiring=c_vg - c_sg(v_gs),
-        c_out=c_vv - c_gv - c_ff, g_out=y_low[1][1].real - gm_mp - g1,
+        c_out=c_vv - c_gv - c_ff, g_out=y_low[VOUT][VOUT].real - gm_mp - g1,
         g1=g1, g2=g2, c_ff=c_ff, c_fb=c_fbfb - c_ff + c_cs_in,
         i_cs=cs_unit.scaled(scale["cs"]), i_cur=cur_unit.scaled(scale["cur"]),
-        c_bn=scale["boost"] * devices["c_bn_f"], c_bp=scale["boost"] * devices["c_bp_f"],
-        c_node_bn=5 * devices["cgg_dn"](devices["boost_bn_v"]),
-        c_node_bp=5 * devices["cgg_up"](up_unit.inverse(devices["boost_bias_a"])),
-        i_bias=devices["boost_bias_a"], v_bn=devices["boost_bn_v"],
+        c_cs_dg=c_cs_dg, c_cs_gd=c_cs_gd, g_bn=0.0, g_bp=0.0, **boost,
+        i_bias=devices["boost_bias_a"], i_bias_up=devices["boost_bias_up_a"], v_bn=devices["boost_bn_v"],
         i_dn_unit=model.Table(devices["dn_vg"], devices["dn_id"]), i_up_unit=up_unit, mirror=BOOST_MIRROR,
         gbw_hz=gbw, p2_hz=p2, slew_v_per_s=op.get("slew_v_per_s", math.inf),
     )
+
+    # each diode node's conductance beyond the diode's gm (its own and the bias
+    # leg's drain conductance) is what the core's run shows above the table
+    p.g_bn = y_low[BN][BN].real - p.gm_bn
+    p.g_bp = y_low[BP][BP].real - p.gm_bp
     p.notes.update({f"scale_{name}": value for name, value in scale.items()})
+    p.notes["gm_dn_core"] = y_low[G][BN].real
+    p.notes["gm_up_core"] = y_low[G][BP].real
+    p.notes["c_cs_in"] = c_cs_in
     p.notes["opamp_excess_phase_deg"] = excess
     return p
 
@@ -212,14 +277,13 @@ def device_tables(folder, op):
     mp_vgs, (mp_id, mp_cgs, mp_csg) = read_columns(os.path.join(folder, "mp.txt"), 3)
     cs_vgs, (cs_id,) = read_columns(os.path.join(folder, "mcs.txt"), 1)
     cur_vg, (cur_id,) = read_columns(os.path.join(folder, "mcur.txt"), 1)
-    dn_vg, (dn_id, dn_cgg) = read_columns(os.path.join(folder, "mdn.txt"), 2)
-    up_vg, (up_id, up_cgg) = read_columns(os.path.join(folder, "mup.txt"), 2)
+    dn_vg, (dn_id,) = read_columns(os.path.join(folder, "mdn.txt"), 1)
+    up_vg, (up_id,) = read_columns(os.path.join(folder, "mup.txt"), 1)
     up_vsg = [op["op_vdd"] - v for v in up_vg]
     return {
         "mp_vgs": mp_vgs, "mp_id": mp_id, "mp_cgs": mp_cgs, "mp_csg": mp_csg,
         "cs_vgs": cs_vgs, "cs_id": cs_id, "cur_vg": cur_vg, "cur_id": cur_id,
-        "dn_vg": dn_vg, "dn_id": dn_id, "cgg_dn": model.Table(dn_vg, dn_cgg),
-        "up_vsg": up_vsg, "up_id": up_id, "cgg_up": model.Table(up_vsg, up_cgg),
+        "dn_vg": dn_vg, "dn_id": dn_id, "up_vsg": up_vsg, "up_id": up_id,
     }
 
 
@@ -256,8 +320,8 @@ def trim_prediction(op, trim_op, devices):
 
 OP_NAMES = ["op_vout", "op_g", "op_fb", "op_og", "op_vdd", "op_vref_ss", "op_isup",
             "op_vout_10ma", "opamp_tail_a"]
-DEVICE_NAMES = ["boost_bias_a", "boost_bn_v", "gm_pair_s", "gm_sink_s", "gm_mirror_s", "c_bn_f",
-                "c_bp_f", "c_cc_f", "r_sink_ohm", "r_mirror_ohm"]
+DEVICE_NAMES = ["boost_bias_a", "boost_bias_up_a", "boost_bn_v", "gm_pair_s", "gm_sink_s", "gm_mirror_s", "c_cc_f",
+                "r_sink_ohm", "r_mirror_ohm"]
 STEP_NAMES = ["undershoot_mv", "vout_before_v"]
 
 
@@ -312,9 +376,16 @@ def main():
         "r1_kohm": 1e-3 / p.g1, "r2_kohm": 1e-3 / p.g2,
         "gm_mp_ms": 1e3 * p.gm_mp, "gm_cs_us": 1e6 * p.gm_cs, "gm_cur_us": 1e6 * p.gm_cur,
         "mp_scale": p.notes["scale_mp"], "mcs_units": p.notes["scale_cs"],
-        "mcur_units": p.notes["scale_cur"], "boost_scale": p.notes["scale_boost"],
-        "boost_bias_ua": 1e6 * p.i_bias, "gm_bn_us": 1e6 * p.gm_bn, "gm_bp_us": 1e6 * p.gm_bp,
-        "boost_low_pf": 1e12 * p.mirror * (p.c_bn + p.c_bp),
+        "mcur_units": p.notes["scale_cur"],
+        "c_cs_in_ff": 1e15 * p.notes["c_cs_in"], "c_cs_dg_ff": 1e15 * p.c_cs_dg, "c_cs_gd_ff": 1e15 * p.c_cs_gd,
+        "c_bn_pf": 1e12 * p.c_bn, "c_bp_pf": 1e12 * p.c_bp,
+        "c_node_bn_ff": 1e15 * p.c_node_bn, "c_node_bp_ff": 1e15 * p.c_node_bp,
+        "c_dn_dg_ff": 1e15 * p.c_dn_dg, "c_up_dg_ff": 1e15 * p.c_up_dg,
+        "boost_bias_ua": 1e6 * p.i_bias, "boost_bias_up_ua": 1e6 * p.i_bias_up, "gm_bn_us": 1e6 * p.gm_bn, "gm_bp_us": 1e6 * p.gm_bp,
+        "g_bn_us": 1e6 * p.g_bn, "g_bp_us": 1e6 * p.g_bp,
+        "gm_dn_us": 1e6 * p.gm_dn, "gm_up_us": 1e6 * p.gm_up,
+        "gm_dn_core_us": 1e6 * p.notes["gm_dn_core"], "gm_up_core_us": 1e6 * p.notes["gm_up_core"],
+        "boost_low_pf": 1e12 * p.c_boost_low,
         "opamp_gbw_khz": 1e-3 * p.gbw_hz,
         "opamp_excess_phase_deg": p.notes["opamp_excess_phase_deg"],
         "opamp_slew_v_per_us": 1e-6 * p.slew_v_per_s,

@@ -4,8 +4,9 @@
 """A behavioural model of apareg whose parameters come from block simulations.
 
 The fast loop is five nodes: G and VOUT coupled by MP's Cgs and gm, the
-divider tap FB behind R1 || C_ff, and the gate boost's nodes BN and BP on
-their diodes, coupled to VOUT by C_BN and C_BP and copied N times into G. The
+divider tap FB behind R1 || C_ff and joined to MCS's gate CS_IN, and the gate
+boost's nodes BN and BP on their diodes, coupled to VOUT by C_BN and C_BP and
+copied N times into G. The
 slow loop is the op-amp, an integrator with a second pole, on OG, which sets
 the current of MCUR. The load step integrates the same nodes in time with MP's
 current and gate charge, MCS, MCUR and the boost devices as tables.
@@ -106,7 +107,8 @@ class Parameters:
     v_g: float
     v_fb: float
     v_og: float
-    # gate node: capacitance to AC ground and conductance (MCS, MCUR, boost)
+    # gate node: capacitance to AC ground and conductance (MCS, MCUR, boost),
+    # with the other four nodes held
     c_g0: float
     g_g: float
     # pass device against Vgs: current, the capacitance that G sees to VOUT
@@ -121,21 +123,35 @@ class Parameters:
     # conductance (bleed and MP's output conductance)
     c_out: float
     g_out: float
-    # feedback network: divider R1 and R2, C_ff across R1, C_FB on FB
+    # feedback network: divider R1 and R2, C_ff across R1, C_FB on FB and CS_IN
     g1: float
     g2: float
     c_ff: float
     c_fb: float
-    # common-source stage (four units) and current source (five units)
+    # common-source stage (four units) and current source (five units); MCS's
+    # gate-drain charge is not reciprocal either: G sees c_cs_dg from CS_IN,
+    # CS_IN sees c_cs_gd from G (CS_IN's own capacitance is in c_fb)
     i_cs: Table
     i_cur: Table
-    # gate boost: coupling capacitors, node capacitance, bias current, the
-    # unit devices' current against gate voltage, mirror ratio
+    c_cs_dg: float
+    c_cs_gd: float
+    # gate boost: coupling capacitors, the rest of each node's capacitance and
+    # its conductance beyond the diode's gm, the mirrors' gate-drain charge
+    # (G sees c_dn_dg from BN, BN sees c_dn_gd from G; likewise MUP), the
+    # bias currents of BN's and BP's legs, the unit devices' current against
+    # gate voltage, mirror ratio
     c_bn: float
     c_bp: float
     c_node_bn: float
     c_node_bp: float
+    g_bn: float
+    g_bp: float
+    c_dn_dg: float
+    c_dn_gd: float
+    c_up_dg: float
+    c_up_gd: float
     i_bias: float
+    i_bias_up: float
     v_bn: float
     i_dn_unit: Table
     i_up_unit: Table
@@ -159,7 +175,7 @@ class Parameters:
 
     @property
     def v_bp(self):
-        return self.vdd - self.i_up_unit.inverse(self.i_bias)
+        return self.vdd - self.i_up_unit.inverse(self.i_bias_up)
 
     def i_up_diode(self, v_bp):
         return self.i_up_unit(self.vdd - v_bp)
@@ -201,6 +217,12 @@ class Parameters:
     def gm_up(self):
         return self.mirror * self.gm_bp
 
+    @property
+    def c_boost_low(self):
+        """VOUT-to-G capacitance that the boost copies below its diodes' corners."""
+        return (self.gm_dn / (self.gm_bn + self.g_bn) * self.c_bn
+                + self.gm_up / (self.gm_bp + self.g_bp) * self.c_bp)
+
 
 # ------------------------------------------------------------------------------
 # Fast loop: nodal admittance matrix
@@ -233,30 +255,38 @@ def admittance(p, s, fast_closed=False):
     y[VOUT][G] -= p.gm_mp + s * p.c_sg_total
     y[VOUT][VOUT] += p.gm_mp
 
-    # output node and feedback network
+    # output node and feedback network, with CS_IN joined to FB
     shunt(VOUT, p.g_out + s * p.c_out)
     branch(VOUT, FB, p.g1 + s * p.c_ff)
     shunt(FB, p.g2 + s * p.c_fb)
+    y[FB][G] -= s * p.c_cs_gd
 
     # gate boost: diodes at BN and BP, capacitors to VOUT, N-fold mirrors into G
-    shunt(BN, p.gm_bn + s * p.c_node_bn)
+    shunt(BN, p.gm_bn + p.g_bn + s * p.c_node_bn)
     branch(BN, VOUT, s * p.c_bn)
-    shunt(BP, p.gm_bp + s * p.c_node_bp)
+    shunt(BP, p.gm_bp + p.g_bp + s * p.c_node_bp)
     branch(BP, VOUT, s * p.c_bp)
-    y[G][BN] += p.gm_dn
-    y[G][BP] += p.gm_up
+    y[G][BN] += p.gm_dn - s * p.c_dn_dg
+    y[G][BP] += p.gm_up - s * p.c_up_dg
+    y[BN][G] -= s * p.c_dn_gd
+    y[BP][G] -= s * p.c_up_gd
 
     # MCS from FB into G when the fast loop is closed
     if fast_closed:
-        y[G][FB] += p.gm_cs
+        y[G][FB] += mcs_admittance(p, s)
     return y
+
+
+def mcs_admittance(p, s):
+    """Current that MCS draws from G per volt on its gate."""
+    return p.gm_cs - s * p.c_cs_dg
 
 
 def fast_return_ratio(p, frequency):
     """Return ratio at the CS_IN break with OG held (slow loop open)."""
     s = 2j * math.pi * frequency
     currents = [0j] * 5
-    currents[G] = -p.gm_cs
+    currents[G] = -mcs_admittance(p, s)
     voltages = solve(admittance(p, s), currents)
     return -voltages[FB]
 
@@ -323,23 +353,23 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
         i_dn = p.mirror * p.i_dn_unit(p.v_bn + dbn) - rest["dn"]
         i_up = p.mirror * p.i_up_diode(v_bp0 + dbp) - rest["up"]
         i_bn_diode = p.dn_scale * p.i_dn_unit(p.v_bn + dbn) - p.i_bias
-        i_bp_diode = p.i_up_diode(v_bp0 + dbp) - p.i_bias
+        i_bp_diode = p.i_up_diode(v_bp0 + dbp) - p.i_bias_up
 
         currents = [
             i_cur - i_cs + i_up - i_dn - p.g_g * dg,
             i_mp - load(time) - p.g_out * dout - p.g1 * (dout - dfb),
             p.g1 * (dout - dfb) - p.g2 * dfb,
-            -i_bn_diode,
-            i_bp_diode,
+            -i_bn_diode - p.g_bn * dbn,
+            i_bp_diode - p.g_bp * dbp,
         ]
         c = p.c_gs(v_gs) + p.c_gs_wiring
         c_back = p.c_sg(v_gs) + p.c_sg_wiring
         capacitance = [
-            [p.c_g0 + c, -c, 0.0, 0.0, 0.0],
+            [p.c_g0 + c, -c, -p.c_cs_dg, -p.c_dn_dg, -p.c_up_dg],
             [-c_back, p.c_out + c + p.c_ff + p.c_bn + p.c_bp, -p.c_ff, -p.c_bn, -p.c_bp],
-            [0.0, -p.c_ff, p.c_fb + p.c_ff, 0.0, 0.0],
-            [0.0, -p.c_bn, 0.0, p.c_node_bn + p.c_bn, 0.0],
-            [0.0, -p.c_bp, 0.0, 0.0, p.c_node_bp + p.c_bp],
+            [-p.c_cs_gd, -p.c_ff, p.c_fb + p.c_ff, 0.0, 0.0],
+            [-p.c_dn_gd, -p.c_bn, 0.0, p.c_node_bn + p.c_bn, 0.0],
+            [-p.c_up_gd, -p.c_bp, 0.0, 0.0, p.c_node_bp + p.c_bp],
         ]
         rates = solve(capacitance, currents)
 

@@ -8,6 +8,7 @@ import re
 import pytest
 
 import apareg_model as model
+import loopgain
 import trim_budget
 import model_bench as bench
 
@@ -27,7 +28,9 @@ def parameters(**change):
         c_out=10e-12, g_out=80e-6,
         g1=1 / 60e3, g2=1 / 120e3, c_ff=1.5e-12, c_fb=0.2e-12,
         i_cs=linear(170e-6, x0=1.2, y0=37e-6), i_cur=linear(-370e-6, x0=2.3, y0=37e-6),
-        c_bn=0.0, c_bp=0.0, c_node_bn=20e-15, c_node_bp=20e-15, i_bias=1e-6, v_bn=0.7,
+        c_cs_dg=0.0, c_cs_gd=0.0,
+        c_bn=0.0, c_bp=0.0, c_node_bn=20e-15, c_node_bp=20e-15, g_bn=0.0, g_bp=0.0,
+        c_dn_dg=0.0, c_dn_gd=0.0, c_up_dg=0.0, c_up_gd=0.0, i_bias=1e-6, i_bias_up=1e-6, v_bn=0.7,
         i_dn_unit=model.Table([0.5, 0.7, 0.9], [0.1e-6, 1e-6, 10e-6]),
         i_up_unit=model.Table([0.6, 0.8, 1.0], [0.1e-6, 1e-6, 10e-6]),
         gbw_hz=240e3, p2_hz=10e6, slew_v_per_s=1.2e6,
@@ -104,13 +107,47 @@ def test_fast_loop_is_an_integrator_on_the_gate_node():
 
 
 def test_more_mcs_gain_costs_fast_margin():
-    import loopgain
     sweep = model.frequencies()
     low = parameters()
     high = parameters(i_cs=linear(4 * 170e-6, x0=1.2, y0=37e-6))
     pm = [loopgain.margin(sweep, [model.fast_return_ratio(p, f) for f in sweep], 0.0)["pm_deg"]
           for p in (low, high)]
     assert pm[1] < pm[0] - 10
+
+
+def test_mcs_gate_drain_charge_enters_the_fast_loop_with_its_sign():
+    # with nothing else coupling CS_IN to G, the return ratio scales by
+    # (gm - s C_dg) / gm: a lag that grows with frequency
+    frequency = 15e6
+    s = 2j * math.pi * frequency
+    plain = model.fast_return_ratio(parameters(), frequency)
+    coupled = model.fast_return_ratio(parameters(c_cs_dg=16e-15), frequency)
+    assert coupled / plain == pytest.approx((170e-6 - s * 16e-15) / 170e-6, rel=1e-9)
+    assert math.degrees(math.atan2((coupled / plain).imag, (coupled / plain).real)) == pytest.approx(-0.51, abs=0.01)
+
+
+def test_couplings_sit_in_their_own_rows():
+    p = parameters(c_cs_dg=16e-15, c_cs_gd=3e-15, c_dn_dg=8e-15, c_dn_gd=3e-15, c_up_dg=6e-15, c_up_gd=2e-15)
+    s = 2j * math.pi * 1e6
+    plain = model.admittance(parameters(), s, fast_closed=True)
+    coupled = model.admittance(p, s, fast_closed=True)
+    change = [[coupled[i][j] - plain[i][j] for j in range(5)] for i in range(5)]
+    expected = {(model.G, model.FB): -s * 16e-15, (model.FB, model.G): -s * 3e-15,
+                (model.G, model.BN): -s * 8e-15, (model.BN, model.G): -s * 3e-15,
+                (model.G, model.BP): -s * 6e-15, (model.BP, model.G): -s * 2e-15}
+    for i in range(5):
+        for j in range(5):
+            assert change[i][j] == pytest.approx(expected.get((i, j), 0j), abs=1e-18)
+
+
+def test_boost_low_frequency_capacitance():
+    # each side copies its capacitor by mirror gm over the diode node's
+    # conductance; a conductance beside the diode equal to its gm halves it
+    p = parameters(c_bn=0.6e-12, c_bp=0.15e-12)
+    expected = p.gm_dn / p.gm_bn * 0.6e-12 + 4 * 0.15e-12
+    assert p.c_boost_low == pytest.approx(expected, rel=1e-12)
+    loaded = parameters(c_bn=0.6e-12, c_bp=0.15e-12, g_bn=p.gm_bn, g_bp=p.gm_bp)
+    assert loaded.c_boost_low == pytest.approx(expected / 2, rel=1e-12)
 
 
 def test_slow_loop_sign_is_negative_feedback():
@@ -237,36 +274,110 @@ def test_figures_parse_and_fail():
         bench.figures("a = 1..5\n", ["a"])
 
 
+def known_network(frequency):
+    """Y of G, VOUT, FB, BN and BP with round values, and the VOUT_AC column."""
+    w = 2 * math.pi * frequency
+    c = lambda farads: 1j * w * farads  # noqa: E731
+    y = [[4e-6 + c(2.4e-12), -c(1.5e-12), 0, 69e-6 - c(8e-15), 50e-6 - c(6.5e-15)],
+         [-2.8e-3 - c(1.2e-12), 3.0e-3 + c(13.5e-12), -(1 / 60e3 + c(1.6e-12)), 0, 0],
+         [0, -(1 / 60e3 + c(1.6e-12)), 1 / 40e3 + c(1.8e-12), 0, 0],
+         [-c(3e-15), 0, 0, 16e-6 + c(0.72e-12), 0],
+         [-c(2.6e-15), 0, 0, 0, 13e-6 + c(0.17e-12)]]
+    boost = [0, 0, 0, -c(0.69e-12), -c(0.14e-12)]
+    return y, boost
+
+
+def write_block_runs(folder, frequency):
+    """The files of small_signal.sp for the known network at two frequencies."""
+    for sweep_index, sweep in enumerate((frequency, 2 * frequency)):
+        y, boost = known_network(sweep)
+        runs = {f"inject_{node}": ([1.0 if k == j else 0.0 for k in range(5)], 0j)
+                for j, node in enumerate(model.NODES)}
+        runs["drive_cs"] = ([-170e-6, 0, 0, 0, 0], -1e-9j)
+        runs["drive_og"] = ([370e-6, 0, 0, 0, 0], 0j)
+        runs["drive_boost"] = ([-value for value in boost], 2e-6j)
+        for name, (current, source) in runs.items():
+            voltages = model.solve(y, current)
+            values = list(voltages) + [0j] + ([source] if name.startswith("drive") else [])
+            line = " ".join(f"{sweep:.12e} {v.real:.12e} {v.imag:.12e}" for v in values)
+            with open(os.path.join(folder, name + ".txt"), "a" if sweep_index else "w") as handle:
+                handle.write(line + "\n")
+
+
 def test_nodal_matrix_recovers_a_known_network(tmp_path):
-    # G, VOUT and FB with known capacitances and conductances; the files hold
-    # the responses to unit currents, as small_signal.sp writes them
     frequency = 1e6
     w = 2 * math.pi * frequency
-    y = [[4e-6 + 1j * w * 2.5e-12, -1j * w * 1.5e-12, 0],
-         [-2.8e-3 - 1j * w * 1.5e-12, 3.0e-3 + 1j * w * 13.5e-12, -(1 / 60e3 + 1j * w * 1.6e-12)],
-         [0, -(1 / 60e3 + 1j * w * 1.6e-12), 1 / 40e3 + 1j * w * 1.8e-12]]
-    for column, name in enumerate(("inject_g", "inject_vout", "inject_fb", "drive_cs", "drive_og",
-                                   "drive_boost")):
-        if column < 3:
-            current = [1.0 if k == column else 0.0 for k in range(3)]
-            count = 4
-        else:
-            current = [-170e-6 if column == 3 else 0.0, 0.0, 0.0]
-            count = 5
-        voltages = model.solve(y, current)
-        lines = []
-        for sweep in (frequency, 2 * frequency):
-            fields = []
-            for value in list(voltages) + [0j] * (count - 3):
-                fields += [sweep, value.real, value.imag]
-            lines.append(" ".join(f"{v:.12e}" for v in fields))
-        (tmp_path / f"{name}.txt").write_text("\n".join(lines) + "\n")
+    write_block_runs(str(tmp_path), frequency)
     actual, recovered, drives = bench.nodal_matrix(str(tmp_path), frequency)
     assert actual == pytest.approx(frequency)
-    assert -recovered[0][1].imag / w == pytest.approx(1.5e-12, rel=1e-6)
-    assert -recovered[1][0].real == pytest.approx(2.8e-3, rel=1e-6)
-    assert -recovered[2][1].imag / w == pytest.approx(1.6e-12, rel=1e-6)
-    assert -drives["drive_cs"][0].real == pytest.approx(170e-6, rel=1e-6)
+    assert -recovered[model.G][model.VOUT].imag / w == pytest.approx(1.5e-12, rel=1e-6)
+    assert -recovered[model.VOUT][model.G].imag / w == pytest.approx(1.2e-12, rel=1e-6)
+    assert -recovered[model.VOUT][model.G].real == pytest.approx(2.8e-3, rel=1e-6)
+    assert recovered[model.G][model.BN].real == pytest.approx(69e-6, rel=1e-6)
+    assert -drives["drive_cs"][model.G].real == pytest.approx(170e-6, rel=1e-6)
+    assert drives["drive_cs_source"] == pytest.approx(-1e-9j)
+
+
+def test_nodal_matrix_refuses_runs_without_the_boost_nodes(tmp_path):
+    # files written before BN and BP were injected hold four nodes, not six
+    write_block_runs(str(tmp_path), 1e6)
+    path = tmp_path / "inject_bp.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:12]) for line in lines) + "\n")
+    with pytest.raises(loopgain.LoopError, match="fields"):
+        bench.nodal_matrix(str(tmp_path), 1e6)
+
+
+def test_boost_capacitances_of_a_known_network(tmp_path):
+    frequency = 1e6
+    write_block_runs(str(tmp_path), frequency)
+    _, y, drives = bench.nodal_matrix(str(tmp_path), frequency)
+    values = bench.boost_capacitances(y, drives["drive_boost"], 2 * math.pi * frequency)
+    expected = dict(c_bn=0.69e-12, c_bp=0.14e-12, c_node_bn=0.03e-12, c_node_bp=0.03e-12,
+                    c_dn_dg=8e-15, c_dn_gd=3e-15, c_up_dg=6.5e-15, c_up_gd=2.6e-15)
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_boost_capacitances_refuse_a_node_smaller_than_its_capacitor():
+    w = 2 * math.pi * 1e6
+    y, boost = known_network(1e6)
+    drive = [-value for value in boost]
+    y[model.BP][model.BP] = 13e-6 + 1j * w * 0.1e-12
+    with pytest.raises(bench.BenchError, match="c_node_bp"):
+        bench.boost_capacitances(y, drive, w)
+
+
+def test_cs_input_parts_a_known_gate():
+    # 57 fF in all, 3.4 fF of it to G, which swings -10.6 + 20.7j V/V
+    w = 2 * math.pi * 1e6
+    v_gate = -10.6 + 20.7j
+    current = 1j * w * (57e-15 - 3.4e-15 * v_gate)
+    c_in, c_gd = bench.cs_input(current, v_gate, w)
+    assert c_in == pytest.approx(57e-15, rel=1e-9)
+    assert c_gd == pytest.approx(3.4e-15, rel=1e-9)
+
+
+def test_cs_input_refuses_a_gate_that_does_not_swing_in_quadrature():
+    w = 2 * math.pi * 1e6
+    with pytest.raises(bench.BenchError, match="too close to real"):
+        bench.cs_input(1j * w * 57e-15, -48.0 + 0.1j, w)
+    with pytest.raises(bench.BenchError, match="CS_IN reads"):
+        bench.cs_input(-1j * w * 57e-15, 1j, w)
+
+
+def test_run_deck_settings_follow_the_deck_defaults(tmp_path, monkeypatch):
+    class Finished:
+        returncode, stdout, stderr = 0, "", ""
+
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Finished())
+    body = ".param code = 3\n.param iload = 5m\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    bench.run_deck(str(tmp_path), "deck", "header.spice", "cells.spice", body, {"code": 8, "iload": 0.0})
+    text = (tmp_path / "deck.sp").read_text()
+    assert text.index(".param code = 3") < text.index(".param code = 8") < text.index(".control")
+    assert text.index(".param iload = 5m") < text.index(".param iload = 0.0") < text.index(".control")
+    with pytest.raises(bench.BenchError, match="control"):
+        bench.run_deck(str(tmp_path), "bare", "header.spice", "cells.spice", "v1 a 0 1\n.end\n", {})
 
 
 def test_missing_block_file_fails(tmp_path):

@@ -24,13 +24,25 @@ vcurs   s_cur  0      {op_vdd}
 vcurd   d_cur  0      {op_g}
 vcurg   g_cur  0      {op_og}
 
-* gate boost: bias legs on OG, NMOS and PMOS diode and one mirror unit each
+* gate boost: bias legs on OG, NMOS and PMOS diode and one mirror unit each.
+* BP's leg is copied once more (MBS, MBM, MBK), so its current differs from
+* BN's by a few per cent.
 xbp     bn     g_b    s_b    s_b   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn     bn     bn     0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 vbs     s_b    0      {op_vdd}
 vbg     g_b    0      {op_og}
+xbs     bm     g_b    s_m    s_m   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbm     bm     bm     0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbk     bp     bm     0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbq     bp     bp     s_q    s_q   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+vbms    s_m    0      {op_vdd}
+vbqs    s_q    0      {op_vdd}
 xdn     d_dn   g_dn   0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 vdnd    d_dn   0      {op_g}
@@ -40,12 +52,6 @@ xup     d_up   g_up   s_up   s_up  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 vups    s_up   0      {op_vdd}
 vupd    d_up   0      {op_g}
 vupg    g_up   0      {op_vdd - 0.8}
-
-* boost capacitors alone
-xcbn    c_bn   0      sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbp    c_bp   0      sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-vcbn    c_bn   0      dc 0 ac 1
-vcbp    c_bp   0      dc 0 ac 1
 
 * op-amp Miller capacitor alone
 xcc     c_cc   0      sky130_fd_pr__cap_mim_m3_1 w=26 l=26
@@ -79,8 +85,6 @@ set num_threads=1
 save all @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgb]
 + @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[csg] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cbg]
 + @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xmp.msky130_fd_pr__nfet_g5v0d10v5[cgd]
-+ @m.xbn.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xdn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-+ @m.xup.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 + @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[gm]
 + @m.xmir.msky130_fd_pr__pfet_g5v0d10v5[gm]
 
@@ -100,15 +104,15 @@ wrdata mcur.txt i(vcurd)
 
 * boost mirror units against their gate
 dc vdng 0.3 1.3 0.005
-wrdata mdn.txt -i(vdnd) @m.xdn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+wrdata mdn.txt -i(vdnd)
 dc vupg 1.8 3.45 0.005
-wrdata mup.txt i(vupd) @m.xup.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+wrdata mup.txt i(vupd)
 
 * operating point of the bias leg and the op-amp units
 op
 let bias_n = -i(vbs)
 let bias_bn = v(bn)
-let cgg_bn = @m.xbn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+let bias_p = -i(vbqs)
 let gm_pair = @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gm_sink = @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let gm_mir = @m.xmir.msky130_fd_pr__pfet_g5v0d10v5[gm]
@@ -116,19 +120,16 @@ let r_sink = -0.2 / i(vrs)
 let r_mirror = -0.2 / i(vrm)
 echo "boost_bias_a = $&bias_n"
 echo "boost_bn_v = $&bias_bn"
+echo "boost_bias_up_a = $&bias_p"
 echo "gm_pair_s = $&gm_pair"
 echo "gm_sink_s = $&gm_sink"
 echo "gm_mirror_s = $&gm_mir"
 echo "r_sink_ohm = $&r_sink"
 echo "r_mirror_ohm = $&r_mirror"
 
-* capacitors at 1 MHz
+* Miller capacitor at 1 MHz
 ac lin 1 1meg 1meg
-let c_bn = -imag(i(vcbn)) / (2 * pi * 1e6)
-let c_bp = -imag(i(vcbp)) / (2 * pi * 1e6)
-echo "c_bn_f = $&c_bn"
 let c_cc = -imag(i(vcc)) / (2 * pi * 1e6)
-echo "c_bp_f = $&c_bp"
 echo "c_cc_f = $&c_cc"
 .endc
 .end

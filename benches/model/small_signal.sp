@@ -1,8 +1,9 @@
 * model small signal: node admittances of the regulator at its operating point
 * The three loops are opened for AC as in benches/loops.sp (1 MH in the loop,
 * 1 F to a rail), and each 1 F sits on a source, so that CS_IN, OG and VOUT_AC
-* can also be driven. Currents are injected at G, VOUT and FB in turn; the
-* three runs give the nodal matrix that benches/model_bench.py inverts.
+* can also be driven. Currents are injected at G, VOUT, FB and the boost's
+* nodes BN and BP in turn; the five runs give the nodal matrix that
+* benches/model_bench.py inverts.
 
 .include spice/apareg.spice
 .param code = 8
@@ -23,9 +24,11 @@ cboost  vout_ac ac_drv  1
 vac     ac_drv  0       dc 0 ac 0
 
 * injections
-ig      0 xdut.g  dc 0 ac 0
-io      0 vout    dc 0 ac 0
-ifb     0 fb      dc 0 ac 0
+ig      0 xdut.g         dc 0 ac 0
+io      0 vout           dc 0 ac 0
+ifb     0 fb             dc 0 ac 0
+ibn     0 xdut.xcore.bn  dc 0 ac 0
+ibp     0 xdut.xcore.bp  dc 0 ac 0
 
 .nodeset v(vout)=1.8 v(fb)=1.2 v(cs_in)=1.2
 
@@ -52,32 +55,40 @@ echo "op_vdd = $&op_vdd"
 echo "op_vref_ss = $&op_vref_ss"
 echo "op_isup = $&op_isup"
 
-* nodal matrix: unit currents into G, VOUT and FB
+* nodal matrix: unit currents into G, VOUT, FB, BN and BP
 alter ig acmag=1
 ac dec 10 1k 1g
-wrdata inject_g.txt v(xdut.g) v(vout) v(fb) v(og_amp)
+wrdata inject_g.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp)
 alter ig acmag=0
 alter io acmag=1
 ac dec 10 1k 1g
-wrdata inject_vout.txt v(xdut.g) v(vout) v(fb) v(og_amp)
+wrdata inject_vout.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp)
 alter io acmag=0
 alter ifb acmag=1
 ac dec 10 1k 1g
-wrdata inject_fb.txt v(xdut.g) v(vout) v(fb) v(og_amp)
+wrdata inject_fb.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp)
 alter ifb acmag=0
+alter ibn acmag=1
+ac dec 10 1k 1g
+wrdata inject_bn.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp)
+alter ibn acmag=0
+alter ibp acmag=1
+ac dec 10 1k 1g
+wrdata inject_bp.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp)
+alter ibp acmag=0
 
 * transconductances into G: CS_IN (MCS), OG (MCUR) and VOUT_AC (gate boost)
 alter vcs acmag=1
 ac dec 10 1k 1g
-wrdata drive_cs.txt v(xdut.g) v(vout) v(fb) v(og_amp) i(vcs)
+wrdata drive_cs.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp) i(vcs)
 alter vcs acmag=0
 alter vog acmag=1
 ac dec 10 1k 1g
-wrdata drive_og.txt v(xdut.g) v(vout) v(fb) v(og_amp) i(vog)
+wrdata drive_og.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp) i(vog)
 alter vog acmag=0
 alter vac acmag=1
 ac dec 10 1k 1g
-wrdata drive_boost.txt v(xdut.g) v(vout) v(fb) v(og_amp) i(vac)
+wrdata drive_boost.txt v(xdut.g) v(vout) v(fb) v(xdut.xcore.bn) v(xdut.xcore.bp) v(og_amp) i(vac)
 alter vac acmag=0
 
 * output at 10 mA, and the op-amp's tail current for its slew rate
