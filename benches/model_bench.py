@@ -6,9 +6,9 @@
 
 small_signal.sp gives the operating point, the nodal matrix of G, VOUT, FB, BN
 and BP, the transconductances into G and the op-amp's gain; devices.sp gives
-the lone devices' tables at that operating point; load_step.sp, the row's own
-deck, gives the transistor undershoot. The model is built from the first two
-only.
+the lone devices' tables at that operating point; load_step.sp and loops.sp,
+the rows' own decks, give the transistor undershoot and fast-loop margin. The
+model is built from the first two only.
 
 Usage: model_bench.py    (a signoff command bench: SIGNOFF_HEADER,
                           SIGNOFF_NETLIST, SIGNOFF_DIR)
@@ -288,6 +288,33 @@ def device_tables(folder, op):
 
 
 # ------------------------------------------------------------------------------
+# Transistors' fast loop
+# ------------------------------------------------------------------------------
+
+LOOP_FILES = ("fast_v.txt", "fast_i.txt", "slow_v.txt", "slow_i.txt")
+
+
+def transistor_loops(folder, header, netlist):
+    """Fast and slow margins of the loops deck at no load and code 8, run here."""
+    # a stale probe file would pass for a run that stopped at its operating point
+    for name in LOOP_FILES:
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+    run_deck(folder, "loops", header, netlist, deck_body(os.path.join(HERE, "loops.sp")),
+             {"iload": 0.0, "code": 8})
+    return loopgain.loop_figures(*loopgain.probe_ratio(folder, "fast"), *loopgain.probe_ratio(folder, "slow"))
+
+
+def pm_error(model_pm_deg, transistor_pm_deg):
+    """Distance between two phase margins in degrees."""
+    for value in (model_pm_deg, transistor_pm_deg):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"phase margin {value!r} is not a number")
+    return abs(model_pm_deg - transistor_pm_deg)
+
+
+# ------------------------------------------------------------------------------
 # Offset and trim budget
 # ------------------------------------------------------------------------------
 
@@ -358,6 +385,7 @@ def main():
         step_text = run_deck(folder, "load_step", header, netlist,
                              deck_body(os.path.join(HERE, "load_step.sp")), {})
         step = figures(step_text, STEP_NAMES)
+        transistor_fast, transistor_slow = transistor_loops(folder, header, netlist)
 
         op["slew_v_per_s"] = op["opamp_tail_a"] / devices["c_cc_f"]
         p = parameters(op, folder, devices)
@@ -365,6 +393,7 @@ def main():
         unity_hz, second_hz = model.poles(p)
         undershoot_mv = 1e3 * model.undershoot(p)
         budget = trim_prediction(op, trim_op, devices)
+        error_deg = pm_error(pm_fast["pm_deg"], transistor_fast["pm_deg"])
     except (BenchError, model.ModelError, loopgain.LoopError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -393,6 +422,9 @@ def main():
         "fast_crossing_mhz": 1e-6 * pm_fast["crossing_hz"],
         "slow_crossing_khz": 1e-3 * pm_slow["crossing_hz"],
         "pm_fast_deg": pm_fast["pm_deg"], "pm_slow_deg": pm_slow["pm_deg"],
+        "fast_crossing_transistors_mhz": 1e-6 * transistor_fast["crossing_hz"],
+        "pm_fast_transistors_deg": transistor_fast["pm_deg"], "model_pm_error_deg": error_deg,
+        "pm_slow_transistors_deg": transistor_slow["pm_deg"],
         "undershoot_model_mv": undershoot_mv,
         "undershoot_transistor_mv": step["undershoot_mv"],
         "undershoot_error_pct": 100 * abs(undershoot_mv - step["undershoot_mv"]) / step["undershoot_mv"],

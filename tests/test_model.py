@@ -366,6 +366,82 @@ def test_cs_input_refuses_a_gate_that_does_not_swing_in_quadrature():
         bench.cs_input(-1j * w * 57e-15, 1j, w)
 
 
+def test_pm_error_in_both_orders():
+    assert bench.pm_error(97.6, 89.9) == pytest.approx(7.7)
+    assert bench.pm_error(89.9, 97.6) == pytest.approx(7.7)
+    assert bench.pm_error(45.0, 90.0) == pytest.approx(45.0)
+
+
+def test_pm_error_refuses_a_missing_margin():
+    for bad in (None, "89.9", math.nan, math.inf):
+        with pytest.raises(bench.BenchError):
+            bench.pm_error(89.9, bad)
+        with pytest.raises(bench.BenchError):
+            bench.pm_error(bad, 89.9)
+
+
+def write_probe_runs(folder, gain, loop="fast"):
+    """The two runs of a probe between a sensing gain and a load.
+
+    The driven node is loaded by 5 kOhm and sensed with gain(f), which drives
+    the return node through 3 kOhm: the return ratio is gain * 5 / 8.
+    """
+    r_out, r_in = 3e3, 5e3
+    voltage_lines, current_lines = [], []
+    for frequency in frequencies_of_probe():
+        a = gain(frequency)
+        v_driven = (1 / r_out) / (1 / r_in + (a + 1) / r_out)
+        v_node = 1 / (1 / r_in + (a + 1) / r_out)
+        runs = ((v_driven - 1, v_driven, 0j), (0j, 0j, (a + 1) * v_node / r_out))
+        for lines, values in zip((voltage_lines, current_lines), runs):
+            lines.append(" ".join(f"{frequency:.12e} {v.real:.12e} {v.imag:.12e}" for v in values))
+    for name, lines in ((f"{loop}_v.txt", voltage_lines), (f"{loop}_i.txt", current_lines)):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+
+def frequencies_of_probe():
+    return model.frequencies(1e3, 1e9, 40)
+
+
+def test_transistor_loops_read_their_own_run(tmp_path, monkeypatch):
+    # return ratio 40 / ((1 + s/p1)(1 + s/p2)) after the 5/8 of the probe's load
+    def gain(frequency):
+        return 64.0 / ((1 + 1j * frequency / 170e3) * (1 + 1j * frequency / 20e6))
+
+    def fake_run(folder, name, header, netlist, body, params):
+        assert name == "loops" and params == {"iload": 0.0, "code": 8}
+        write_probe_runs(folder, gain)
+        write_probe_runs(folder, lambda frequency: 1.6 * 0.4e6 / (1j * frequency), "slow")
+        return ""
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    figures, slow = bench.transistor_loops(str(tmp_path), "header", "netlist")
+    assert slow["crossing_hz"] == pytest.approx(0.4e6, rel=0.01)
+    assert slow["pm_deg"] == pytest.approx(90, abs=0.1)
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(40.0 / ((1 + 1j * middle / 170e3) * (1 + 1j * middle / 20e6))) > 1:
+            low = middle
+        else:
+            high = middle
+    crossing = math.sqrt(low * high)
+    expected = 180 - math.degrees(math.atan(crossing / 170e3) + math.atan(crossing / 20e6))
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["crossing_hz"] == pytest.approx(crossing, rel=0.02)
+
+
+def test_transistor_loops_never_read_a_stale_run(tmp_path, monkeypatch):
+    # a run that stops at its operating point writes no probe files; those of
+    # an earlier run must not stand in for them
+    write_probe_runs(str(tmp_path), lambda frequency: 64.0 / (1 + 1j * frequency / 170e3))
+    write_probe_runs(str(tmp_path), lambda frequency: 0.64e6 / (1j * frequency), "slow")
+    monkeypatch.setattr(bench, "run_deck", lambda *args: "")
+    with pytest.raises(OSError):
+        bench.transistor_loops(str(tmp_path), "header", "netlist")
+
+
 def test_run_deck_settings_follow_the_deck_defaults(tmp_path, monkeypatch):
     class Finished:
         returncode, stdout, stderr = 0, "", ""
