@@ -379,41 +379,61 @@ production trim, is shown below (trim bench, extracted core).
 
 model/ holds a Python model of the regulator whose parameters come from block
 simulations that the model bench (benches/model_bench.py) runs at the same
-corner as one transistor load step. The fast loop has five nodes: G with C_G0,
-VOUT with C_out, coupled by Cgs and gm of MP, FB behind R1, C_ff and R2 with
-the capacitance on FB, and the boost's nodes BN and BP on their diodes,
-coupled to VOUT by C_BN and C_BP and mirrored four times into G. The slow loop
-is the op-amp as an integrator at its GBW with a second pole and a slew limit,
-driving MCUR. The load step integrates those nodes in time with MP's current
-and gate capacitance, MCS, MCUR and the boost devices as tables of lone kit
-devices, each scaled to the transconductance measured in the core's own block
-run.
+corner as one transistor load step and one transistor loop reading. The fast
+loop has five nodes: G with C_G0, VOUT with C_out, coupled by Cgs and gm of
+MP, FB behind R1, C_ff and R2 and joined to MCS's gate CS_IN, and the boost's
+nodes BN and BP on their diodes, coupled to VOUT by C_BN and C_BP, coupled to G
+by the mirrors' gate-drain charge, and mirrored four times into G. The slow
+loop is the op-amp as an integrator at its GBW with a second pole and a slew
+limit, driving MCUR. The load step integrates those nodes in time with MP's
+current and gate capacitance, MCS, MCUR and the boost devices as tables of
+lone kit devices, each scaled to the transconductance measured in the core's
+own block run.
 
-The block runs are: the regulator with its three loops opened for AC at its
-operating point, with currents injected at G, VOUT and FB and drives at CS_IN,
-OG and VOUT_AC (nodal matrix, transconductances, boost admittance, op-amp
-gain); lone copies of MP, MCS, MCUR and the boost and op-amp devices at that
-operating point (tables, capacitors, bias); and the operating point at 27 C and
-3.3 V for the trim budget. The parameters at the three corners are these
-(model bench, extracted core).
+Gate charge is not reciprocal, and the model keeps both sides of each
+coupling. G sees 1.49 pF to VOUT, but VOUT sees only 1.17 pF from G, because
+part of a gate move couples to MP's drain. In the same way G sees 16.0 fF from
+CS_IN through MCS's drain charge, while CS_IN sees only 3.4 fF from G.
 
-======================== ========= ========= ========= ======
-Parameter                tt        ss_cold   ff_hot    Unit
-======================== ========= ========= ========= ======
-C_G0                     0.970     1.010     0.936     pF
-Cgs, G to VOUT (wiring)  1.492     1.519     1.470     pF
-Csg, VOUT to G (wiring)  1.168     1.172     1.168     pF
-C_out (with 10 pF)       10.50     10.53     10.47     pF
-C_ff                     1.574     1.759     1.399     pF
-C_FB                     0.244     0.254     0.237     pF
-R1, R2                   60.0, 120 65.9, 132 53.2, 107 kOhm
-gm(MP) at no load        2.80      3.26      2.66      mS
-gm(MCS)                  173       185       164       uS
-gm(MCUR)                 373       364       382       uS
-Boost, 4 (C_BN + C_BP)   3.45      3.89      3.01      pF
-Op-amp GBW               1298      1020      1664      kHz
-Op-amp slew              1.49      0.89      2.40      V/us
-======================== ========= ========= ========= ======
+The block runs are the regulator with its three loops opened for AC at its
+operating point, with currents injected at G, VOUT, FB, BN and BP and drives
+at CS_IN, OG and VOUT_AC (nodal matrix, transconductances, boost capacitors as
+drawn, op-amp gain), lone copies of MP, MCS, MCUR, the boost's bias legs and
+mirror units and the op-amp devices at that operating point (tables, bias
+currents, Miller capacitor), the operating point at 27 C and 3.3 V for the
+trim budget, and the loops deck at no load and code 8 for the transistors'
+margins. Capacitances are read at 1 MHz and conductances at 10 kHz. With all
+five nodes in the matrix every capacitance is flat within 0.1 % from 1 to
+16 MHz and every conductance within 0.2 % from 10 kHz to 16 MHz, except the
+divider's on FB, which rise 0.7 % (to VOUT) and 2.4 % (in all) by 16 MHz
+because the poly's own capacitance is spread along the divider. The parameters
+at the three corners are these (model bench, extracted core).
+
+============================== ============ ============ ============ ======
+Parameter                      tt           ss_cold      ff_hot       Unit
+============================== ============ ============ ============ ======
+C_G0, BN and BP held           0.946        0.988        0.912        pF
+Cgs, G to VOUT (wiring)        1.492        1.518        1.469        pF
+Csg, VOUT to G (wiring)        1.168        1.172        1.168        pF
+C_out (with 10 pF)             10.50        10.53        10.47        pF
+C_ff                           1.574        1.759        1.399        pF
+C_FB, with CS_IN               0.209        0.218        0.200        pF
+CS_IN, of it from G            56.9, 3.4    57.0, 3.2    57.2, 3.5    fF
+MCS drain charge, G sees       16.0         15.9         16.1         fF
+R1, R2                         60.0, 120    65.9, 132    53.2, 107    kOhm
+gm(MP) at no load              2.80         3.26         2.66         mS
+gm(MCS)                        173          185          164          uS
+gm(MCUR)                       375          368          382          uS
+C_BN, C_BP as drawn            0.688, 0.140 0.772, 0.159 0.610, 0.123 pF
+BN, BP beyond C_BN, C_BP       33.2, 28.6   33.4, 28.3   33.2, 28.9   fF
+Mirrors' drain charge, G sees  8.1, 6.6     8.1, 6.4     8.2, 6.7     fF
+Bias of BN's, BP's leg         1.04, 1.13   0.85, 0.90   1.33, 1.46   uA
+gm(MDN), gm(MUP), model        68.9, 51.2   73.3, 49.5   71.2, 55.7   uS
+gm(MDN), gm(MUP), core         68.9, 50.3   73.3, 46.9   71.2, 56.0   uS
+Boost below the diodes' corner 3.46         3.92         3.00         pF
+Op-amp GBW                     1298         1020         1664         kHz
+Op-amp slew                    1.49         0.89         2.40         V/us
+============================== ============ ============ ============ ======
 
 MP is not linear over the step, so the model takes its Vgs and gate charge
 from the lone device's tables. At tt the table gives the following.
@@ -426,35 +446,77 @@ Id           Vgs       Gate charge        gm       Cgs
 10 mA        0.979 V   0.44 pC            86.5 mS  1.56 pF
 ============ ========= ================== ======== ==========
 
-The model's figures stand beside the transistors' as follows (model bench for
-the model and its own load_step run, loops bench for the transistor margins,
-extracted core; the transistor margins are the least over 0, 0.1, 1 and
-10 mA, which falls at no load or 0.1 mA). model_agreement holds the
-undershoot error to 20 % at tt.
+The model's figures stand beside the transistors' as follows (model bench at
+each corner, extracted core). The transistor undershoot is the load_step
+deck, and the transistor margins are the loops deck at no load and code 8,
+both run by the model bench in the same folder and on the same netlist as the
+model's block runs. model_agreement holds the undershoot error to 20 % and
+model_pm_error the fast-margin error to 5 deg, both at tt.
 
 =============================== ========= ========= ========= ====
 Figure                          tt        ss_cold   ff_hot    Unit
 =============================== ========= ========= ========= ====
-Undershoot, model               132.4     106.7     147.7     mV
+Undershoot, model               137.6     110.5     154.0     mV
 Undershoot, transistors         133.3     105.9     148.4     mV
-Undershoot error                0.71      0.72      0.50      %
-pm_fast at no load, model       97.6      94.2      112.1     deg
-pm_fast, transistors (least)    89.9      88.2      97.6      deg
-pm_slow at no load, model       71.4      74.2      68.1      deg
-pm_slow, transistors (least)    72.3      77.9      64.6      deg
+Undershoot error                3.21      4.35      3.74      %
+pm_fast at no load, model       89.9      88.8      97.0      deg
+pm_fast at no load, transistors 89.9      88.2      97.6      deg
+pm_fast error                   0.05      0.60      0.60      deg
+Fast crossover, model           16.1      18.1      14.1      MHz
+Fast crossover, transistors     16.1      18.1      13.9      MHz
+pm_slow at no load, model       73.4      75.7      70.6      deg
+pm_slow at no load, transistors 72.3      77.9      64.6      deg
 =============================== ========= ========= ========= ====
 
-The model reads its fast margin 6 to 15 deg high and its slow margin within
-4 deg. Its capacitances are taken at 1 MHz and its conductances at 10 kHz,
-while the fast loop crosses near 12 to 16 MHz, where the extracted nodal matrix
-has moved (C_G0 about 2 % lower, the divider's poly adding conductance on FB).
-The gap is widest at ff_hot, where the model crosses at 11.3 MHz with
-112.1 deg and the transistors at no load at 13.9 MHz with 97.6 deg (loops
-bench, ff_hot, extracted core). Before revision B the gap was 4 to 7 deg; the
-smaller C_BP and the op-amp's output on VDD are what changed for the fast
-loop, and the cause of the wider gap was not traced. MP's charge model is not
-reciprocal: G sees 1.49 pF to VOUT, but VOUT sees only 1.17 pF from G, because
-part of a gate move couples to the drain. The model keeps both.
+The model used to read its fast margin 6 to 15 deg high (97.6 against 89.9 deg
+at tt, 112.1 against 97.6 deg at ff_hot), where before revision B it had read
+4 to 7 deg high.
+Compared term by term with the nodal matrix of the same run, the gap had
+several causes, which the model now carries. Each line below is the model's
+pm_fast at tt after that change and the ones above it (the model evaluated on
+the block runs of the model bench at tt, extracted core, one change at a
+time).
+
+=================================================== ======== ==========
+Model                                               pm_fast  Crossover
+=================================================== ======== ==========
+Before (lone C_BP of 14 um, boost scale 0.81)       97.6 deg 15.4 MHz
+C_BN and C_BP as drawn, from the core's own run     94.2 deg 15.1 MHz
+CS_IN's capacitance without MCS's Miller share      92.7 deg 15.5 MHz
+MCS's drain charge from CS_IN into G                92.0 deg 15.6 MHz
+BN's and BP's whole capacitance                     89.7 deg 16.0 MHz
+Mirrors' gate-drain charge, C_G0 with BN, BP held   88.8 deg 16.4 MHz
+Diode nodes' conductance beyond gm                  89.0 deg 16.3 MHz
+BP's leg at its own bias current                    89.9 deg 16.1 MHz
+=================================================== ======== ==========
+
+The largest cause came with revision B. The lone copy of C_BP that the model
+bench measured stayed at 14 x 14 um (0.40 pF) when the core's went to 8 x 8 um
+(0.13 pF), and the boost scale, which sized both capacitors so that 4 (C_BN +
+C_BP) met the measured 3.45 pF, then read 0.81. The model carried 0.54 pF on BN
+and 0.33 pF on BP in place of 0.69 and 0.14 pF, so its boost pushed 103 + 32j
+uS into G per volt of VOUT at 16 MHz against the core's 89 + 33j uS. The
+smaller C_BP also raised BP's diode corner to about 12 MHz, near the crossover,
+where the node's capacitance beyond C_BP (29 fF with wiring, junctions and the
+coupling to G, against the 15 fF of its five gates that the model counted) sets
+how much of VOUT reaches MUP. CS_IN's capacitance was read from the CS_IN drive
+at 1 MHz, where G swings 23 times CS_IN and MCS's gate-drain charge adds 36 fF
+to the 56.9 fF of the gates and wire. At the crossover G swings only 1.4 times
+CS_IN. BN and BP were left out of the nodal matrix, so their coupling to G
+folded into G's row, which then moved near the crossover (C_G0 2 % lower, 0.9
+uS more conductance at 16 MHz). BP's leg is copied once more than BN's (MBS,
+MBM, MBK) and carries 8 % more current at tt, so gm(MUP) read 3 % low with BN's
+bias. The capacitors now come from the core's own VOUT_AC drive, so a copy that
+no longer matches the core cannot return. What is left at tt is the divider's
+conductance at the crossover (about 0.2 deg) and gm(MUP), 1.9 % above the
+core's with the lone leg's bias.
+
+These changes moved the model's undershoot at tt from 132.4 to 137.6 mV against the
+transistors' 133.3 mV (0.71 % to 3.21 %). The capacitors as drawn give 2.8 mV
+of it, because the boost's pull-up now takes 0.14 pF from VOUT in place of
+0.33 pF, and the other changes add the rest in small parts. The slow margin
+at no load reads 6.0 deg high at ff_hot and 2.2 deg low at ss_cold; that gap
+was not traced.
 
 The offset and trim budget adds the op-amp's input offset (Pelgrom
 coefficients of the kit's 5 V devices and res_high_po, with the pair's gm

@@ -67,7 +67,7 @@ schematic runs named in the README.
      - A model with one gate capacitance misses the undershoot by 65 %
      - medium
      - Two-node model with C_G0 and Cgs as separate parameters
-     - model_agreement (model bench: 3.3 % at tt, 4.9 % and 3.8 % at
+     - model_agreement (model bench: 3.2 % at tt, 4.4 % and 3.7 % at
        ss_cold and ff_hot, extracted core)
    * - R7
      - Headroom margin of 15 to 45 mV at ss_cold with the planned widths
@@ -213,9 +213,9 @@ schematic runs named in the README.
      - medium
      - BN and BP go into the model as nodes with their diodes, capacitors,
        mirrors and exponential law
-     - model bench (BN and BP nodes, diode and mirror tables, coupling
-       scaled to the core's measured boost admittance); model_agreement,
-       model_pm
+     - model bench (BN and BP nodes in the nodal matrix, C_BN and C_BP from
+       the core's VOUT_AC drive, diode and mirror tables); model_agreement,
+       model_pm, model_pm_error
    * - R24
      - Revision A: a margin read at the last falling crossing passes a ratio
        that falls at -190 deg, rises at -170 deg and falls again at -100 deg

@@ -57,7 +57,7 @@ ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
 | trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.36 | 0.37 | 0.37 |
 | untrimmed error at code 8 (trim, worst of 20) | reported | 0.60 | 0.58 | 0.62 |
-| model against transistors, undershoot (model) | ≤ 20 %, tt | 0.71 | 0.72 (not a row) | 0.50 (not a row) |
+| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.21 | 4.35 (not a row) | 3.74 (not a row) |
 
 The project's own rows cover findings of the design review (doc/design_review.rst)
 and the supply rejection:
@@ -69,8 +69,9 @@ and the supply rejection:
 | psrr_worst, 100 Hz to 10 MHz (psrr)           | ≤ -15 dB  | -6.6 (missed) | -7.9 (missed) | -5.6 (missed) |
 | line_step, VDD 3.15-3.45-3.15 V in 1 us, 1 and 10 mA (line) | ≤ 20 mV | 2.44 | 2.39 | 2.45 |
 | pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 90.1  | 88.0    | 92.9   |
-| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 97.6 | 94.2 (not a row) | 112.1 (not a row) |
-| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 132.4 | 106.7 (not a row) | 147.7 (not a row) |
+| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 89.9 | 88.8 (not a row) | 97.0 (not a row) |
+| model_pm_error, against the loops deck at 0 mA, code 8 (model) | ≤ 5 deg, tt | 0.05 | 0.60 (not a row) | 0.60 (not a row) |
+| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 137.6 | 110.5 (not a row) | 154.0 (not a row) |
 | pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 87.9  | 86.1    | 95.3   |
 | pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 92.7  | 91.2    | 100.7  |
 | pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 74.2 | 75.7  | 72.9   |
