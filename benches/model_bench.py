@@ -288,7 +288,7 @@ def device_tables(folder, op):
 
 
 # ------------------------------------------------------------------------------
-# Transistors' fast loop
+# Transistors' loops
 # ------------------------------------------------------------------------------
 
 LOOP_FILES = ("fast_v.txt", "fast_i.txt", "slow_v.txt", "slow_i.txt")
