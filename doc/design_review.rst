@@ -17,8 +17,10 @@ first simulations and before its layout was joined (R21 to R26). Revision B,
 the op-amp's output referenced to VDD, was reviewed with its plan (R27 and
 R28), then by a fresh reviewer with the specification and the revision only,
 before it was simulated (R31 to R34), and again after it was amended (R35
-onward). R29 and R30 belong to the drawn macro and the 30 mA variant, which are
-not built yet. The table
+to R37). The landing of revision B was then read on the extracted core (R38 to
+R41): the whole loop at one break, the load capacitance, the quiescent margin
+and the model's fast loop. R29 and R30 belong to the drawn macro and the 30 mA
+variant, which are not built yet. The table
 below keeps one line for each finding: the failing case, its severity, the
 fix, and the test or run that covers it. Figures quoted as met come from the
 schematic runs named in the README.
@@ -320,6 +322,62 @@ schematic runs named in the README.
      - The attempts and the core's own floor are recorded (doc/failures.rst,
        section 19); the row stays pending with its best figure
      - psrr; signoff/pending
+
+   * - R38
+     - No row read the whole loop: pm_fast is read with the slow loop open and
+       pm_slow with the fast loop closed. Read at the divider tap with both
+       broken, the loop crosses once near 10 to 13 MHz with 86 to 114 deg,
+       but its phase falls to about -150 deg near 0.4 MHz where the slow path
+       hands over to the fast one, and the output impedance has a phase above
+       90 deg (a negative real part) from below 10 kHz to about 4 MHz at
+       every load
+     - medium
+     - The loops bench reads the whole loop too: the op-amp's input has its
+       own pin AMP_IN on apareg_open, which the bench puts on CS_IN, so the
+       CS_IN probe with both openings shorted breaks both loops. pm_loop is a
+       row (at least 50 deg); pm_loop_mid, the least of 180 deg plus the
+       phase wherever the gain is above 1, is reported (28 to 85 deg). The
+       mid-band dip is left as it is: it lies at 0.35 to 0.6 MHz where |T| is
+       30 to 36 dB, so only a gain drop of that size would bring the crossing
+       there. The output impedance curve is in the datasheet
+     - loops (pm_loop, pm_loop_codes at 0, 0.1, 1 and 10 mA, codes 0, 8 and
+       15; pm_loop_mid and pm_loop_mid_codes reported); zout at tt
+       (datasheet)
+   * - R39
+     - The load capacitance was held at exactly 10 pF. With more on VOUT the
+       output pole gm(MP)/C_L falls inside the whole loop's crossover at
+       light load: the loop keeps 56 deg with 30 pF at tt, 20 to 31 deg with
+       100 pF, and has no margin left from 200 to 300 pF on at ff_hot
+     - high
+     - The range was found by the whole loop swept from 10 pF to 1 nF at 0
+       and 0.1 mA, codes 0, 8 and 15, three corners (make cload), and is
+       stated in the datasheet's operating conditions: CLOAD_RANGE. What limits it:
+       at no load MP carries only the bleed and the divider, so gm(MP) is
+       about 2.7 mS at tt and the output pole reaches the 10 to 13 MHz
+       crossover near 35 pF. Widening it needs more gm(MP) at light load
+       (quiescent current) or a lower crossover (a slower load step), and
+       belongs to the next revision
+     - pm_loop_cmax and pm_loop_cmax_codes at CLOAD_ROW, 0 and 0.1 mA, every corner;
+       make cload (tools/cload_range.py)
+   * - R40
+     - Quiescent current had 0.5 % of margin: 228.9 uA at tt against 230 uA,
+       two thirds of it bleed
+     - medium
+     - R40_FIX
+     - quiescent_margin (at most 218 uA at tt); quiescent; pm_loop_cmax
+   * - R41
+     - The model's fast-loop margin read 6 to 15 deg above the transistors',
+       and the datasheet compared it at no load with the transistors' least
+       over four loads
+     - medium
+     - Traced to a stale lone copy of C_BP (0.40 pF measured against 0.13 pF
+       drawn), CS_IN's capacitance read where G swings 23 times CS_IN, and
+       BN and BP folded into G's row. The model bench now drives BN and BP
+       and takes C_BN and C_BP from the core itself, and runs the loops deck
+       at no load and code 8 in its own run for the comparison: 0.05 deg at
+       tt, 0.60 deg at ss_cold and ff_hot (doc/failures.rst, section 23)
+     - model_pm_error (at most 5 deg at tt); model bench at three corners
+       (datasheet, section 8)
 
 2. Notes
 ========
