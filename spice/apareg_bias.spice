@@ -6,14 +6,12 @@
 
 * ---- nmos diode, VBN ----------------------------------------------------------
 * Unit nfet w=2 l=2 at 1 uA: vgs 0.92 V, gm/ID 12 /V (tt sweep, L = 2 um).
-* Four units at 1 uA each, so VBN is exactly the diode voltage of one unit.
+* Two units at 1 uA each, so VBN is exactly the diode voltage of one unit.
 xndiode0              VBN        VBN        VSS        VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xndiode1              VBN        VBN        VSS        VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xndiode2              VBN        VBN        VSS        VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xndiode3              VBN        VBN        VSS        VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---- nmos ratio side, K = 8 ---------------------------------------------------
-* 32 units at 0.125 uA each: vgs 0.78 V, gm/ID 18 /V (tt sweep, L = 2 um). The 8x
+* 16 units at 0.125 uA each: vgs 0.78 V, gm/ID 18 /V (tt sweep, L = 2 um). The 8x
 * density step leaves about 97 mV across the resistor.
 xnratio0              VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xnratio1              VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -31,26 +29,12 @@ xnratio12             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g
 xnratio13             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xnratio14             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xnratio15             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio16             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio17             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio18             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio19             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio20             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio21             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio22             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio23             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio24             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio25             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio26             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio27             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio28             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio29             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio30             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xnratio31             VBP        VBN        degen      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---- degeneration resistor ----------------------------------------------------
-* About 24 kOhm of high_po (330 ohm/sq with heads) sets 4 uA in each branch.
-xdegeneration         degen      VSS        VSS        sky130_fd_pr__res_high_po w=1.41 l=104
+* About 49 kOhm of high_po (330 ohm/sq with heads) sets 2 uA in each branch.
+* Branches of 2 uA rather than 4 uA save 4 uA, and every copy keeps its 1 uA
+* unit.
+xdegeneration         degen      VSS        VSS        sky130_fd_pr__res_high_po w=1.41 l=209
 
 * ---- pmos mirror --------------------------------------------------------------
 * Unit pfet w=2 l=2 at 1 uA: vsg 1.19 V, gm/ID 8 /V, vdsat 0.21 V (tt sweep,
@@ -59,17 +43,13 @@ xdegeneration         degen      VSS        VSS        sky130_fd_pr__res_high_po
 * the mirror is cascoded and both sides are held near 0.6 V of vsd.
 xpmirror_a0           mirror_a   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xpmirror_a1           mirror_a   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpmirror_a2           mirror_a   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpmirror_a3           mirror_a   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xpmirror_b0           mirror_b   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xpmirror_b1           mirror_b   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpmirror_b2           mirror_b   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpmirror_b3           mirror_b   VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---- pmos cascodes ------------------------------------------------------------
-* One cascode per side at 4 uA, about 0.6 V of vsd against a vdsat of 0.22 V.
-xpcascode_a           VBP        vcas       mirror_a   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=2   nf=4 ad=2.32  as=2.32  pd=18.32 ps=18.32
-xpcascode_b           VBN        vcas       mirror_b   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=2   nf=4 ad=2.32  as=2.32  pd=18.32 ps=18.32
+* One cascode per side at 2 uA, about 0.6 V of vsd against a vdsat of 0.22 V.
+xpcascode_a           VBP        vcas       mirror_a   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   nf=2 ad=1.16  as=1.16  pd=9.16  ps=9.16
+xpcascode_b           VBN        vcas       mirror_b   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   nf=2 ad=1.16  as=1.16  pd=9.16  ps=9.16
 
 * ---- cascode bias -------------------------------------------------------------
 * Narrow long diode at 1 uA: vsg 1.97 V, gm/ID 1.8 /V (tt sweep, L = 8 um). This
