@@ -6,7 +6,7 @@ namespace eval apareg_layout {
     # Devices
     variable divider_unit_w        1.41
     variable divider_unit_l        11.2
-    variable divider_bleed_l       53.1
+    variable divider_bleed_l       55.2
     variable divider_switch_w      20
     variable divider_switch_l      0.5
     variable divider_switch_nf     2

@@ -11,7 +11,7 @@ namespace eval apareg_layout {
     variable rows_mir_l     2.0
     variable rows_cas_w     24.3    ;# MSC
     variable rows_cas_l     1.0
-    variable rows_cs_w      2.25    ;# MCS, MYS and the row N dummies
+    variable rows_cs_w      2.1     ;# MCS, MYS and the row N dummies
     variable rows_cs_l      2.0
     variable rows_fn_w      1.0     ;# MYD, MXC1, MXC2, MXN
     variable rows_fn_l      2.0

@@ -17,23 +17,26 @@ xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=1300 l=0.5 nf=
 * ------------------------------------------------------------------------------
 * Common-source stage and current source
 * ------------------------------------------------------------------------------
-* MCS at Vgs = 1.2 V: 4.07 uA/um, gm/ID 4.6, gm/gds 282 (tt, L = 2 um), so
-* 9 um gives 37 uA and 170 uS. The spread of ID/W at 1.2 V is only 3.3 to
-* 4.7 uA/um from ss_cold to ff_hot. Four unit instances, because the kit's
-* threshold term follows the width of an instance and the floor replica is
-* one unit.
-xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
-+       ad=0.65 as=0.65 pd=5.08 ps=5.08
-xmcs2   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
-+       ad=0.65 as=0.65 pd=5.08 ps=5.08
-xmcs3   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
-+       ad=0.65 as=0.65 pd=5.08 ps=5.08
-xmcs4   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
-+       ad=0.65 as=0.65 pd=5.08 ps=5.08
+* MCS at Vgs = 1.2 V: 4.16 uA/um, gm/ID 4.6 (tt, L = 2 um), so 8.4 um gives
+* 35 uA and 161 uS. The spread of ID/W at 1.2 V is only 3.2 to 5.0 uA/um from
+* ss_cold to ff_hot. Units of 2.1 um rather than 2.25 um save about 3.3 uA in
+* MCS, MCUR, the floor's copy and the boost. Narrower units pull the fast
+* loop's crossover at ff_hot under three times the slow loop's and cost supply
+* rejection at 1 MHz (doc/failures.rst, section 23). Four unit instances,
+* because the kit's threshold term follows the width of an instance and the
+* floor replica is one unit.
+xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmcs2   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmcs3   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmcs4   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* MCUR at gm/ID 10: 0.31 uA/um, gm/gds 175, vdsat 0.16 V (tt, L = 2 um). L = 2 um
+* MCUR at gm/ID 10: 0.29 uA/um, gm/gds 160, vdsat 0.16 V (tt, L = 2 um). L = 2 um
 * keeps its ro near 0.5 MOhm for a fast-loop DC gain of about 40. Five units of
-* 24.3 um (0.3 uA/um at 37 uA), the floor's copy being one of them.
+* 24.3 um (0.29 uA/um at 35 uA), the floor's copy being one of them.
 xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
 +       ad=7.05 as=7.05 pd=49.2 ps=49.2
 xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
@@ -54,8 +57,10 @@ xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
 xcg     G      VSS           sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xmpd    G      EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 12.5 kOhm (144 uA at 1.8 V): 230 ohm/um plus 278 ohm of heads at w = 1.41 um (tt).
-xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=53.1
+* 13.0 kOhm (138 uA at 1.8 V): 230 ohm/um plus 278 ohm of heads at w = 1.41 um (tt).
+* The bleed also sets MP's gm at no load, which bounds the load capacitance,
+* so it gave only 5.5 uA to the quiescent budget (doc/failures.rst, section 23).
+xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=55.2
 
 * ------------------------------------------------------------------------------
 * Gate boost
@@ -72,7 +77,7 @@ xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=53.1
 * Both bias legs copy MCUR through OG, so the boost comes up with MCUR on a
 * wake-up and never pushes G while MCUR is off.
 
-* pull-down side: 4 x 1.4 uA at rest (tt)
+* pull-down side: 4 x 1.1 uA at rest (tt)
 xmbp    BN     OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn    BN     BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
@@ -129,8 +134,8 @@ xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
 +       ad=7.05 as=7.05 pd=49.2 ps=49.2
 xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=1 nf=1
 +       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
-+       ad=0.65 as=0.65 pd=5.08 ps=5.08
+xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
 xmyd1   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmyd2   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1

@@ -12,8 +12,8 @@ vmps    s_mp   0      {op_vout}
 vmpg    g_mp   s_mp   0.9
 
 * one unit of MCS, drain on G
-xcs     d_cs   g_cs   0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 nf=1
-+       ad=0.65 as=0.65 pd=5.08 ps=5.08
+xcs     d_cs   g_cs   0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
 vcsd    d_cs   0      {op_g}
 vcsg    g_cs   0      1.2
 
