@@ -21,8 +21,8 @@ output loaded by a mirror on VDD, so OG follows the supply and MCUR's
 source-gate voltage stays put when VDD moves. A gate boost of two
 small class-AB drivers on G, coupled to the output by MIM capacitors, damps
 the gate and output nodes and speeds G on load steps. A floor on OG bounds the
-current of MCUR during wake-up and supply ramps. A 12.5 kOhm bleed keeps about
-144 uA in MP at no load. EN powers the macro down, and TRIM[3:0] trims the
+current of MCUR during wake-up and supply ramps. A 13.0 kOhm bleed keeps about
+138 uA in MP at no load. EN powers the macro down, and TRIM[3:0] trims the
 output in steps of about 0.8 %.
 
 ::
@@ -33,7 +33,7 @@ output in steps of about 0.8 %.
          │    ▲  ▲                ◄─ (-) VREF_SS     │ source              │
          │    │  └─ LIM ◄── floor: copy of MCUR vs   │                     │
          │    └──── push ◄─ replica of MCS at VREF_SS│                     │
-   G ────┴──── C_G (MIM) ── MPD (EN_B) ──────────────┴──── VOUT ─┬─ bleed 12.5 kOhm
+   G ────┴──── C_G (MIM) ── MPD (EN_B) ──────────────┴──── VOUT ─┬─ bleed 13.0 kOhm
          ├◄── gate boost: MDN (BN) and MUP (BP) ◄── C_BN, C_BP ◄──┤  (VOUT_AC)
          │                                                       │
     MCS ─┤◄── CS_IN ◄── FB ◄── divider 60k / 120k, C_ff, TRIM ◄──┘
@@ -120,9 +120,9 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - trim, three corners
    * - Quiescent current
      - enabled, no load
-     - 197.0 (ss_cold)
-     - 228.9
-     - 267 (ff_hot)
+     - 186.5 (ss_cold)
+     - 216.0
+     - 251 (ff_hot)
      - uA
      - quiescent, three corners
    * - Power-down current
@@ -148,51 +148,51 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - line, three corners
    * - Load regulation
      - 0 to 10 mA, DC
-     - -0.0022
+     - -0.0023
      - -0.0002
      - -0.0001
      - mV/mA
      - line, three corners
    * - Undershoot
      - 0 to 10 mA step
-     - 105.9
-     - 133.3
-     - 148.4
+     - 111.8
+     - 139.4
+     - 154.3
      - mV
      - load_step, three corners
    * - Peak after release
      - 10 to 0 mA step
-     - 1.880
-     - 1.896
-     - 1.905
+     - 1.884
+     - 1.900
+     - 1.910
      - V
      - load_step, three corners
    * - Recovery to 1 %
      - 0 to 10 mA step
-     - 41
      - 43
-     - 151
+     - 43
+     - 153
      - ns
      - load_step, three corners
    * - Phase margin, fast loop
      - 0 to 10 mA, code 0, 8, 15
-     - 86.1
-     - 89.9
+     - 88.9
+     - 92.8
      - 
      - deg
      - loops, three corners
    * - Phase margin, slow loop
      - 0 to 10 mA
-     - 64.6
-     - 72.3
+     - 63.8
+     - 71.6
      - 
      - deg
      - loops, three corners
    * - Wake-up to 2 %
      - 1 mA, 10 samples
-     - 2.10
+     - 2.09
      - 2.59
-     - 3.11
+     - 3.12
      - us
      - wakeup, three corners
    * - Output peak in wake-up
@@ -219,29 +219,34 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
    * - Supply rejection, VOUT/VDD
      - 1 MHz, 0 to 10 mA
      - 
-     - -28.8
-     - -27.4
+     - -28.2
+     - -26.7
      - dB
      - psrr, three corners
    * - Supply rejection, VOUT/VDD
      - 10 MHz, 0 to 10 mA
      - 
-     - -6.6
-     - -5.6
+     - -6.2
+     - -5.2
      - dB
      - psrr, three corners
    * - Output move on a supply step
      - 3.15 to 3.45 to 3.15 V, 1 us edges, 1 and 10 mA
-     - 2.29
-     - 2.44
      - 2.45
+     - 2.61
+     - 2.63
      - mV
      - line, three corners
 
-The specification holds quiescent current at tt only (230 uA); at ff_hot the
-bleed and the divider draw more, as their resistors are low. The phase margins
-are the least over 0, 0.1, 1 and 10 mA; the fast loop crosses 0 dB at 11.5 to
-14.5 MHz, the slow loop at 1.6 to 3.0 MHz (loops, three corners).
+The specification holds quiescent current at tt only (230 uA), and the
+project holds it to 218 uA there (quiescent_margin). At tt the 216.0 uA are
+138.5 uA of bleed, 10.0 uA of divider, 34.9 uA in MCS and MCUR, 7.0 uA in the
+floor's copy, 7.0 uA in the gate boost, 13.2 uA in the op-amp and 5.0 uA in
+the bias (quiescent bench and device currents of the same run, extracted
+core). At ff_hot the bleed and the divider draw more, as their resistors are
+low. The phase margins are the least over 0, 0.1, 1 and 10 mA; the fast loop
+crosses 0 dB at 10.4 to 17.0 MHz, the slow loop at 1.7 to 2.9 MHz (loops,
+three corners).
 
 The loop gains at tt are shown below (loops bench, extracted core, the return
 ratios that pm_fast and pm_slow are read from).
@@ -283,12 +288,12 @@ to 10 MHz is not, and stands in signoff/pending.
 Figure                          tt           ss_cold      ff_hot
 =============================== ============ ============ ============
 VOUT/VDD at 1 kHz (worst load)  -78.4 dB     -79.5 dB     -76.1 dB
-VOUT/VDD at 1 MHz               -28.8 dB     -27.4 dB     -30.6 dB
-VOUT/VDD at 10 MHz              -6.6 dB      -7.9 dB      -5.6 dB
-MCUR current per volt, 1 MHz    8.9 uA/V     8.9 uA/V     8.8 uA/V
-MUP current per volt, 1 MHz     3.3 uA/V     3.6 uA/V     4.0 uA/V
-MCUR current per volt, 10 MHz   46.8 uA/V    43.6 uA/V    52.5 uA/V
-MUP current per volt, 10 MHz    24.3 uA/V    24.2 uA/V    24.9 uA/V
+VOUT/VDD at 1 MHz               -28.2 dB     -26.7 dB     -30.0 dB
+VOUT/VDD at 10 MHz              -6.2 dB      -7.5 dB      -5.2 dB
+MCUR current per volt, 1 MHz    9.0 uA/V     9.0 uA/V     8.9 uA/V
+MUP current per volt, 1 MHz     3.3 uA/V     3.6 uA/V     3.9 uA/V
+MCUR current per volt, 10 MHz   46.5 uA/V    42.5 uA/V    52.6 uA/V
+MUP current per volt, 10 MHz    22.0 uA/V    22.4 uA/V    22.5 uA/V
 =============================== ============ ============ ============
 
 The last four lines are the AC drain currents of MCUR (five units) and of the
@@ -298,7 +303,7 @@ With OG tied to VSS, as before this revision, MCUR carried 397 uA/V at 1 MHz
 and VOUT/VDD was +9.3 dB.
 
 A supply step between 3.15 and 3.45 V with 1 us edges moves the output by
-2.3 to 2.5 mV at 1 and 10 mA (line bench), with no excursion beyond 1 %
+2.5 to 2.6 mV at 1 and 10 mA (line bench), with no excursion beyond 1 %
 (line_step row, at most 20 mV).
 
 Output noise is not given. ngspice's .noise gives a fully-on
@@ -339,7 +344,7 @@ over as the ramp flattens. Most of the op-amp's second-stage load is biased
 from VREF_SS, so it ramps with the soft-start; two units on VBN bring OG down
 as soon as the bias runs, which keeps the op-amp from meeting a large error
 late and slewing past the floor. The output is within 2 % in 2.6 us at tt and
-at most 3.11 us over the corners and samples (3.67 us with the first-stage
+at most 3.12 us over the corners and samples (3.68 us with the first-stage
 output started at VSS, wakeup_rails), and peaks at 1.807 V at most. A 100 ns
 EN-low pulse restarts the ramp (wakeup_modes rows), and supply ramps of 1 us,
 10 us and 1 ms with EN high peak at 1.800 V at most (powerup).
@@ -405,11 +410,11 @@ Cgs, G to VOUT (wiring)  1.492     1.519     1.470     pF
 Csg, VOUT to G (wiring)  1.168     1.172     1.168     pF
 C_out (with 10 pF)       10.50     10.53     10.47     pF
 C_ff                     1.574     1.759     1.399     pF
-C_FB                     0.244     0.254     0.237     pF
+C_FB                     0.236     0.245     0.229     pF
 R1, R2                   60.0, 120 65.9, 132 53.2, 107 kOhm
-gm(MP) at no load        2.80      3.26      2.66      mS
-gm(MCS)                  173       185       164       uS
-gm(MCUR)                 373       364       382       uS
+gm(MP) at no load        2.71      3.15      2.57      mS
+gm(MCS)                  161       172       153       uS
+gm(MCUR)                 357       346       367       uS
 Boost, 4 (C_BN + C_BP)   3.45      3.89      3.01      pF
 Op-amp GBW               1298      1020      1664      kHz
 Op-amp slew              1.49      0.89      2.40      V/us
@@ -435,21 +440,21 @@ undershoot error to 20 % at tt.
 =============================== ========= ========= ========= ====
 Figure                          tt        ss_cold   ff_hot    Unit
 =============================== ========= ========= ========= ====
-Undershoot, model               132.4     106.7     147.7     mV
-Undershoot, transistors         133.3     105.9     148.4     mV
-Undershoot error                0.71      0.72      0.50      %
-pm_fast at no load, model       97.6      94.2      112.1     deg
-pm_fast, transistors (least)    89.9      88.2      97.6      deg
-pm_slow at no load, model       71.4      74.2      68.1      deg
-pm_slow, transistors (least)    72.3      77.9      64.6      deg
+Undershoot, model               138.3     111.9     154.0     mV
+Undershoot, transistors         139.4     111.8     154.3     mV
+Undershoot error                0.81      0.08      0.22      %
+pm_fast at no load, model       101.5     97.7      115.8     deg
+pm_fast, transistors (least)    92.8      91.1      100.6     deg
+pm_slow at no load, model       70.6      73.4      67.3      deg
+pm_slow, transistors (least)    71.6      77.3      63.8      deg
 =============================== ========= ========= ========= ====
 
-The model reads its fast margin 6 to 15 deg high and its slow margin within
+The model reads its fast margin 7 to 15 deg high and its slow margin within
 4 deg. Its capacitances are taken at 1 MHz and its conductances at 10 kHz,
 while the fast loop crosses near 12 to 16 MHz, where the extracted nodal matrix
 has moved (C_G0 about 2 % lower, the divider's poly adding conductance on FB).
-The gap is widest at ff_hot, where the model crosses at 11.3 MHz with
-112.1 deg and the transistors at no load at 13.9 MHz with 97.6 deg (loops
+The gap is widest at ff_hot, where the model crosses at 9.7 MHz with
+115.8 deg and the transistors at no load at 12.7 MHz with 100.6 deg (loops
 bench, ff_hot, extracted core). Before revision B the gap was 4 to 7 deg; the
 smaller C_BP and the op-amp's output on VDD are what changed for the fast
 loop, and the cause of the wider gap was not traced. MP's charge model is not
@@ -462,7 +467,9 @@ and the gm and degeneration resistors of the folding sinks and the mirror from
 the block runs), the divider's ratio error, the
 trim step and the shift from the trim conditions to the corner. The model's
 expected worst of 20 samples stands beside the trim rows' worst of their 20
-samples as follows.
+samples as follows (model bench; the trim bench was run before the quiescent
+budget of doc/failures.rst, section 23, which left the divider and the op-amp
+as they were, and not since).
 
 =============================== ========= ========= ========= ====
 Figure                          tt        ss_cold   ff_hot    Unit
@@ -471,7 +478,7 @@ Sigma of op-amp offset, model   3.17      3.13      3.22      mV
 Sigma of VOUT, model            0.27      0.27      0.28      %
 Untrimmed, worst of 20, model   0.64      0.62      0.67      %
 Untrimmed, worst of 20, trim    0.60      0.58      0.62      %
-Trimmed, worst of 20, model     0.39      0.40      0.40      %
+Trimmed, worst of 20, model     0.39      0.40      0.41      %
 Trimmed, worst of 20, trim      0.36      0.37      0.37      %
 =============================== ========= ========= ========= ====
 
@@ -492,7 +499,7 @@ revision B the NMOS mirror of the first stage dominated with 5.4 mV of 6.2 mV.
 
 apareg_core is drawn by layout/apareg_core.tcl from the kit's Magic device
 generators and passes Magic's and the kit's KLayout DRC and netgen LVS
-(signoff/apareg_core.toml). It measures 228.0 x 98.3 um (22414 um2). MP sits
+(signoff/apareg_core.toml). It measures 228.0 x 100.6 um (22927 um2). MP sits
 in its own deep n-well tub next to the gate node's rows, with the divider in
 common centroid and C_ff beside FB. The op-amp, bias, soft-start and logic are
 not drawn; their area is not included.
@@ -522,7 +529,7 @@ than implied.
   8 only. The floor's margin and the supply rejection are nominal.
 - Supply ramps shorter than 1 us and ripple on EN or TRIM alone were not run;
   the psrr bench moves EN and TRIM with VDD.
-- The model reads the fast loop's margin 6 to 15 deg above the transistors'
+- The model reads the fast loop's margin 7 to 15 deg above the transistors'
   since revision B; the cause was not traced (section 8).
 - Reliability (electromigration beyond the load path's widths, ageing,
   latch-up) was not analysed.
@@ -533,8 +540,8 @@ than implied.
 ================
 
 signoff/pending lists what is not met, and CI prints it. At this revision it
-holds the stretch undershoot (133.3 mV at tt and 148.4 mV at ff_hot against
+holds the stretch undershoot (139.4 mV at tt and 154.3 mV at ff_hot against
 120 mV, load_step, extracted), the worst supply rejection up to 10 MHz
-(-5.6 dB at ff_hot against -15 dB, psrr, extracted; unmet after three recorded
+(-5.2 dB at ff_hot against -15 dB, psrr, extracted; unmet after three recorded
 attempts), the p-well junction's stand-in, and the wiring capacitance of the
 drawn core above the plan's budgets (every row holds with it).

@@ -18,7 +18,7 @@ of two small class-AB drivers on G, whose gates are coupled to the output by
 MIM capacitors, damps the gate and output nodes and speeds G on load steps and
 releases. A floor on OG limits MCUR to 1.25 times what a replica of MCS draws
 at VREF_SS, so the output stays bounded through wake-up and supply ramps in any
-state of the op-amp. A resistive bleed keeps about 144 uA in MP at no load. EN
+state of the op-amp. A resistive bleed keeps about 138 uA in MP at no load. EN
 powers the macro down and TRIM[3:0] trims the output by about 0.8 % a step.
 
 Every block is hand-written SPICE on the kit's devices (5 V transistors,
@@ -43,21 +43,21 @@ ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
 | Row (bench)                              | Limit      | tt      | ss_cold | ff_hot  |
 |------------------------------------------|------------|---------|---------|---------|
 | function: settled error, code 8          | ≤ 1.5 %    | 0.052   | 0.039   | 0.076   |
-| undershoot, 0 to 10 mA (load_step)       | ≤ 200 mV   | 133.3   | 105.9   | 148.4   |
-| undershoot, stretch (load_step)          | ≤ 120 mV   | 133.3 (missed) | 105.9 | 148.4 (missed) |
-| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 43      | 41      | 151     |
-| peak after 10 to 0 mA (load_step)        | ≤ 1.98 V   | 1.896   | 1.880   | 1.905   |
-| pm_fast (loops)                          | ≥ 50 deg   | 89.9    | 88.2    | 97.6    |
-| pm_slow (loops)                          | ≥ 50 deg   | 72.3    | 77.9    | 64.6    |
-| headroom margin at 10 mA (headroom)      | ≥ 0 mV     | 345 (not a row) | 125 | 567 (not a row) |
-| quiescent current (quiescent)            | ≤ 230 uA   | 228.9   | 197.0 (not a row) | 267 (not a row) |
+| undershoot, 0 to 10 mA (load_step)       | ≤ 200 mV   | 139.4   | 111.8   | 154.3   |
+| undershoot, stretch (load_step)          | ≤ 120 mV   | 139.4 (missed) | 111.8 | 154.3 (missed) |
+| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 43      | 43      | 153     |
+| peak after 10 to 0 mA (load_step)        | ≤ 1.98 V   | 1.900   | 1.884   | 1.910   |
+| pm_fast (loops)                          | ≥ 50 deg   | 92.8    | 91.1    | 100.6   |
+| pm_slow (loops)                          | ≥ 50 deg   | 71.6    | 77.3    | 63.8    |
+| headroom margin at 10 mA (headroom)      | ≥ 0 mV     | 350 (not a row) | 130 | 573 (not a row) |
+| quiescent current (quiescent)            | ≤ 230 uA   | 216.0   | 186.5 (not a row) | 251 (not a row) |
 | power-down current (powerdown)           | ≤ 2 uA     | 0.003 (not a row) | 0.002 (not a row) | 0.064 |
 | wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.59    | 3.10    | 2.10    |
 | peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.799   | 1.799   |
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
 | trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.36 | 0.37 | 0.37 |
 | untrimmed error at code 8 (trim, worst of 20) | reported | 0.60 | 0.58 | 0.62 |
-| model against transistors, undershoot (model) | ≤ 20 %, tt | 0.71 | 0.72 (not a row) | 0.50 (not a row) |
+| model against transistors, undershoot (model) | ≤ 20 %, tt | 0.81 | 0.08 (not a row) | 0.22 (not a row) |
 
 The project's own rows cover findings of the design review (doc/design_review.rst)
 and the supply rejection:
@@ -65,28 +65,31 @@ and the supply rejection:
 | Row (bench)                                   | Limit     | tt    | ss_cold | ff_hot |
 |-----------------------------------------------|-----------|-------|---------|--------|
 | psrr_1k, VOUT/VDD at 1 kHz, 0, 1, 10 mA (psrr) | ≤ -50 dB | -78.4 | -79.5   | -76.1  |
-| psrr_1meg, at 1 MHz (psrr)                    | ≤ -26 dB  | -28.8 | -27.4   | -30.6  |
-| psrr_worst, 100 Hz to 10 MHz (psrr)           | ≤ -15 dB  | -6.6 (missed) | -7.9 (missed) | -5.6 (missed) |
-| line_step, VDD 3.15-3.45-3.15 V in 1 us, 1 and 10 mA (line) | ≤ 20 mV | 2.44 | 2.39 | 2.45 |
-| pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 90.1  | 88.0    | 92.9   |
-| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 97.6 | 94.2 (not a row) | 112.1 (not a row) |
-| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 132.4 | 106.7 (not a row) | 147.7 (not a row) |
-| pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 87.9  | 86.1    | 95.3   |
-| pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 92.7  | 91.2    | 100.7  |
-| pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 74.2 | 75.7  | 72.9   |
-| wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.56 | 3.05 | 2.08 |
+| psrr_1meg, at 1 MHz (psrr)                    | ≤ -26 dB  | -28.2 | -26.7   | -30.0  |
+| psrr_worst, 100 Hz to 10 MHz (psrr)           | ≤ -15 dB  | -6.2 (missed) | -7.5 (missed) | -5.2 (missed) |
+| line_step, VDD 3.15-3.45-3.15 V in 1 us, 1 and 10 mA (line) | ≤ 20 mV | 2.61 | 2.56 | 2.63 |
+| pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 90.3  | 88.2    | 93.0   |
+| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 101.5 | 97.7 (not a row) | 115.8 (not a row) |
+| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 138.3 | 111.9 (not a row) | 154.0 (not a row) |
+| pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 90.6  | 88.9    | 98.2   |
+| pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 95.7  | 94.3    | 103.9  |
+| pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 76.4 | 78.8  | 74.1   |
+| wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.55 | 3.05 | 2.08 |
 | wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
-| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.60  | 3.11    | 2.11   |
-| peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.806 | 1.807   | 1.806  |
-| wakeup_rails_time, first-stage output from VSS and VDD (wakeup_rails) | ≤ 5 us | 2.58 | 3.67 | 2.09 |
+| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.60  | 3.12    | 2.12   |
+| peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.807 | 1.807   | 1.806  |
+| wakeup_rails_time, first-stage output from VSS and VDD (wakeup_rails) | ≤ 5 us | 2.58 | 3.68 | 2.09 |
 | wakeup_rails_peak (wakeup_rails)              | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
 | peak_powerup, 1 us, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.799 | 1.799 | 1.800 |
+| quiescent_margin, 5 % under the specification (quiescent) | ≤ 218 uA, tt | 216.0 | | |
 | trim_codes_rising, trim_table, trim_vref_low/high (trim_range) | see signoff/apareg.toml | tt only | | |
 
 The rows are from `signoff sim signoff/apareg.toml BENCH --corner tt,ss_cold,ff_hot`
-on the design as committed, the trim rows from the trim bench with 20 samples at each corner (run by
-`make plots`, which calls `signoff sim` on signoff/apareg.toml), the model rows from `make datasheet` (model bench on
-datasheet/apareg_datasheet.toml, extracted core). psrr_worst is unmet and pending: its worst point is
+on the design as committed, the model rows included (the model bench that `make datasheet` also runs).
+The trim rows are from the trim bench with 20 samples at each corner (run by
+`make plots`, which calls `signoff sim` on signoff/apareg.toml) before the quiescent budget of
+doc/failures.rst, section 23, which left the divider and the op-amp unchanged; the trim bench was
+not rerun after it. psrr_worst is unmet and pending: its worst point is
 always at 10 MHz, where G is a capacitive divider between VDD and VSS near the
 fast loop's crossover, and the extracted core gives only -15.7 dB there even with
 OG held ideally on VDD and the boost's pull-up removed (doc/failures.rst,
@@ -172,10 +175,13 @@ in apareg_logic, so the sign-off's items for RTL, its flow and a logic fault
 have nothing to judge.
 ## 3. Design notes
 
-Quiescent current at tt is 228.9 uA (quiescent, extracted): about 144 uA of
-bleed, 10 uA of divider, 37 uA in the common-source stage, 7 uA in the floor's
-copy of MCUR, about 7 uA in the gate boost, 13 uA in the op-amp (tail 2,
-folding mirror 2, its bias branch 1, second stage 8) and 9 uA in the bias. The floor is a current comparison, not a voltage clamp. A one-unit copy of
+Quiescent current at tt is 216.0 uA (quiescent, extracted) against the
+project's 218 uA: 138.5 uA of bleed, 10.0 uA of divider, 34.9 uA in the
+common-source stage (MCUR carries the same), 7.0 uA in the floor's copy of
+MCUR, 7.0 uA in the gate boost, 13.2 uA in the op-amp (tail 2, folding mirror
+2, its bias branch 1, second stage 8) and 5.0 uA in the bias (device currents
+of the same run at tt). doc/failures.rst, section 23, gives the trade behind
+this budget. The floor is a current comparison, not a voltage clamp. A one-unit copy of
 MCUR, cascoded from a divider tap at 0.74 VOUT so that it sees about the Vsd of
 MCUR, feeds a one-unit replica of MCS with its gate on VREF_SS. When the copy
 carries more than the replica can sink, the excess flows into five diode units
@@ -187,7 +193,7 @@ the top level, so that the probe at OG breaks the floor's loops as well.
 
 The gate boost holds two drivers on G. Four NMOS units (MDN) sink from G with
 their gates on a diode (BN), four PMOS units (MUP) source into G with their
-gates on a diode (BP), each about 1.4 uA at rest, biased as copies of MCUR
+gates on a diode (BP), each about 1.1 uA at rest, biased as copies of MCUR
 through OG so that they come up with MCUR on a wake-up. C_BN (0.65 pF) and
 C_BP (0.13 pF, cut from 0.39 pF so that MUP follows VDD less) couple the
 output into BN and BP. Below a few MHz the current
@@ -195,7 +201,7 @@ through the capacitors flows into the diodes and is copied four times into G,
 above it the output moves the gates directly; either way a rise of VOUT pulls G
 down and a fall pushes it up, exponentially for large steps because the units
 sit in weak inversion. This local loop from VOUT to G damps both nodes (pm_fast
-at tt was 58.1 deg on the schematic without it and is 90.2 deg with it on the
+at tt was 58.1 deg on the schematic without it and is 92.8 deg with it on the
 extracted core) and speeds G at the end of a release, where MP
 enters weak inversion. The capacitors' lower plates are the pin VOUT_AC, joined
 to VOUT at the top level, so that the loops bench can break the boost's loop.
@@ -207,7 +213,7 @@ figures, from the committed blocks, are these:
 | Block (bench)             | Figure at tt |
 |---------------------------|--------------|
 | apareg_opamp (opamp_tb)   | 93.8 dB, GBW 1.28 MHz, 92.8 deg in unity gain with 0.15 pF, slew 1.42 V/us, offset 0.25 mV, 12.9 uA |
-| apareg_bias (bias_tb)     | 9.0 uA, unit currents 1.06 uA (VBP) and 1.02 uA (VBN), start 48 ns after EN, starts in all three cases |
+| apareg_bias (bias_tb)     | 5.0 uA, unit currents 1.06 uA (VBP) and 1.02 uA (VBN), start 53 ns after EN, starts in all three cases |
 | apareg_logic (logic_tb)   | EN thresholds 1.98 V and 1.41 V (570 mV hysteresis), EN to EN_INT 2.4 ns |
 
 Two deviations from the kit are made in simulation. The p-well junction of MP
@@ -228,7 +234,7 @@ apareg_core is drawn by layout/apareg_core.tcl, which places three parts
 device generators and wires them. `make layout` writes build/layout/apareg_core.gds,
 which passes Magic's and the kit's KLayout DRC and netgen LVS
 (`signoff run signoff/apareg_core.toml`, SIGNOFF PASS with the planted CAS-tap
-fault caught). The core measures 228.0 x 98.3 um (22414 um2 by the sign-off's
+fault caught). The core measures 228.0 x 100.6 um (22927 um2 by the sign-off's
 area figure), much of it routing channel that a later floorplan can close.
 
 ![apareg_core layout](doc/core_layout.png)
