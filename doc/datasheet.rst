@@ -45,7 +45,10 @@ Every figure below names its run: the bench, the corner, and the netlist.
 (capacitance only), with the op-amp, bias, soft-start and logic blocks as
 schematics. "Model" means the Python model of section 8. The corners are tt
 (3.3 V, 27 C), ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors) and
-ff_hot (ff, 3.45 V, 85 C, low resistors and capacitors).
+ff_hot (ff, 3.45 V, 85 C, low resistors and capacitors). The plots were drawn
+before the quiescent budget of doc/failures.rst, section 23, and have not been
+drawn again (tools/plots.py needs matplotlib, which is not installed); the
+tables hold the figures of the current design.
 
 2. Ports
 ========

@@ -126,7 +126,8 @@ except psrr_worst, which is pending. The worst figures there are these:
 The load step at tt looks as follows (tools/plots.py, which reruns the
 load_step bench at tt on the extracted core; the dashed line is 1.98 V). The
 datasheet has the wake-up, the loop gains, the supply rejection and the trim
-error over the samples.
+error over the samples. The plots predate the quiescent budget of doc/failures.rst,
+section 23, and have not been drawn again.
 
 ![Load step at tt](doc/load_step_tt.png)
 ## 2. Using the project
