@@ -79,15 +79,17 @@ Condition                      Value
 Supply VDD                     3.15 to 3.45 V
 Temperature                    -40 to 85 C
 Load current                   0 to 10 mA
-Load capacitance               exactly 10 pF from VOUT to VSS in every run
+Load capacitance               10 pF; stable up to 35 pF (section 4.1)
 Load steps                     0 to 10 mA and 10 to 0 mA with 100 ns linear edges
 Reference                      1.200 V through 10 kOhm
 EN and TRIM                    through 1 kOhm, 10 ns edges
 ============================== =========================================================
 
-No external capacitor is needed, and none other than the 10 pF was simulated.
-A larger load capacitance lowers the output pole (section 8) and was not
-verified.
+No external capacitor is needed. The characteristics are given with 10 pF on
+VOUT. Up to 35 pF the whole loop keeps at least 45 deg at every trim code,
+corner and light load (40 pF at code 8), which sets the largest capacitance
+that the supplied domain may bring. Only the loop's stability was run with
+more than 10 pF (section 4.1).
 
 4. Electrical characteristics
 =============================
@@ -184,6 +186,20 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - 
      - deg
      - loops, three corners
+   * - Phase margin, whole loop
+     - 0 to 10 mA, code 0, 8, 15
+     - 82.8
+     - 88.4
+     - 
+     - deg
+     - loops, three corners
+   * - Phase margin, whole loop
+     - 35 pF, 0 and 0.1 mA, code 0, 8, 15
+     - 47.1
+     - 48.5
+     - 
+     - deg
+     - loops, three corners
    * - Phase margin, slow loop
      - 0 to 10 mA
      - 63.8
@@ -251,8 +267,18 @@ low. The phase margins are the least over 0, 0.1, 1 and 10 mA; the fast loop
 crosses 0 dB at 10.4 to 17.0 MHz, the slow loop at 1.7 to 2.9 MHz (loops,
 three corners).
 
+The fast and slow margins are read with the other loop opened or closed in
+turn. The whole loop is read at one break, at the divider tap, with the fast
+and slow loops broken together and the gate boost closed (the op-amp's input
+pin AMP_IN on the driven side of the probe). It crosses 0 dB once, at 6.2 to
+12.9 MHz. Its phase dips to -145 to -152 deg at 0.35 to 0.6 MHz, where the
+slow path hands the gain over to the fast one and |T| is still 30 to 36 dB,
+so the least margin wherever the gain is above 1 (pm_loop_mid, reported) is
+28 to 35 deg at the three corners while the margin at the crossing is 83 deg
+or more.
+
 The loop gains at tt are shown below (loops bench, extracted core, the return
-ratios that pm_fast and pm_slow are read from).
+ratios that pm_fast, pm_slow and pm_loop are read from).
 
 .. image:: loop_gain_tt.png
 
@@ -309,7 +335,45 @@ A supply step between 3.15 and 3.45 V with 1 us edges moves the output by
 2.5 to 2.6 mV at 1 and 10 mA (line bench), with no excursion beyond 1 %
 (line_step row, at most 20 mV).
 
-4.1 Output noise
+4.1 Load capacitance and output impedance
+-----------------------------------------
+
+At light load MP carries only the bleed and the divider, so the output pole
+gm(MP)/C_L is lowest there, and it falls inside the whole loop's crossover as
+the load capacitance grows. The whole loop was swept from 10 pF to 1 nF at
+0 and 0.1 mA, codes 0, 8 and 15, at the three corners (make cload: the cload
+bench of datasheet/apareg_datasheet.toml, extracted core, then
+tools/cload_range.py). The worst point of each capacitance was ff_hot at no
+load and code 0.
+
+============= ================ ============= ================
+C_L           Least margin     C_L           Least margin
+============= ================ ============= ================
+10 pF         82.8 deg         50 pF         35.6 deg
+20 pF         65.6 deg         70 pF         25.3 deg
+30 pF         52.2 deg         100 pF        15.1 deg
+35 pF         47.1 deg         150 pF        4.2 deg
+40 pF         42.7 deg         200 pF to 1 nF no margin
+============= ================ ============= ================
+
+The largest load capacitance at which the whole loop keeps 45 deg at every
+code, corner and light load is 35 pF (40 pF at code 8 alone), and
+pm_loop_cmax holds it in sign-off at 35 pF. From 200 pF on the phase reaches
+-180 deg while the gain is above 1 at ff_hot. The load step, wake-up and
+supply rejection were run with 10 pF only.
+
+The closed-loop output impedance at tt is shown below (zout bench, extracted
+core, 10 pF, code 8). Its magnitude is 0.46 ohm at 100 kHz and 19 ohm at
+1 MHz at no load (0.017 and 0.65 ohm at 10 mA), and it peaks at 643 ohm near
+24 MHz at no load and 29 ohm near 150 MHz at 10 mA, above which the 10 pF
+takes over. From below 10 kHz to about 4 MHz its phase lies above 90 deg at
+every load (a negative real part, up to 143 deg near 0.6 MHz). This is the
+whole loop's mid-band phase dip seen from the output. Load transients other
+than the 0 to 10 mA step were not run against it.
+
+.. image:: zout_tt.png
+
+4.2 Output noise
 ----------------
 
 The output noise density at tt is shown below (noise bench, extracted core,
@@ -648,7 +712,8 @@ not drawn; their area is not included.
 The following were not simulated or not drawn, and are stated here rather
 than implied.
 
-- Load capacitance other than exactly 10 pF, and load edges other than 100 ns.
+- Load capacitance above 10 pF was run for the whole loop's stability only
+  (section 4.1); load edges other than 100 ns were not run.
 - Wire resistance: the extraction is capacitance only; the load path is
   computed by hand (section 5).
 - The p-well junction of MP stands in as 200 fF of MIM, because the kit's pw2dn
@@ -657,7 +722,7 @@ than implied.
   loads; only the core is drawn.
 - Output noise was run at code 8 only, without the reference's own noise,
   and with the devices in deep triode on the charge-based thermal model
-  (section 4.1).
+  (section 4.2).
 - Supply rejection above 10 MHz is shown as a curve at tt only; the rows stop
   at 10 MHz, and the worst figure up to 10 MHz is not met.
 - Mismatch was run for the trim (20 samples a corner) and wake-up (10 samples)

@@ -336,7 +336,7 @@ schematic runs named in the README.
        own pin AMP_IN on apareg_open, which the bench puts on CS_IN, so the
        CS_IN probe with both openings shorted breaks both loops. pm_loop is a
        row (at least 50 deg); pm_loop_mid, the least of 180 deg plus the
-       phase wherever the gain is above 1, is reported (28 to 85 deg). The
+       phase wherever the gain is above 1, is reported (28 to 84 deg). The
        mid-band dip is left as it is: it lies at 0.35 to 0.6 MHz where |T| is
        30 to 36 dB, so only a gain drop of that size would bring the crossing
        there. The output impedance curve is in the datasheet
@@ -346,24 +346,30 @@ schematic runs named in the README.
    * - R39
      - The load capacitance was held at exactly 10 pF. With more on VOUT the
        output pole gm(MP)/C_L falls inside the whole loop's crossover at
-       light load: the loop keeps 56 deg with 30 pF at tt, 20 to 31 deg with
-       100 pF, and has no margin left from 200 to 300 pF on at ff_hot
+       light load: at worst (ff_hot, no load, code 0) the loop keeps 52 deg
+       with 30 pF, 15 deg with 100 pF, and no margin from 200 pF on
      - high
      - The range was found by the whole loop swept from 10 pF to 1 nF at 0
        and 0.1 mA, codes 0, 8 and 15, three corners (make cload), and is
-       stated in the datasheet's operating conditions: CLOAD_RANGE. What limits it:
+       stated in the datasheet's operating conditions: 35 pF at every code,
+       corner and light load (40 pF at code 8). What limits it:
        at no load MP carries only the bleed and the divider, so gm(MP) is
        about 2.7 mS at tt and the output pole reaches the 10 to 13 MHz
        crossover near 35 pF. Widening it needs more gm(MP) at light load
        (quiescent current) or a lower crossover (a slower load step), and
        belongs to the next revision
-     - pm_loop_cmax and pm_loop_cmax_codes at CLOAD_ROW, 0 and 0.1 mA, every corner;
+     - pm_loop_cmax and pm_loop_cmax_codes at 35 pF, 0 and 0.1 mA, every corner;
        make cload (tools/cload_range.py)
    * - R40
      - Quiescent current had 0.5 % of margin: 228.9 uA at tt against 230 uA,
        two thirds of it bleed
      - medium
-     - R40_FIX
+     - The bias at 2 uA a branch, MCS and its replica in units of 2.1 um
+       instead of 2.25 um and the bleed at 13.0 kOhm: 216.0 uA at tt. The
+       bleed gives only 5.5 uA (4 %) of it, because it sets gm(MP) at no load
+       and so the load-capacitance range; each option was run against pm_fast, the whole
+       loop at 30 and 40 pF, the undershoot and psrr_worst (doc/failures.rst,
+       section 24). The range stays 35 pF (40 pF at code 8)
      - quiescent_margin (at most 218 uA at tt); quiescent; pm_loop_cmax
    * - R41
      - The model's fast-loop margin read 6 to 15 deg above the transistors',
@@ -374,8 +380,8 @@ schematic runs named in the README.
        drawn), CS_IN's capacitance read where G swings 23 times CS_IN, and
        BN and BP folded into G's row. The model bench now drives BN and BP
        and takes C_BN and C_BP from the core itself, and runs the loops deck
-       at no load and code 8 in its own run for the comparison: 0.05 deg at
-       tt, 0.60 deg at ss_cold and ff_hot (doc/failures.rst, section 23)
+       at no load and code 8 in its own run for the comparison: 0.01 deg at
+       tt, 0.73 deg at ss_cold and 0.57 deg at ff_hot (doc/failures.rst, section 23)
      - model_pm_error (at most 5 deg at tt); model bench at three corners
        (datasheet, section 8)
 
