@@ -5,7 +5,7 @@
 # apareg: capacitor-free 1.8 V linear regulator for SKY130
 
 apareg is a hard macro that supplies a processor's local 1.8 V logic domain from
-3.15 to 3.45 V, for loads of 0 to 10 mA and at most 10 pF, with no external
+3.15 to 3.45 V, for loads of 0 to 10 mA and up to 35 pF, with no external
 capacitor. Two loops share one pass device. The fast loop is a common-source
 NMOS (MCS, gate on the divider tap FB) with a PMOS current source (MCUR)
 driving the gate G of an NMOS source follower (MP, 1.3 mm, isolated p-well over
@@ -57,7 +57,7 @@ ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
 | trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.36 | 0.37 | 0.37 |
 | untrimmed error at code 8 (trim, worst of 20) | reported | 0.60 | 0.58 | 0.62 |
-| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.21 | 4.35 (not a row) | 3.74 (not a row) |
+| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.31 | 3.88 (not a row) | 4.26 (not a row) |
 
 The project's own rows cover findings of the design review (doc/design_review.rst)
 and the supply rejection:
@@ -69,9 +69,9 @@ and the supply rejection:
 | psrr_worst, 100 Hz to 10 MHz (psrr)           | ≤ -15 dB  | -6.2 (missed) | -7.5 (missed) | -5.2 (missed) |
 | line_step, VDD 3.15-3.45-3.15 V in 1 us, 1 and 10 mA (line) | ≤ 20 mV | 2.61 | 2.56 | 2.63 |
 | pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 90.3  | 88.2    | 93.0   |
-| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 89.9 | 88.8 (not a row) | 97.0 (not a row) |
-| model_pm_error, against the loops deck at 0 mA, code 8 (model) | ≤ 5 deg, tt | 0.05 | 0.60 (not a row) | 0.60 (not a row) |
-| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 137.6 | 110.5 (not a row) | 154.0 (not a row) |
+| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 92.8 | 91.8 (not a row) | 100.1 (not a row) |
+| model_pm_error, against the loops deck at 0 mA, code 8 (model) | ≤ 5 deg, tt | 0.01 | 0.73 (not a row) | 0.57 (not a row) |
+| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 144.0 | 116.1 (not a row) | 160.9 (not a row) |
 | pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 90.6  | 88.9    | 98.2   |
 | pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 95.7  | 94.3    | 103.9  |
 | pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 76.4 | 78.8  | 74.1   |
@@ -83,6 +83,11 @@ and the supply rejection:
 | wakeup_rails_peak (wakeup_rails)              | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
 | peak_powerup, 1 us, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.799 | 1.799 | 1.800 |
 | quiescent_margin, 5 % under the specification (quiescent) | ≤ 218 uA, tt | 216.0 | | |
+| pm_loop, whole loop at the divider tap, code 8 (loops) | ≥ 50 deg | 88.4 | 93.5 | 84.8 |
+| pm_loop_codes, whole loop at codes 0 and 15 (loops) | ≥ 50 deg | 86.3 | 91.4 | 82.8 |
+| pm_loop_cmax, whole loop with 35 pF, 0 and 0.1 mA (loops) | ≥ 45 deg | 51.0 | 55.4 | 50.1 |
+| pm_loop_cmax_codes, the same at codes 0 and 15 (loops) | ≥ 45 deg | 48.5 | 53.1 | 47.1 |
+| pm_loop_mid, least margin where \|T\| > 1 (loops) | reported | 31.0 | 34.8 | 28.4 |
 | trim_codes_rising, trim_table, trim_vref_low/high (trim_range) | see signoff/apareg.toml | tt only | | |
 
 The rows are from `signoff sim signoff/apareg.toml BENCH --corner tt,ss_cold,ff_hot`
@@ -98,6 +103,14 @@ section 19).
 
 Figures not met, and parts not built, are listed in signoff/pending with their
 reasons.
+
+The largest load capacitance is 35 pF. Up to it the whole loop, read at the
+divider tap with the fast and slow loops broken together, keeps at least
+45 deg at 0 and 0.1 mA, codes 0, 8 and 15, at the three corners (`make cload`,
+extracted core: 47.1 deg at 35 pF and 42.7 deg at 40 pF, both at ff_hot, no
+load, code 0; at code 8 alone 40 pF holds). The rows pm_loop_cmax and
+pm_loop_cmax_codes hold it in sign-off. Every other figure is with 10 pF, and
+the datasheet (section 4.1) gives the sweep and the output impedance.
 
 The crossings of the ranges (ss at -40 C with low passives, ss at 85 C and
 3.15 V, ff at 85 C and 3.15 V, ff at -40 C and 3.45 V, ff at 85 C and 3.45 V
@@ -143,20 +156,22 @@ Two commands do all of the set-up and the checks on a fresh machine:
 | Command      | What it does |
 |--------------|--------------|
 | `make`       | runs the whole regulator at typical (function, load_step, loops, quiescent, wakeup) and prints its figures |
-| `make check` | runs the tests (`python3 -m pytest -q tests`), draws the core (`make layout`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+| `make check` | makes the Python environment build/venv from requirements.txt, runs the tests (`pytest -q tests` in it), draws the core (`make layout`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 
-The datasheet's own figures come from `make datasheet` (the line and psrr
-benches and the model at three corners, by `signoff sim` on
-datasheet/apareg_datasheet.toml) and `make mismatch` (the load step and the
-loop margins over 10 samples a corner), its plots from `make plots`
-(tools/plots.py). The production trim script is
+The datasheet's own figures come from `make datasheet` (the line, psrr,
+model and noise benches at three corners, by `signoff sim` on
+datasheet/apareg_datasheet.toml), `make cload` (the whole loop swept in load
+capacitance, then tools/cload_range.py) and `make mismatch` (the load step and
+the loop margins over 10 samples a corner), and every committed plot in doc/
+from `make plots` (tools/plots.py and tools/layout_plot.py). The Makefile's
+targets run the Python of build/venv, which `make venv` fills from
+requirements.txt. The production trim script is
 `production/apareg_trim.py VOUT_V` (datasheet, section 7).
 
 `make gmid` writes the gm/ID tables of the 5 V devices (tt, ss_cold, ff_hot)
 into build/gmid, `make crossings` runs the short benches at the crossings,
 `make layout` draws the core and `make wiring` prints its extracted wiring
-capacitance. `$PYTHON_EXE tools/layout_plot.py` writes doc/core_layout.png
-from the drawn GDS.
+capacitance.
 .ci/run installs what the checks use and calls `make check`.
 
 | Folder          | Contents |
