@@ -61,7 +61,11 @@ def run_deck(folder, name, header, netlist, body, params):
     # are made absolute
     root = os.getcwd()
     body = re.sub(r"^\.include (spice|benches)/", rf".include {root}/\1/", body, flags=re.MULTILINE)
-    text = "\n".join(lines) + "\n" + body
+    return run_ngspice(folder, name, "\n".join(lines) + "\n" + body)
+
+
+def run_ngspice(folder, name, text):
+    """Writes a deck as NAME.sp in folder, runs it and returns stdout; NAME.log keeps both streams."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)

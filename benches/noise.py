@@ -19,8 +19,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
+
+from model_bench import BenchError, deck_body, run_ngspice
+from model_bench import figures as printed
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -51,7 +53,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 
-class NoiseError(Exception):
+class NoiseError(BenchError):
     """A run, file or reading that gives no noise figure."""
 
 
@@ -420,37 +422,7 @@ def run_deck(folder, name, header, netlist, body, params=None):
     text = "\n".join(lines)
     if ".control" not in text:
         raise NoiseError(f"{name}: no control block")
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text if text.rstrip().endswith(".end") else text + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True, cwd=folder)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise NoiseError(f"ngspice failed in {name} (see {name}.log)")
-    return result.stdout
-
-
-def deck_body(filename):
-    with open(filename) as handle:
-        lines = handle.read().splitlines()
-    return "\n".join(lines[1:]) + "\n"
-
-
-def printed(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise NoiseError(f"unparsed figure: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise NoiseError(f"missing figures: {', '.join(missing)}")
-    return found
+    return run_ngspice(folder, name, text if text.rstrip().endswith(".end") else text + "\n.end\n")
 
 
 def analysis_temperature(text):
@@ -656,7 +628,7 @@ def main():
         print_figures(switch_check(folder, header))
         for tag, load in LOADS:
             print_figures(regulator(folder, header, netlist, netlist_text, tag, load))
-    except (NoiseError, OSError) as error:
+    except (BenchError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     return 0

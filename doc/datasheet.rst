@@ -393,9 +393,9 @@ The densities (nV/sqrt(Hz)) and the integral (uV rms) at tt are as follows
 ======= ========== ========== ========== ==================
 Load    1 kHz      100 kHz    1 MHz      10 Hz to 100 kHz
 ======= ========== ========== ========== ==================
-0 mA    207.2      147.3      116.4      49.28
-1 mA    207.2      147.3      116.2      49.28
-10 mA   207.3      147.3      116.1      49.29
+0 mA    207.2      147.3      119.1      49.27
+1 mA    207.2      147.3      118.9      49.27
+10 mA   207.2      147.3      118.8      49.28
 ======= ========== ========== ========== ==================
 
 Over the corners the highest figure of the three loads is as follows (noise
@@ -404,10 +404,10 @@ bench, extracted core, one run at each corner).
 =============================== ============ ============ ============
 Figure, worst of 0, 1 and 10 mA tt           ss_cold      ff_hot
 =============================== ============ ============ ============
-Density at 1 kHz                207.3        189.1        221.2
+Density at 1 kHz                207.2        189.1        221.2
 Density at 100 kHz              147.3        134.9        153.9
-Density at 1 MHz                116.4        104.3        122.3
-Integral, 10 Hz to 100 kHz      49.29        45.34        51.36
+Density at 1 MHz                119.1        107.4        124.4
+Integral, 10 Hz to 100 kHz      49.28        45.34        51.35
 =============================== ============ ============ ============
 
 The figures include the bench's own resistors (19.3 nV/sqrt(Hz) at 1 kHz at

@@ -334,9 +334,9 @@ def test_missing_raw_fails(tmp_path):
 def test_printed_figures():
     text = "noise: a note\nband_total_v = 4.9e-05\nop_vout_v = 1.799\n"
     assert noise.printed(text, ["band_total_v"]) == {"band_total_v": 4.9e-05}
-    with pytest.raises(noise.NoiseError, match="missing"):
+    with pytest.raises(noise.BenchError, match="missing"):
         noise.printed(text, ["band_total_v", "switch_vgs_v"])
-    with pytest.raises(noise.NoiseError, match="unparsed"):
+    with pytest.raises(noise.BenchError, match="unparsed"):
         noise.printed("band_total_v = 4.9e-0x5\n", ["band_total_v"])
 
 
