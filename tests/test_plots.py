@@ -108,10 +108,21 @@ def test_last_param_wins():
 
 def test_run_folder_by_load_and_code():
     def pick(load, code):
-        return os.path.basename(plots.run_folder(LOOP_RUNS, "tt", {"iload": load, "code": code}))
+        return os.path.basename(plots.run_folder(LOOP_RUNS, "tt", {"iload": load, "code": code, "cload": "10p"}))
     assert pick("0", "8") == "tt_iload_0.0"
     assert pick("10m", "8") == "tt_iload_10m"
     assert pick("0", "0") == "tt_code_0_iload_0.0"
+
+
+def test_run_folder_tells_load_capacitance_apart():
+    # the 35 pF run sets iload=0 and keeps code 8 too, so only C_L parts them
+    with pytest.raises(plots.PlotError, match="2 runs"):
+        plots.run_folder(LOOP_RUNS, "tt", {"iload": "0", "code": "8"})
+
+    def pick(cload):
+        return os.path.basename(plots.run_folder(LOOP_RUNS, "tt", {"iload": "0", "code": "8", "cload": cload}))
+    assert pick("10p") == "tt_iload_0.0"
+    assert pick("35p") == "tt_cload_35p_iload_0"
 
 
 def test_run_folder_absent_fails():
@@ -126,7 +137,7 @@ def test_run_folder_twice_fails(tmp_path):
     shutil.copytree(LOOP_RUNS, runs)
     shutil.copytree(runs / "tt_iload_0.0", runs / "tt_iload_0")
     with pytest.raises(plots.PlotError, match="2 runs"):
-        plots.run_folder(str(runs), "tt", {"iload": "0", "code": "8"})
+        plots.run_folder(str(runs), "tt", {"iload": "0", "code": "8", "cload": "10p"})
 
 
 # ------------------------------------------------------------------------------

@@ -41,6 +41,7 @@ PEAK_LIMIT_V = 1.98
 LOOPS_PNG = "doc/loop_gain_tt.png"
 LOOP_LOADS = (("0", "0 mA"), ("10m", "10 mA"))
 LOOP_CODE = "8"
+LOOP_CLOAD = "10p"
 PM_AGREEMENT_DEG = 0.001
 
 TRIM_PNG = "doc/trim_error.png"
@@ -334,7 +335,7 @@ def plot_loops(out):
     signoff_sim("loops", folder, "--corner", "tt", "--at",
                 "iload=" + ",".join(load for load, _ in LOOP_LOADS))
     runs = os.path.join(folder, "spec", "loops")
-    curves = {load: loop_curves(run_folder(runs, "tt", {"iload": load, "code": LOOP_CODE}))
+    curves = {load: loop_curves(run_folder(runs, "tt", {"iload": load, "code": LOOP_CODE, "cload": LOOP_CLOAD}))
               for load, _ in LOOP_LOADS}
 
     title = "loops, tt, extracted core: fast, slow and whole-loop return ratios (Tian probes)"

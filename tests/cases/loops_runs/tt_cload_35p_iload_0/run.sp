@@ -1,0 +1,10 @@
+* run at tt, 3.3 V, 27 C
+.param cload=35p
+.param iload=0.0
+.param iload = 0
+.param code = 8
+.param cload = 10p
+.param bit0 = {code - 2*floor(code/2)}
+.param cload=35p
+.param iload=0.0
+.end
