@@ -21,7 +21,7 @@ import re
 import shutil
 import sys
 
-from model_bench import BenchError, deck_body, run_ngspice
+from model_bench import BenchError, deck_body, print_figures, run_ngspice
 from model_bench import figures as printed
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -607,11 +607,6 @@ def regulator(folder, header, netlist, netlist_text, tag, load):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-
-def print_figures(values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-
 
 def main():
     try:
