@@ -45,10 +45,8 @@ Every figure below names its run: the bench, the corner, and the netlist.
 (capacitance only), with the op-amp, bias, soft-start and logic blocks as
 schematics. "Model" means the Python model of section 8. The corners are tt
 (3.3 V, 27 C), ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors) and
-ff_hot (ff, 3.45 V, 85 C, low resistors and capacitors). The plots were drawn
-before the quiescent budget of doc/failures.rst, section 23, and have not been
-drawn again (tools/plots.py needs matplotlib, which is not installed); the
-tables hold the figures of the current design.
+ff_hot (ff, 3.45 V, 85 C, low resistors and capacitors). The plots are drawn
+by make plots from runs of the design as committed.
 
 2. Ports
 ========
@@ -111,16 +109,16 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - Run
    * - Output after production trim
      - 0, 1, 10 mA, 20 samples a corner
-     - 0.013
+     - 0.006
      - 0.20 (mean)
-     - 0.371
+     - 0.416
      - %
      - trim, three corners
    * - Output error untrimmed (code 8)
      - 0, 1, 10 mA, 20 samples a corner
-     - 0.013
-     - 0.23 (mean)
-     - 0.624
+     - 0.006
+     - 0.25 (mean)
+     - 0.591
      - %
      - trim, three corners
    * - Quiescent current
@@ -677,14 +675,14 @@ Figure                          tt        ss_cold   ff_hot    Unit
 Sigma of op-amp offset, model   3.17      3.13      3.22      mV
 Sigma of VOUT, model            0.27      0.27      0.28      %
 Untrimmed, worst of 20, model   0.64      0.62      0.67      %
-Untrimmed, worst of 20, trim    0.60      0.58      0.62      %
-Trimmed, worst of 20, model     0.39      0.40      0.40      %
-Trimmed, worst of 20, trim      0.36      0.37      0.37      %
+Untrimmed, worst of 20, trim    0.57      0.56      0.59      %
+Trimmed, worst of 20, model     0.39      0.40      0.41      %
+Trimmed, worst of 20, trim      0.37      0.39      0.42      %
 =============================== ========= ========= ========= ====
 
 The trimmed error is half a trim step (0.41 %) and the small drift between the
-trim conditions and the corner; the samples' worst is 0.03 to 0.04 % below
-the model's. The untrimmed worst of the samples is 0.04 to 0.05 % below the
+trim conditions and the corner; the samples' worst lies within 0.02 % of
+the model's. The untrimmed worst of the samples is 0.06 to 0.08 % below the
 model's at every corner; their spread (sigma of the read VOUT 4.8 mV, 0.27 %,
 trim bench at tt) is the model's. The model expects the worst of 20
 samples at 2.16 sigma plus the systematic error (0.05 % at tt). The offset is

@@ -55,8 +55,8 @@ ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
 | wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.59    | 3.10    | 2.10    |
 | peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.799   | 1.799   |
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
-| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.36 | 0.37 | 0.37 |
-| untrimmed error at code 8 (trim, worst of 20) | reported | 0.60 | 0.58 | 0.62 |
+| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.37 | 0.39 | 0.42 |
+| untrimmed error at code 8 (trim, worst of 20) | reported | 0.57 | 0.56 | 0.59 |
 | model against transistors, undershoot (model) | ≤ 20 %, tt | 3.31 | 3.88 (not a row) | 4.26 (not a row) |
 
 The project's own rows cover findings of the design review (doc/design_review.rst)
@@ -93,9 +93,7 @@ and the supply rejection:
 The rows are from `signoff sim signoff/apareg.toml BENCH --corner tt,ss_cold,ff_hot`
 on the design as committed, the model rows included (the model bench that `make datasheet` also runs).
 The trim rows are from the trim bench with 20 samples at each corner (run by
-`make plots`, which calls `signoff sim` on signoff/apareg.toml) before the quiescent budget of
-doc/failures.rst, section 23, which left the divider and the op-amp unchanged; the trim bench was
-not rerun after it. psrr_worst is unmet and pending: its worst point is
+`make plots`, which calls `signoff sim` on signoff/apareg.toml). psrr_worst is unmet and pending: its worst point is
 always at 10 MHz, where G is a capacitive divider between VDD and VSS near the
 fast loop's crossover, and the extracted core gives only -15.7 dB there even with
 OG held ideally on VDD and the boost's pull-up removed (doc/failures.rst,
@@ -117,31 +115,33 @@ The crossings of the ranges (ss at -40 C with low passives, ss at 85 C and
 with high passives, tt with high and with low passives) were run outside CI on
 the extracted core by `make crossings` (tools/crossings.py: function,
 load_step, loops, floor_loop, wakeup, wakeup_rails, headroom, powerup,
-bias_start, psrr and line at every crossing). Every row held at every crossing
-except psrr_worst, which is pending. The worst figures there are these:
+bias_start, psrr and line at every crossing, on the design as committed but
+for the output-impedance and load-capacitance benches, which it does not run).
+Every row held at every crossing except psrr_worst, which is pending, and the
+stretch undershoot. The worst figures there are these:
 
 | Figure (bench)                  | Worst        | Crossing                        |
 |---------------------------------|--------------|---------------------------------|
-| peak after release (load_step)  | 1.925 V      | ss, 85 C, 3.15 V                |
-| undershoot (load_step)          | 174.7 mV     | ss, 85 C, 3.15 V                |
-| pm_fast (loops)                 | 87.8 deg     | tt, high passives               |
-| pm_boost (loops)                | 86.0 deg     | ff, -40 C, 3.45 V               |
-| pm_slow (loops)                 | 64.9 deg     | tt, low passives                |
-| pm_floor (floor_loop)           | 54.7 deg     | ff, 85 C, 3.45 V, high passives |
-| wake-up time (wakeup)           | 3.48 us      | ff, 85 C, 3.45 V, high passives |
+| peak after release (load_step)  | 1.930 V      | ss, 85 C, 3.15 V                |
+| undershoot (load_step)          | 183.4 mV     | ss, 85 C, 3.15 V                |
+| pm_fast (loops)                 | 90.6 deg     | tt, high passives               |
+| pm_boost (loops)                | 86.1 deg     | ff, -40 C, 3.45 V               |
+| pm_slow (loops)                 | 64.2 deg     | tt, low passives                |
+| pm_loop, codes 0, 8, 15 (loops) | 77.3 deg     | ff, 85 C, 3.45 V, high passives |
+| pm_floor (floor_loop)           | 57.2 deg     | ff, 85 C, 3.45 V, high passives |
+| wake-up time (wakeup)           | 3.49 us      | ff, 85 C, 3.45 V, high passives |
 | wake-up peak (wakeup, wakeup_rails) | 1.799 V  | every crossing                  |
 | peak_powerup (powerup)          | 1.802 V      | tt, low passives                |
-| headroom (headroom)             | 125.1 mV     | ss, -40 C, low passives         |
-| psrr_1k (psrr)                  | -71.1 dB     | ss, 85 C, 3.15 V, 10 mA         |
-| psrr_1meg (psrr)                | -27.4 dB     | ss, 85 C, 3.15 V, 0 mA          |
-| psrr_worst (psrr, pending)      | -5.2 dB      | ss, 85 C, 3.15 V, 0 mA          |
-| line_step (line)                | 2.86 mV      | ss, 85 C, 3.15 V                |
+| headroom (headroom)             | 129.4 mV     | ss, -40 C, low passives         |
+| psrr_1k (psrr)                  | -71.1 dB     | ss, 85 C, 3.15 V                |
+| psrr_1meg (psrr)                | -26.8 dB     | ss, 85 C, 3.15 V                |
+| psrr_worst (psrr, pending)      | -4.8 dB      | ss, 85 C, 3.15 V, 0 mA          |
+| line_step (line)                | 3.05 mV      | ss, 85 C, 3.15 V                |
 
 The load step at tt looks as follows (tools/plots.py, which reruns the
 load_step bench at tt on the extracted core; the dashed line is 1.98 V). The
 datasheet has the wake-up, the loop gains, the supply rejection and the trim
-error over the samples. The plots predate the quiescent budget of doc/failures.rst,
-section 23, and have not been drawn again.
+error over the samples.
 
 ![Load step at tt](doc/load_step_tt.png)
 ## 2. Using the project
@@ -197,7 +197,7 @@ project's 218 uA: 138.5 uA of bleed, 10.0 uA of divider, 34.9 uA in the
 common-source stage (MCUR carries the same), 7.0 uA in the floor's copy of
 MCUR, 7.0 uA in the gate boost, 13.2 uA in the op-amp (tail 2, folding mirror
 2, its bias branch 1, second stage 8) and 5.0 uA in the bias (device currents
-of the same run at tt). doc/failures.rst, section 23, gives the trade behind
+of the same run at tt). doc/failures.rst, section 24, gives the trade behind
 this budget. The floor is a current comparison, not a voltage clamp. A one-unit copy of
 MCUR, cascoded from a divider tap at 0.74 VOUT so that it sees about the Vsd of
 MCUR, feeds a one-unit replica of MCS with its gate on VREF_SS. When the copy
