@@ -77,16 +77,16 @@ Condition                      Value
 Supply VDD                     3.15 to 3.45 V
 Temperature                    -40 to 85 C
 Load current                   0 to 10 mA
-Load capacitance               10 pF; stable up to 35 pF (section 4.1)
+Load capacitance               10 pF; stable up to 25 pF (section 4.1)
 Load steps                     0 to 10 mA and 10 to 0 mA with 100 ns linear edges
 Reference                      1.200 V through 10 kOhm
 EN and TRIM                    through 1 kOhm, 10 ns edges
 ============================== =========================================================
 
 No external capacitor is needed. The characteristics are given with 10 pF on
-VOUT. Up to 35 pF the whole loop keeps at least 45 deg at every trim code,
-corner and light load (40 pF at code 8), which sets the largest capacitance
-that the supplied domain may bring. Only the loop's stability was run with
+VOUT. The supplied domain may bring up to 25 pF: there the whole loop keeps at
+least 45 deg at every trim code and light load over the whole operating range
+(35 pF at the three sign-off corners). Only the loop's stability was run with
 more than 10 pF (section 4.1).
 
 4. Electrical characteristics
@@ -355,10 +355,14 @@ C_L           Least margin     C_L           Least margin
 ============= ================ ============= ================
 
 The largest load capacitance at which the whole loop keeps 45 deg at every
-code, corner and light load is 35 pF (40 pF at code 8 alone), and
-pm_loop_cmax holds it in sign-off at 35 pF. From 200 pF on the phase reaches
--180 deg while the gain is above 1 at ff_hot. The load step, wake-up and
-supply rejection were run with 10 pF only.
+code and light load at the three corners is 35 pF (40 pF at code 8 alone),
+and pm_loop_cmax holds it in sign-off. From 200 pF on the phase reaches
+-180 deg while the gain is above 1 at ff_hot. The crossings of the ranges
+(make crossings' corners, loops bench at 20 to 35 pF) are worse at fast, hot
+and high supply: ff at 85 C and 3.45 V with high passives gives 49.2 deg at
+25 pF, 43.9 deg at 30 pF and 39.6 deg at 35 pF (no load, code 0), so the range
+over the whole operating range is 25 pF, and that is the figure of section 3.
+The load step, wake-up and supply rejection were run with 10 pF only.
 
 The closed-loop output impedance at tt is shown below (zout bench, extracted
 core, 10 pF, code 8). Its magnitude is 0.46 ohm at 100 kHz and 19 ohm at

@@ -351,15 +351,17 @@ schematic runs named in the README.
      - high
      - The range was found by the whole loop swept from 10 pF to 1 nF at 0
        and 0.1 mA, codes 0, 8 and 15, three corners (make cload), and is
-       stated in the datasheet's operating conditions: 35 pF at every code,
-       corner and light load (40 pF at code 8). What limits it:
+       stated in the datasheet: 35 pF at every code and light load at the
+       three corners (40 pF at code 8), 25 pF over the crossings of the
+       ranges, which the operating conditions give. What limits it:
        at no load MP carries only the bleed and the divider, so gm(MP) is
        about 2.7 mS at tt and the output pole reaches the 10 to 13 MHz
        crossover near 35 pF. Widening it needs more gm(MP) at light load
        (quiescent current) or a lower crossover (a slower load step), and
        belongs to the next revision
      - pm_loop_cmax and pm_loop_cmax_codes at 35 pF, 0 and 0.1 mA, every corner;
-       make cload (tools/cload_range.py)
+       make cload (tools/cload_range.py); loops at the crossings with 20 to
+       35 pF (the miss at 35 pF is pending)
    * - R40
      - Quiescent current had 0.5 % of margin: 228.9 uA at tt against 230 uA,
        two thirds of it bleed
@@ -369,7 +371,7 @@ schematic runs named in the README.
        bleed gives only 5.5 uA (4 %) of it, because it sets gm(MP) at no load
        and so the load-capacitance range; each option was run against pm_fast, the whole
        loop at 30 and 40 pF, the undershoot and psrr_worst (doc/failures.rst,
-       section 24). The range stays 35 pF (40 pF at code 8)
+       section 24). The range at the corners stays 35 pF (40 pF at code 8)
      - quiescent_margin (at most 218 uA at tt); quiescent; pm_loop_cmax
    * - R41
      - The model's fast-loop margin read 6 to 15 deg above the transistors',

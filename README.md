@@ -5,7 +5,7 @@
 # apareg: capacitor-free 1.8 V linear regulator for SKY130
 
 apareg is a hard macro that supplies a processor's local 1.8 V logic domain from
-3.15 to 3.45 V, for loads of 0 to 10 mA and up to 35 pF, with no external
+3.15 to 3.45 V, for loads of 0 to 10 mA and up to 25 pF, with no external
 capacitor. Two loops share one pass device. The fast loop is a common-source
 NMOS (MCS, gate on the divider tap FB) with a PMOS current source (MCUR)
 driving the gate G of an NMOS source follower (MP, 1.3 mm, isolated p-well over
@@ -102,13 +102,16 @@ section 19).
 Figures not met, and parts not built, are listed in signoff/pending with their
 reasons.
 
-The largest load capacitance is 35 pF. Up to it the whole loop, read at the
-divider tap with the fast and slow loops broken together, keeps at least
-45 deg at 0 and 0.1 mA, codes 0, 8 and 15, at the three corners (`make cload`,
+The largest load capacitance is 35 pF at the three corners. Up to it the whole
+loop, read at the divider tap with the fast and slow loops broken together,
+keeps at least 45 deg at 0 and 0.1 mA, codes 0, 8 and 15 (`make cload`,
 extracted core: 47.1 deg at 35 pF and 42.7 deg at 40 pF, both at ff_hot, no
 load, code 0; at code 8 alone 40 pF holds). The rows pm_loop_cmax and
-pm_loop_cmax_codes hold it in sign-off. Every other figure is with 10 pF, and
-the datasheet (section 4.1) gives the sweep and the output impedance.
+pm_loop_cmax_codes hold it in sign-off. At the crossing ff, 85 C, 3.45 V with
+high passives it gives 39.6 deg at 35 pF and 49.2 deg at 25 pF (loops bench),
+so the datasheet allows 25 pF over the whole operating range, and the miss at
+35 pF stands in signoff/pending. Every other figure is with 10 pF, and the
+datasheet (section 4.1) gives the sweep and the output impedance.
 
 The crossings of the ranges (ss at -40 C with low passives, ss at 85 C and
 3.15 V, ff at 85 C and 3.15 V, ff at -40 C and 3.45 V, ff at 85 C and 3.45 V
