@@ -64,12 +64,14 @@ xcascode_sink         vcas       VBN        VSS        VSS  sky130_fd_pr__nfet_g
 * The 50 fF hold capacitor keeps the sense node low during a fast supply ramp,
 * where the pfet junctions to VDD would otherwise couple it high and disarm
 * the injector before the core has started.
-* Injector pfets w=0.42 l=2 fully on: 12 uA at 1 V of vsd (tt, L = 2 um), so
-* the two diode units get the kick that four got from L = 1 um. With 24 uA VBN
-* overshot to 1.22 V on the restart after a 100 ns EN-low pulse, and the output
-* peaked at 1.93 V (wakeup, ss_cold, one of 10 mismatch samples).
-xstart_enable         start_feed EN_B       VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xstart_inject         VBN        started    start_feed VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* Injector pfets w=0.42 l=1.5 fully on: 16 uA at 1 V of vsd (tt, L = 1.5 um).
+* The restart after a 100 ns EN-low pulse races the soft-start, so the kick is
+* set between two failures (wakeup, one of 10 mismatch samples): with 24 uA
+* VBN overshot to 1.22 V and the output peaked at 1.93 V (ss_cold), with 12 uA
+* the bias started late and the output peaked at 2.03 V (ss, -40 C, low
+* passives).
+xstart_enable         start_feed EN_B       VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstart_inject         VBN        started    start_feed VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xstart_sense          sense      VBP        VDD        VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xstart_cascode        started    vcas       sense      VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xstart_reset          started    EN_B       VSS        VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
