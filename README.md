@@ -77,7 +77,7 @@ and the supply rejection:
 | pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 76.4 | 78.8  | 74.1   |
 | wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.55 | 3.05 | 2.08 |
 | wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
-| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.60  | 3.12    | 2.12   |
+| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.61  | 3.12    | 2.11   |
 | peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.807 | 1.807   | 1.806  |
 | wakeup_rails_time, first-stage output from VSS and VDD (wakeup_rails) | ≤ 5 us | 2.58 | 3.68 | 2.09 |
 | wakeup_rails_peak (wakeup_rails)              | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
