@@ -233,7 +233,7 @@ figures, from the committed blocks, are these:
 | Block (bench)             | Figure at tt |
 |---------------------------|--------------|
 | apareg_opamp (opamp_tb)   | 93.8 dB, GBW 1.28 MHz, 92.8 deg in unity gain with 0.15 pF, slew 1.42 V/us, offset 0.25 mV, 12.9 uA |
-| apareg_bias (bias_tb)     | 5.0 uA, unit currents 1.06 uA (VBP) and 1.02 uA (VBN), start 53 ns after EN, starts in all three cases |
+| apareg_bias (bias_tb)     | 5.0 uA, unit currents 1.06 uA (VBP) and 1.02 uA (VBN), start 43 ns after EN, starts in all three cases |
 | apareg_logic (logic_tb)   | EN thresholds 1.98 V and 1.41 V (570 mV hysteresis), EN to EN_INT 2.4 ns |
 
 Two deviations from the kit are made in simulation. The p-well junction of MP
