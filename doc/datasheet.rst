@@ -270,7 +270,7 @@ turn. The whole loop is read at one break, at the divider tap, with the fast
 and slow loops broken together and the gate boost closed (the op-amp's input
 pin AMP_IN on the driven side of the probe). It crosses 0 dB once, at 6.2 to
 12.9 MHz. Its phase dips to -145 to -152 deg at 0.35 to 0.6 MHz, where the
-slow path hands the gain over to the fast one and |T| is still 30 to 36 dB,
+slow path hands the gain over to the fast one and the loop gain is still 30 to 36 dB,
 so the least margin wherever the gain is above 1 (pm_loop_mid, reported) is
 28 to 35 deg at the three corners while the margin at the crossing is 83 deg
 or more.
@@ -344,15 +344,15 @@ bench of datasheet/apareg_datasheet.toml, extracted core, then
 tools/cload_range.py). The worst point of each capacitance was ff_hot at no
 load and code 0.
 
-============= ================ ============= ================
-C_L           Least margin     C_L           Least margin
-============= ================ ============= ================
-10 pF         82.8 deg         50 pF         35.6 deg
-20 pF         65.6 deg         70 pF         25.3 deg
-30 pF         52.2 deg         100 pF        15.1 deg
-35 pF         47.1 deg         150 pF        4.2 deg
-40 pF         42.7 deg         200 pF to 1 nF no margin
-============= ================ ============= ================
+=============== ================ =============== ================
+C_L             Least margin     C_L             Least margin
+=============== ================ =============== ================
+10 pF           82.8 deg         50 pF           35.6 deg
+20 pF           65.6 deg         70 pF           25.3 deg
+30 pF           52.2 deg         100 pF          15.1 deg
+35 pF           47.1 deg         150 pF          4.2 deg
+40 pF           42.7 deg         200 pF to 1 nF  no margin
+=============== ================ =============== ================
 
 The largest load capacitance at which the whole loop keeps 45 deg at every
 code and light load at the three corners is 35 pF (40 pF at code 8 alone),

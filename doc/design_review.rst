@@ -337,7 +337,7 @@ schematic runs named in the README.
        CS_IN probe with both openings shorted breaks both loops. pm_loop is a
        row (at least 50 deg); pm_loop_mid, the least of 180 deg plus the
        phase wherever the gain is above 1, is reported (28 to 84 deg). The
-       mid-band dip is left as it is: it lies at 0.35 to 0.6 MHz where |T| is
+       mid-band dip is left as it is: it lies at 0.35 to 0.6 MHz where the gain is
        30 to 36 dB, so only a gain drop of that size would bring the crossing
        there. The output impedance curve is in the datasheet
      - loops (pm_loop, pm_loop_codes at 0, 0.1, 1 and 10 mA, codes 0, 8 and
