@@ -735,6 +735,10 @@ than implied.
   the psrr bench moves EN and TRIM with VDD.
 - The model's slow-loop margin at no load differs from the transistors' by up
   to 6 deg (section 8); the cause was not traced.
+- The model and trim command benches run ngspice without the settings file
+  that signoff keeps beside its runs, which the plain decks and the noise bench
+  use. On the lone trim switch of the noise bench that moves Ron from 101.8 to
+  105.6 ohm; what it moves in the model and trim figures was not measured.
 - Reliability (electromigration beyond the load path's widths, ageing,
   latch-up) was not analysed.
 - There is no synthesised logic, so the sign-off's RTL, flow and logic-fault
