@@ -485,7 +485,7 @@ over as the ramp flattens. Most of the op-amp's second-stage load is biased
 from VREF_SS, so it ramps with the soft-start; two units on VBN bring OG down
 as soon as the bias runs, which keeps the op-amp from meeting a large error
 late and slewing past the floor. The output is within 2 % in 2.6 us at tt and
-at most 3.12 us over the corners and samples (3.68 us with the first-stage
+at most 3.12 us over the corners and samples (3.66 us with the first-stage
 output started at VSS, wakeup_rails), and peaks at 1.807 V at most. A 100 ns
 EN-low pulse restarts the ramp (wakeup_modes rows), and supply ramps of 1 us,
 10 us and 1 ms with EN high peak at 1.800 V at most (powerup).
