@@ -487,7 +487,9 @@ as soon as the bias runs, which keeps the op-amp from meeting a large error
 late and slewing past the floor. The output is within 2 % in 2.6 us at tt and
 at most 3.12 us over the corners and samples (3.66 us with the first-stage
 output started at VSS, wakeup_rails), and peaks at 1.807 V at most. A 100 ns
-EN-low pulse restarts the ramp (wakeup_modes rows), and supply ramps of 1 us,
+EN-low pulse restarts the ramp (wakeup_modes rows). That restart races the
+bias start-up against the soft-start, and under mismatch it peaks at up to
+1.892 V (ss_cold, one of 10 samples, row peak_restart_mismatch). Supply ramps of 1 us,
 10 us and 1 ms with EN high peak at 1.800 V at most (powerup).
 
 The wake-up at tt with a 1 mA load is shown below (wakeup bench, extracted

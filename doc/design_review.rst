@@ -372,7 +372,8 @@ schematic runs named in the README.
        and so the load-capacitance range; each option was run against pm_fast, the whole
        loop at 30 and 40 pF, the undershoot and psrr_worst (doc/failures.rst,
        section 24). The range at the corners stays 35 pF (40 pF at code 8)
-     - quiescent_margin (at most 218 uA at tt); quiescent; pm_loop_cmax
+     - quiescent_margin (at most 218 uA at tt); quiescent; pm_loop_cmax;
+       peak_restart_mismatch (the bias start-up's restart under mismatch)
    * - R41
      - The model's fast-loop margin read 6 to 15 deg above the transistors',
        and the datasheet compared it at no load with the transistors' least

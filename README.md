@@ -79,6 +79,7 @@ and the supply rejection:
 | wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
 | wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.61  | 3.12    | 2.11   |
 | peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.807 | 1.807   | 1.806  |
+| peak_restart_mismatch, 0 mA and 100 ns EN pulse, 10 samples (wakeup) | ≤ 1.98 V | 1.807 | 1.892 | 1.806 |
 | wakeup_rails_time, first-stage output from VSS and VDD (wakeup_rails) | ≤ 5 us | 2.58 | 3.66 | 2.09 |
 | wakeup_rails_peak (wakeup_rails)              | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
 | peak_powerup, 1 us, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.799 | 1.799 | 1.800 |
