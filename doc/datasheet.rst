@@ -272,8 +272,8 @@ pin AMP_IN on the driven side of the probe). It crosses 0 dB once, at 6.2 to
 12.9 MHz. Its phase dips to -145 to -152 deg at 0.35 to 0.6 MHz, where the
 slow path hands the gain over to the fast one and the loop gain is still 30 to 36 dB,
 so the least margin wherever the gain is above 1 (pm_loop_mid, reported) is
-28 to 35 deg at the three corners while the margin at the crossing is 83 deg
-or more.
+28 to 35 deg at the three corners while the margin at the crossing is
+82.8 deg or more.
 
 The loop gains at tt are shown below (loops bench, extracted core, the return
 ratios that pm_fast, pm_slow and pm_loop are read from).

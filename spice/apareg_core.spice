@@ -22,7 +22,7 @@ xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=1300 l=0.5 nf=
 * ss_cold to ff_hot. Units of 2.1 um rather than 2.25 um save about 3.3 uA in
 * MCS, MCUR, the floor's copy and the boost. Narrower units pull the fast
 * loop's crossover at ff_hot under three times the slow loop's and cost supply
-* rejection at 1 MHz (doc/failures.rst, section 23). Four unit instances,
+* rejection at 1 MHz (doc/failures.rst, section 24). Four unit instances,
 * because the kit's threshold term follows the width of an instance and the
 * floor replica is one unit.
 xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
@@ -59,7 +59,7 @@ xmpd    G      EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 13.0 kOhm (138 uA at 1.8 V): 230 ohm/um plus 278 ohm of heads at w = 1.41 um (tt).
 * The bleed also sets MP's gm at no load, which bounds the load capacitance,
-* so it gave only 5.5 uA to the quiescent budget (doc/failures.rst, section 23).
+* so it gave only 5.5 uA to the quiescent budget (doc/failures.rst, section 24).
 xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=55.2
 
 * ------------------------------------------------------------------------------
