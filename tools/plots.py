@@ -340,7 +340,6 @@ def plot_loops(out):
 
     title = "loops, tt, extracted core: fast, slow and whole-loop return ratios (Tian probes)"
     plt = pyplot()
-    from matplotlib.ticker import MultipleLocator
     figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 5.6), dpi=100)
     colours = {"fast": "tab:blue", "slow": "tab:orange", "whole": "tab:green"}
     styles = {"0": "-", "10m": "--"}
@@ -359,16 +358,22 @@ def plot_loops(out):
     magnitude_axes.axhline(0, color="black", linewidth=0.8)
     phase_axes.axhline(-180, color="grey", linestyle=":", linewidth=0.8)
     magnitude_axes.set_xscale("log")
-    magnitude_axes.set_ylabel("|T| (dB)")
+    finish_bode(figure, magnitude_axes, phase_axes, "|T| (dB)", 90, LOOPS_PNG, title)
+
+
+def finish_bode(figure, magnitude_axes, phase_axes, magnitude_label, phase_step_deg, png, title):
+    """Labels, grid and legend of a magnitude and phase pair, then the PNG."""
+    from matplotlib.ticker import MultipleLocator
+    magnitude_axes.set_ylabel(magnitude_label)
     phase_axes.set_ylabel("phase (deg)")
-    phase_axes.yaxis.set_major_locator(MultipleLocator(90))
+    phase_axes.yaxis.set_major_locator(MultipleLocator(phase_step_deg))
     phase_axes.set_xlabel("frequency (Hz)")
     magnitude_axes.set_title(title, fontsize=9)
     magnitude_axes.legend(fontsize=7)
     for axes in (magnitude_axes, phase_axes):
         axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
-    save(figure, LOOPS_PNG, title)
+    save(figure, png, title)
 
 
 # ------------------------------------------------------------------------------
@@ -657,7 +662,6 @@ def plot_zout(out):
 
     title = "zout, tt, extracted core: closed-loop output impedance, 10 pF, code 8"
     plt = pyplot()
-    from matplotlib.ticker import MultipleLocator
     figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     for load, label in ZOUT_LOADS:
         frequencies, magnitude, phase = curves[load]
@@ -675,16 +679,7 @@ def plot_zout(out):
     magnitude_axes.set_xscale("log")
     magnitude_axes.set_yscale("log")
     magnitude_axes.set_xlim(*ZOUT_SWEEP_HZ)
-    magnitude_axes.set_ylabel("|Zout| (ohm)")
-    phase_axes.set_ylabel("phase (deg)")
-    phase_axes.yaxis.set_major_locator(MultipleLocator(45))
-    phase_axes.set_xlabel("frequency (Hz)")
-    magnitude_axes.set_title(title, fontsize=9)
-    magnitude_axes.legend(fontsize=7)
-    for axes in (magnitude_axes, phase_axes):
-        axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    save(figure, ZOUT_PNG, title)
+    finish_bode(figure, magnitude_axes, phase_axes, "|Zout| (ohm)", 45, ZOUT_PNG, title)
 # Output noise
 # ------------------------------------------------------------------------------
 
