@@ -3,7 +3,7 @@
 * at 20 us. The bias counts as started when VBN has left VSS and VBP has left
 * VDD by 0.4 V each, with VOUT regulating.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param code = 8
 .param tramp = 1m
 .param ten = 0
@@ -18,12 +18,12 @@ ben     en_src  0 v = v(en_gate) * (ten == 0 ? 1 : v(en_step))
 
 .control
 set num_threads=1
-save vout vdd_pin xdut.xreg.vbn xdut.xreg.vbp
+save vout vdd_pin xdut.xtop.xreg.vbn xdut.xtop.xreg.vbp
 
 * slow ramp with EN high
 tran 100n 1.05m uic
-meas tran vbn1 find v(xdut.xreg.vbn) at=1.049m
-meas tran vbp1 find v(xdut.xreg.vbp) at=1.049m
+meas tran vbn1 find v(xdut.xtop.xreg.vbn) at=1.049m
+meas tran vbp1 find v(xdut.xtop.xreg.vbp) at=1.049m
 meas tran vdd1 find v(vdd_pin) at=1.049m
 meas tran vo1  find v(vout) at=1.049m
 meas tran pk1  max v(vout)
@@ -39,8 +39,8 @@ alterparam tramp = 10u
 alterparam ten = 20u
 reset
 tran 10n 40u uic
-meas tran vbn2 find v(xdut.xreg.vbn) at=39.9u
-meas tran vbp2 find v(xdut.xreg.vbp) at=39.9u
+meas tran vbn2 find v(xdut.xtop.xreg.vbn) at=39.9u
+meas tran vbp2 find v(xdut.xtop.xreg.vbp) at=39.9u
 meas tran vdd2 find v(vdd_pin) at=39.9u
 meas tran vo2  find v(vout) at=39.9u
 meas tran pk2  max v(vout)

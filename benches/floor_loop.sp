@@ -5,12 +5,12 @@
 * of the floor's paths (the push into OG and the sink on LIM) and the slow
 * loop. benches/loopgain.py --floor reads the two runs.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param iload = 0
 .param code = 8
 .param cload = 10p
 
-xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout fb  apareg_open
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout fb  regulator_open
 .include benches/harness_open.inc
 
 * clamp forced through the fast loop
@@ -27,14 +27,14 @@ ips     0      og_cs  dc 0 ac 0
 set num_threads=1
 op
 * the floor must be clamping: FB held under VREF_SS by the offset
-if v(xdut.vref_ss) - v(fb) lt 0.02
+if v(xdut.xtop.vref_ss) - v(fb) lt 0.02
   echo "floor_loop: the floor is not clamping"
   quit
 end
-let fb_under_ref = (v(xdut.vref_ss) - v(fb)) * 1000
+let fb_under_ref = (v(xdut.xtop.vref_ss) - v(fb)) * 1000
 let og_below_vdd = v(vdd_pin) - v(og_cs)
 let op_vout = v(vout)
-let op_lim = v(xdut.lim)
+let op_lim = v(xdut.xtop.lim)
 echo "op_vout_v = $&op_vout"
 echo "op_fb_under_vref_mv = $&fb_under_ref"
 echo "op_og_below_vdd_v = $&og_below_vdd"

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Regulator
 * ------------------------------------------------------------------------------
-xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3  apareg
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3  regulator
 cload   vout    0 10p
 
 * ------------------------------------------------------------------------------

@@ -1,13 +1,13 @@
-* load_step: 0 to 10 to 0 mA with 100 ns edges into 10 pF, code 8
+* load_step: 0 mA to the rated load and back, 100 ns edges into 10 pF, code 8
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param code = 8
 .include benches/harness.inc
 
 vsup    vdd_src 0 {vdd}
 rsup    vdd_src vdd_pin 1
 ven     en_src  0 pwl(0 0 1u 0 1.01u {vdd})
-iload   vout    0 pwl(0 0 20u 0 20.1u 10m 30u 10m 30.1u 0)
+iload   vout    0 pwl(0 0 20u 0 20.1u {ifull} 30u {ifull} 30.1u 0)
 
 .control
 set num_threads=1

@@ -9,12 +9,12 @@
 * closed. benches/loopgain.py turns the eight runs into return ratios and
 * margins.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param iload = 0
 .param code = 8
 .param cload = 10p
 
-xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac cs_in  apareg_open
+xdut    vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 fb cs_in og_amp og_cs vout_ac cs_in  regulator_open
 .include benches/harness_open.inc
 
 * probes
@@ -41,14 +41,14 @@ set num_threads=1
 op
 * no AC runs from an operating point that does not regulate, so the post
 * finds no data and fails
-let op_fb_error = abs(v(fb) - v(xdut.vref_ss))
+let op_fb_error = abs(v(fb) - v(xdut.xtop.vref_ss))
 if op_fb_error gt 0.02
   echo "loops: operating point does not regulate, FB off VREF_SS by $&op_fb_error V"
   quit
 end
 let op_vout = v(vout)
 let op_og = v(vdd_pin) - v(og_cs)
-let op_g = v(xdut.g)
+let op_g = v(xdut.xtop.g)
 echo "op_vout_v = $&op_vout"
 echo "op_og_below_vdd_v = $&op_og"
 echo "op_g_v = $&op_g"

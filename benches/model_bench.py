@@ -448,7 +448,7 @@ TRIM_POINT = """.temp 27
 .control
 set num_threads=1
 op
-let op_fb_error = abs(v(fb) - v(xdut.vref_ss))
+let op_fb_error = abs(v(fb) - v(xdut.xtop.vref_ss))
 if op_fb_error gt 0.02
   echo "model: trim point does not regulate, FB off VREF_SS by $&op_fb_error V"
   quit 1

@@ -141,7 +141,7 @@ def expand_includes(text, root=ROOT):
 
 
 def short_name(path):
-    """m.xdut.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5 as xdut.xreg.xcore.x67."""
+    """m.xdut.xtop.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5 as xdut.xtop.xreg.xcore.x67."""
     return re.sub(r"^m\.|\.msky130_fd_pr__\w+$", "", path)
 
 
@@ -369,9 +369,9 @@ def groups(elements, changed):
         if match:
             resistors += 1
             power["poly"] += density ** 2
-            if match.group(1).startswith("xdut.xreg.xcore."):
+            if match.group(1).startswith("xdut.xtop.xreg.xcore."):
                 power["core_poly"] += density ** 2
-            elif match.group(1).startswith("xdut.xreg.xss."):
+            elif match.group(1).startswith("xdut.xtop.xreg.xss."):
                 power["softstart_poly"] += density ** 2
         elif re.match(r"^r\w+$", element):
             power["bench"] += density ** 2
@@ -479,7 +479,7 @@ def switch_check(folder, header):
 # ------------------------------------------------------------------------------
 
 def regulation_check(tag):
-    return f"""let op_error = abs(v(xdut.fb) - v(xdut.xreg.vref_ss))
+    return f"""let op_error = abs(v(xdut.xtop.fb) - v(xdut.xtop.xreg.vref_ss))
 if op_error gt {REGULATION_V}
   echo "noise: operating point at {tag} does not regulate, FB off VREF_SS by $&op_error V"
   quit 1

@@ -2,7 +2,7 @@
 * The macro is enabled first and then powered down, so the figure covers the
 * state reached from regulation.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param code = 8
 .include benches/harness.inc
 

@@ -1,7 +1,7 @@
 * powerup: VDD ramps in 1 us, 10 us and 1 ms with EN tied high, at 0 and 1 mA
 * The 1 mA load is a 1.8 kOhm resistor, which draws nothing before VOUT rises.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param code = 8
 .param tramp = 10u
 .param rload = 1e12

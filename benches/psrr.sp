@@ -3,7 +3,7 @@
 * divider between VDD and VSS whatever OG does, and the curve to 1 GHz is
 * written for the datasheet.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param iload = 0
 .param code = 8
 .include benches/harness.inc
@@ -19,24 +19,24 @@ iload   vout    0 dc {iload}
 * Device probes are renumbered in the extracted core, so one unit of MCUR and
 * one of the boost's pull-up MUP are copied here with their gate, drain and
 * source on the same voltages as in the regulator. Each copy only senses.
-ecur_g  cur_g   0 xdut.og            0 1
-ecur_d  cur_d   0 xdut.xreg.g        0 1
+ecur_g  cur_g   0 xdut.xtop.og            0 1
+ecur_d  cur_d   0 xdut.xtop.xreg.g        0 1
 ecur_s  cur_s   0 vdd_pin            0 1
 vcur    cur_d   cur_dm dc 0
 xcur    cur_dm  cur_g  cur_s  cur_s  sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
 +       ad=7.05 as=7.05 pd=49.2 ps=49.2
-eup_g   up_g    0 xdut.xreg.xcore.bp 0 1
+eup_g   up_g    0 xdut.xtop.xreg.xcore.bp 0 1
 vup     cur_d   up_dm  dc 0
 xup     up_dm   up_g   cur_s  cur_s  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2
+.nodeset v(vout)=1.8 v(xdut.xtop.fb)=1.2
 
 .control
 set num_threads=1
 op
 * no AC from an operating point that does not regulate
-let op_error = abs(v(xdut.fb) - v(xdut.xreg.vref_ss))
+let op_error = abs(v(xdut.xtop.fb) - v(xdut.xtop.xreg.vref_ss))
 if op_error gt 0.02
   echo "psrr: operating point does not regulate, FB off VREF_SS by $&op_error V"
   quit 1

@@ -1,6 +1,6 @@
 * quiescent: supply current enabled at no load, code 8
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param code = 8
 .include benches/harness.inc
 

@@ -7,8 +7,8 @@
 The output is read once at code 8, at 27 C, 3.3 V and no load, at the corner's
 process. The code comes from the production script (production/apareg_trim.py),
 which fails a die whose reading is outside the trim range. The die is then run
-at the corner's supply and temperature at 0, 1 and 10 mA, with that code and
-with code 8.
+at the corner's supply and temperature at 0 mA, 1 mA and the rated load, with
+that code and with code 8.
 
 Usage: trim.py            (a signoff command bench: SIGNOFF_HEADER,
                            SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)
@@ -27,7 +27,9 @@ from apareg_trim import NOMINAL_CODE, TARGET_V, ReadingError, choose_code
 TRIM_VDD_V = 3.3
 TRIM_TEMP_C = 27.0
 
-LOADS_A = (0.0, 1e-3, 10e-3)
+# the rated load comes from the variant's include, as ifull
+LOADS = (("0ma", 0.0), ("1ma", 1e-3), ("full", "{ifull}"))
+LOAD_VALUES = tuple(value for _, value in LOADS)
 
 # SIGNOFF_NETLIST holds the bench's cell (the core); the other leaf blocks are
 # schematics and come from their own files
@@ -65,7 +67,7 @@ def sources(code, vdd_text):
     lines = [
         f"vsup vdd_src 0 {vdd_text}",
         "rsup vdd_src vdd_pin 1",
-        "xdut vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 apareg",
+        "xdut vdd_pin 0 vout vref en trim0 trim1 trim2 trim3 regulator",
         "cload vout 0 10p",
         "vref vref_src 0 1.2",
         "rref vref_src vref 10k",
@@ -107,7 +109,7 @@ def deck(header, netlist, code, loads, vdd_text, temp_line):
         f".include {netlist}",
         *block_includes(),
         temp_line,
-        ".include spice/apareg.spice",
+        ".include benches/regulator.inc",
         *sources(code, vdd_text),
         load_line,
         *control(stop, reads),
@@ -167,18 +169,18 @@ def main():
             f".temp {TRIM_TEMP_C}\n.param vdd={TRIM_VDD_V}"), 1)[0]
         code = choose_code(reading)
         trimmed = simulate(folder, "trim_check", deck(
-            header, netlist, code, LOADS_A, "{vdd}", "* corner supply and temperature"),
-            len(LOADS_A))
+            header, netlist, code, LOAD_VALUES, "{vdd}", "* corner supply and temperature"),
+            len(LOADS))
         untrimmed = simulate(folder, "trim_untrimmed", deck(
-            header, netlist, NOMINAL_CODE, LOADS_A, "{vdd}", "* corner supply and temperature"),
-            len(LOADS_A))
+            header, netlist, NOMINAL_CODE, LOAD_VALUES, "{vdd}", "* corner supply and temperature"),
+            len(LOADS))
     except (TrimError, ReadingError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"vout_read_v = {reading:.6f}")
     print(f"code = {code}")
-    for load, value in zip(LOADS_A, trimmed):
-        print(f"vout_{load * 1e3:g}ma_v = {value:.6f}")
+    for (name, _), value in zip(LOADS, trimmed):
+        print(f"vout_{name}_v = {value:.6f}")
     print(f"vout_error_pct = {error_pct(trimmed):.4f}")
     print(f"vout_error_untrimmed_pct = {error_pct(untrimmed):.4f}")
     return 0

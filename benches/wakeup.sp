@@ -2,7 +2,7 @@
 * One transient holds the three wake-ups in turn. The 1 mA load is a 1.8 kOhm
 * resistor, so no sink drags VOUT below VSS while MP is off.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param code = 8
 .include benches/harness.inc
 

@@ -6,7 +6,7 @@
 * power-down switch can recharge LIM. A VDD ramp with EN high (powerup) starts
 * every node, OG included, at VSS.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param code = 8
 .param a_high = 0
 .include benches/harness.inc
@@ -16,11 +16,11 @@ rsup    vdd_src vdd_pin 1
 ven     en_src  0 pwl(0 0 10n 0 20n {vdd})
 rload   vout    0 1.8k
 
-.ic v(xdut.xreg.lim)={a_high * vdd}
+.ic v(xdut.xtop.xreg.lim)={a_high * vdd}
 
 .control
 set num_threads=1
-save vout xdut.xreg.lim
+save vout xdut.xtop.xreg.lim
 set worst_peak = 0
 set worst_time = 0
 
@@ -30,7 +30,7 @@ foreach high 0 1
   tran 5n 20u
   * the start and the peak from the vectors; v_final starts at -1e9, so a
   * failed measure stops the run below
-  let a0 = v(xdut.xreg.lim)[0]
+  let a0 = v(xdut.xtop.xreg.lim)[0]
   let v_peak = vecmax(v(vout) * (time le 19.9u))
   let v_final = -1e9
   meas tran v_final avg v(vout) from=19u to=19.9u

@@ -3,7 +3,7 @@
 * phase above 90 degrees (a negative real part) means the loop returns energy
 * at that frequency: a load step there rings rather than settles.
 
-.include spice/apareg.spice
+.include benches/regulator.inc
 .param iload = 0
 .param code = 8
 .include benches/harness.inc
@@ -14,13 +14,13 @@ een     en_src  0 vdd_pin 0 1
 iload   vout    0 dc {iload}
 izo     0       vout dc 0 ac 1
 
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2
+.nodeset v(vout)=1.8 v(xdut.xtop.fb)=1.2
 
 .control
 set num_threads=1
 op
 * no AC from an operating point that does not regulate
-let op_error = abs(v(xdut.fb) - v(xdut.xreg.vref_ss))
+let op_error = abs(v(xdut.xtop.fb) - v(xdut.xtop.xreg.vref_ss))
 if op_error gt 0.02
   echo "zout: operating point does not regulate, FB off VREF_SS by $&op_error V"
   quit 1

@@ -7,9 +7,9 @@ import pytest
 
 import noise
 
-SWITCH = "m.xdut.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5"
-SERIES = "m.xdut.xreg.xss.xsw.msky130_fd_pr__nfet_g5v0d10v5"
-PAIR = "m.xdut.xreg.xamp.xsp1.msky130_fd_pr__nfet_g5v0d10v5"
+SWITCH = "m.xdut.xtop.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5"
+SERIES = "m.xdut.xtop.xreg.xss.xsw.msky130_fd_pr__nfet_g5v0d10v5"
+PAIR = "m.xdut.xtop.xreg.xamp.xsp1.msky130_fd_pr__nfet_g5v0d10v5"
 
 
 def write(tmp_path, name, text):
@@ -72,7 +72,7 @@ def test_unclosed_subcircuit_fails():
 
 
 def test_short_name():
-    assert noise.short_name(SWITCH) == "xdut.xreg.xcore.x67"
+    assert noise.short_name(SWITCH) == "xdut.xtop.xreg.xcore.x67"
 
 
 # ------------------------------------------------------------------------------
@@ -239,13 +239,13 @@ def test_kit_curve_may_hold_nan(tmp_path):
 
 BREAKDOWN_NAMES = [
     "frequency", "inoise_spectrum",
-    "onoise.m.xdut.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5",
-    "onoise.m.xdut.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5.id",
-    "onoise_r.xdut.xreg.xcore.x3.rbody",
-    "onoise_r.xdut.xreg.xcore.x3.rbody_thermal",
-    "onoise_r.xdut.xreg.xss.xr1.rbody",
-    "onoise_r.xdut.xreg.xss.xr1.rhead",
-    "onoise_r.xdut.xreg.xamp.xrsp1.rbody",
+    "onoise.m.xdut.xtop.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5",
+    "onoise.m.xdut.xtop.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5.id",
+    "onoise_r.xdut.xtop.xreg.xcore.x3.rbody",
+    "onoise_r.xdut.xtop.xreg.xcore.x3.rbody_thermal",
+    "onoise_r.xdut.xtop.xreg.xss.xr1.rbody",
+    "onoise_r.xdut.xtop.xreg.xss.xr1.rhead",
+    "onoise_r.xdut.xtop.xreg.xamp.xrsp1.rbody",
     "onoise_rref",
     "onoise_rref_thermal",
     "onoise_spectrum",
@@ -271,9 +271,9 @@ def test_breakdown_elements_and_groups(tmp_path):
     path = write(tmp_path, "breakdown.raw", raw_text())
     elements, generators = noise.breakdown(path, 1e3)
     assert set(elements) == {
-        "m.xdut.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5",
-        "r.xdut.xreg.xcore.x3.rbody", "r.xdut.xreg.xss.xr1.rbody", "r.xdut.xreg.xss.xr1.rhead",
-        "r.xdut.xreg.xamp.xrsp1.rbody", "rref"}
+        "m.xdut.xtop.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5",
+        "r.xdut.xtop.xreg.xcore.x3.rbody", "r.xdut.xtop.xreg.xss.xr1.rbody", "r.xdut.xtop.xreg.xss.xr1.rhead",
+        "r.xdut.xtop.xreg.xamp.xrsp1.rbody", "rref"}
     assert generators["onoise_spectrum"] == 150e-9
     parts = noise.groups(elements, [SWITCH])
     assert parts["poly"] == pytest.approx(1e-9 * math.sqrt(30 ** 2 + 40 ** 2 + 30 ** 2 + 120 ** 2), rel=1e-12)
@@ -291,7 +291,7 @@ def test_breakdown_nan_generator_is_found(tmp_path):
     rows[0][3] = math.nan
     elements, generators = noise.breakdown(write(tmp_path, "kit.raw", raw_text(rows=rows)), 1e3)
     assert noise.not_finite(generators) == [
-        "onoise.m.xdut.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5.id"]
+        "onoise.m.xdut.xtop.xreg.xcore.x67.msky130_fd_pr__nfet_g5v0d10v5.id"]
     assert noise.not_finite(elements) == []
 
 
