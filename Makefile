@@ -79,8 +79,9 @@ check: test layout signoff pending
 # ------------------------------------------------------------------------------
 # Crossings outside CI (slow with low passives, fast and hot at low supply)
 # ------------------------------------------------------------------------------
+# both variants, each into its own folder under build/crossings
 
-crossings: venv
+crossings: layout venv
 	$(PYTHON) tools/crossings.py --out build/crossings
 
 # ------------------------------------------------------------------------------
