@@ -1,0 +1,3 @@
+# a configuration cut short
+[spice
+include = ["benches/variant_apareg30.inc"

@@ -1,0 +1,3 @@
+# a configuration with no [spice] table
+kind = "models"
+kit  = "sky130"
