@@ -9,8 +9,17 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function load_step loops quiescent wakeup
+JOBS    ?=
 
-.PHONY: all venv gmid layout wiring typical test check signoff pending crossings datasheet cload mismatch plots clean
+# the benches of TYPICAL at tt, configuration $(1) into folder $(2)
+# JOBS sets the -j of signoff sim, which otherwise runs a job a core. A bench
+# that misses a row or fails does not stop the later ones, so that every
+# figure is printed, and the target still fails at the end.
+typical_run = status=0; for bench in $(TYPICAL); do \
+	  $(SIGNOFF) sim $(1) $$bench --corner tt $(if $(JOBS),-j $(JOBS)) --out $(2)/$$bench || status=1; \
+	done; exit $$status
+
+.PHONY: all venv gmid layout wiring typical typical30 test check signoff pending crossings datasheet cload mismatch plots clean
 
 # ------------------------------------------------------------------------------
 # Default: the whole regulator at typical
@@ -19,9 +28,11 @@ TYPICAL := function load_step loops quiescent wakeup
 all: typical
 
 typical: layout
-	@for bench in $(TYPICAL); do \
-	  $(SIGNOFF) sim signoff/apareg.toml $$bench --corner tt --out build/typical/$$bench || exit 1; \
-	done
+	@$(call typical_run,signoff/apareg.toml,build/typical)
+
+# apareg30's core is still a schematic, so it needs no layout
+typical30:
+	@$(call typical_run,signoff/apareg30.toml,build/typical30)
 
 gmid: venv
 	$(PYTHON) tools/gmid.py --out build/gmid

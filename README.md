@@ -117,7 +117,7 @@ datasheet (section 4.1) gives the sweep and the output impedance.
 The crossings of the ranges (ss at -40 C with low passives, ss at 85 C and
 3.15 V, ff at 85 C and 3.15 V, ff at -40 C and 3.45 V, ff at 85 C and 3.45 V
 with high passives, tt with high and with low passives) were run outside CI on
-the extracted core by `make crossings` (tools/crossings.py: function,
+apareg's extracted core by `make crossings` (tools/crossings.py: function,
 load_step, loops, floor_loop, wakeup, wakeup_rails, headroom, powerup,
 bias_start, psrr and line at every crossing, on the design as committed but
 for the output-impedance and load-capacitance benches, which it does not run).
@@ -173,9 +173,14 @@ requirements.txt. The production trim script is
 `production/apareg_trim.py VOUT_V` (datasheet, section 7).
 
 `make gmid` writes the gm/ID tables of the 5 V devices (tt, ss_cold, ff_hot)
-into build/gmid, `make crossings` runs the short benches at the crossings,
-`make layout` draws the core and `make wiring` prints its extracted wiring
-capacitance.
+into build/gmid, `make layout` draws the core and `make wiring` prints its
+extracted wiring capacitance. `make crossings` runs the short benches at the
+crossings on both variants, apareg into build/crossings/apareg and the 30 mA
+variant apareg30 into build/crossings/apareg30, each with a summary.txt of its
+rows (`tools/crossings.py --variant apareg30` runs one of them).
+`make typical30` runs the benches of `make` at tt on apareg30
+(signoff/apareg30.toml) into build/typical30. Both typical targets take
+`JOBS=2` to limit signoff sim to two jobs.
 .ci/run installs what the checks use and calls `make check`.
 
 | Folder          | Contents |
@@ -187,6 +192,7 @@ capacitance.
 | datasheet/      | the configuration of the datasheet's own benches |
 | layout/         | the Magic script of the drawn core and its three parts |
 | signoff/        | the locked limits, the regulator's and the core's configurations, the pending list |
+| crossings/      | both variants' configurations with the crossings of the ranges as corners |
 | tools/          | gm/ID tables, the crossings runner, wiring sums, plots |
 | tests/          | tests of the project's own measurement code; faults/ holds planted faults |
 | doc/            | datasheet, design review and design failures |
