@@ -6,9 +6,11 @@
 
 small_signal.sp gives the operating point, the nodal matrix of G, VOUT, FB, BN
 and BP, the transconductances into G and the op-amp's gain; devices.sp gives
-the lone devices' tables at that operating point; load_step.sp and loops.sp,
-the rows' own decks, give the transistor undershoot and fast-loop margin. The
-model is built from the first two only.
+the lone devices' tables at that operating point, each device sized from the
+core in SIGNOFF_NETLIST; load_step.sp and loops.sp, the rows' own decks, give
+the transistor undershoot and fast-loop margin. The model is built from the
+first two only. Both the model and load_step.sp step to the rated load, which
+the configuration's include sets as variant (in mA).
 
 Usage: model_bench.py    (a signoff command bench: SIGNOFF_HEADER,
                           SIGNOFF_NETLIST, SIGNOFF_DIR)
@@ -19,6 +21,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
@@ -33,8 +36,8 @@ CONDUCTANCE_HZ = 10e3
 CAPACITANCE_HZ = 1e6
 GBW_HZ = 10e3
 P2_HZ = 1e6
-BOOST_MIRROR = 4
 PASS_TABLE_A = (0.15e-3, 1e-3, 10e-3)
+UNIT_TOLERANCE = 0.05
 
 
 class BenchError(Exception):
@@ -130,6 +133,237 @@ def read_complex_at(path, count, frequency):
 
 
 # ------------------------------------------------------------------------------
+# Core sizes from the simulated netlist
+# ------------------------------------------------------------------------------
+
+CORE_PORTS = ("VDD", "VSS", "VOUT", "G", "FB", "CS_IN", "OG", "VREF_SS", "LIM", "EN_B",
+              "T0", "T1", "T2", "T3", "VOUT_AC", "OG_PUSH")
+NFET = "SKY130_FD_PR__NFET_G5V0D10V5"
+PFET = "SKY130_FD_PR__PFET_G5V0D10V5"
+GEOMETRY = ("w", "l", "nf", "ad", "as", "pd", "ps")
+
+
+@dataclass
+class Mosfet:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    kind: str
+    w: float
+    l: float
+    nf: float
+    copies: float
+    areas: dict
+
+
+def spice_statements(text):
+    """Statements of a netlist: continuations joined, comments dropped."""
+    statements = []
+    for line in text.splitlines():
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise BenchError(f"continuation with nothing to continue: {line.strip()}")
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line.strip())
+    return statements
+
+
+def subcircuits(text):
+    """Ports and body statements of every subcircuit, by upper-case name."""
+    found, current = {}, None
+    for statement in spice_statements(text):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise BenchError(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1].upper()
+            ports = [word.upper() for word in words[2:] if "=" not in word]
+            found[current] = (ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise BenchError(".ends outside a subcircuit")
+            current = None
+        elif current is not None:
+            found[current][1].append(statement)
+    if current is not None:
+        raise BenchError(f"subcircuit {current} is not closed")
+    return found
+
+
+def core_statements(text):
+    """The body of the one subcircuit that has the core's ports."""
+    cores = [name for name, (ports, _) in subcircuits(text).items() if tuple(ports) == CORE_PORTS]
+    if len(cores) != 1:
+        raise BenchError(f"{len(cores)} subcircuits with the core's ports in the netlist, expected 1")
+    return subcircuits(text)[cores[0]][1]
+
+
+def mosfets(statements):
+    """Every kit 5 V MOSFET instance among the statements, nets in upper case."""
+    devices = []
+    for statement in statements:
+        words = statement.split()
+        if words[0][0].lower() != "x":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes or nodes[-1].upper() not in (NFET, PFET):
+            continue
+        if len(nodes) != 5:
+            raise BenchError(f"{words[0]}: {len(nodes) - 1} nets on a MOSFET, expected 4")
+        values = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                try:
+                    values[key.lower()] = float(value)
+                except ValueError:
+                    raise BenchError(f"{words[0]}: unparsed {word}") from None
+        if "w" not in values or "l" not in values:
+            raise BenchError(f"{words[0]}: no w or l")
+        copies = values.get("m", 1.0) * values.get("mult", 1.0)
+        nf = values.get("nf", 1.0)
+        if not (values["w"] > 0 and values["l"] > 0 and nf >= 1 and copies >= 1):
+            raise BenchError(f"{words[0]}: w, l, nf or m out of range")
+        devices.append(Mosfet(
+            name=words[0], drain=nodes[0].upper(), gate=nodes[1].upper(), source=nodes[2].upper(),
+            kind=nodes[4].upper(), w=values["w"], l=values["l"], nf=nf,
+            copies=copies, areas={key: values.get(key, 0.0) for key in ("ad", "as", "pd", "ps")}))
+    return devices
+
+
+def between(devices, kind, gate, ends):
+    return [device for device in devices if device.kind == kind and device.gate == gate
+            and {device.drain, device.source} == set(ends)]
+
+
+def internal_gate(devices, kind, ends, role):
+    """The one internal net that gates the devices of kind between ends."""
+    gates = {device.gate for device in devices if device.kind == kind
+             and {device.drain, device.source} == set(ends) and device.gate not in CORE_PORTS}
+    if len(gates) != 1:
+        raise BenchError(f"{role}: {len(gates)} internal gate nets between {' and '.join(ends)}, expected 1")
+    return gates.pop()
+
+
+def merged(devices, role):
+    """One kit device equal to parallel instances with the same finger."""
+    if not devices:
+        raise BenchError(f"no {role} in the core")
+    first = devices[0]
+    for device in devices[1:]:
+        if not (math.isclose(device.l, first.l, rel_tol=1e-6)
+                and math.isclose(device.w / device.nf, first.w / first.nf, rel_tol=1e-6)):
+            raise BenchError(f"{role}: {device.name} has another finger than {first.name}")
+    size = {"w": sum(d.copies * d.w for d in devices), "l": first.l,
+            "nf": sum(d.copies * d.nf for d in devices), "count": sum(d.copies for d in devices)}
+    size.update({key: sum(d.copies * d.areas[key] for d in devices) for key in ("ad", "as", "pd", "ps")})
+    return size
+
+
+def units(devices, role):
+    """The unit of identical instances and how many there are."""
+    if not devices:
+        raise BenchError(f"no {role} in the core")
+    first = devices[0]
+    for device in devices[1:]:
+        if not all(math.isclose(getattr(device, key), getattr(first, key), rel_tol=1e-6)
+                   for key in ("w", "l", "nf")):
+            raise BenchError(f"{role}: {device.name} differs from the unit {first.name}")
+    count = sum(d.copies for d in devices)
+    size = {"w": first.w, "l": first.l, "nf": first.nf, "count": count}
+    size.update({key: sum(d.copies * d.areas[key] for d in devices) / count for key in ("ad", "as", "pd", "ps")})
+    return size
+
+
+def core_sizes(text):
+    """Sizes of the devices that the model copies, from the core's subcircuit.
+
+    Devices are found by their nets, because an extracted netlist renames and
+    splits them: MP into its fingers, the boost's nodes into lower case.
+    """
+    devices = mosfets(core_statements(text))
+    bn = internal_gate(devices, NFET, ("G", "VSS"), "MDN")
+    bp = internal_gate(devices, PFET, ("G", "VDD"), "MUP")
+    bm = internal_gate(devices, NFET, (bp, "VSS"), "MBK")
+    return {
+        "mp": merged(between(devices, NFET, "G", ("VDD", "VOUT")), "MP"),
+        "mcs": units(between(devices, NFET, "CS_IN", ("G", "VSS")), "MCS"),
+        "mcur": units(between(devices, PFET, "OG", ("G", "VDD")), "MCUR"),
+        "mdn": units(between(devices, NFET, bn, ("G", "VSS")), "MDN"),
+        "mup": units(between(devices, PFET, bp, ("G", "VDD")), "MUP"),
+        "mbp": merged(between(devices, PFET, "OG", (bn, "VDD")), "MBP"),
+        "mbn": merged(between(devices, NFET, bn, (bn, "VSS")), "MBN"),
+        "mbs": merged(between(devices, PFET, "OG", (bm, "VDD")), "MBS"),
+        "mbm": merged(between(devices, NFET, bm, (bm, "VSS")), "MBM"),
+        "mbk": merged(between(devices, NFET, bm, (bp, "VSS")), "MBK"),
+        "mbq": merged(between(devices, PFET, bp, (bp, "VDD")), "MBQ"),
+    }
+
+
+def device_settings(sizes):
+    """The .param lines that size devices.sp's copies."""
+    return {f"{role}_{key}": size[key] for role, size in sizes.items() for key in GEOMETRY}
+
+
+def diode_in_units(diode, unit, role):
+    """A diode's size in mirror units, which must share their finger.
+
+    BP's voltage comes from the MUP unit's table, so the diode must be the
+    same device as the unit, only wider.
+    """
+    if not (math.isclose(diode["l"], unit["l"], rel_tol=1e-6)
+            and math.isclose(diode["w"] / diode["nf"], unit["w"] / unit["nf"], rel_tol=1e-6)):
+        raise BenchError(f"{role} has another finger than the unit it biases")
+    return diode["w"] / unit["w"]
+
+
+def check_units(role, measured, drawn):
+    """A core's measured size in units of its lone copy against the drawn count."""
+    if not abs(measured / drawn - 1) <= UNIT_TOLERANCE:
+        raise BenchError(f"{role} measures {measured:.4g} units of its copy, {drawn:g} drawn")
+
+
+# ------------------------------------------------------------------------------
+# Rated load from the header
+# ------------------------------------------------------------------------------
+
+VARIANT = re.compile(r"^\s*\.param\s+variant\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
+
+
+def rated_load_a(header):
+    """The rated load that the configuration's include sets (`.param variant`, in mA).
+
+    The header includes that file by absolute path, next to the kit's own
+    files, so every file it includes directly is searched.
+    """
+    with open(header) as handle:
+        text = handle.read()
+    values = VARIANT.findall(text)
+    for path in INCLUDE.findall(text):
+        path = path if os.path.isabs(path) else os.path.join(os.path.dirname(header), path)
+        if not os.path.exists(path):
+            raise BenchError(f"{header} includes {path}, which does not exist")
+        with open(path, errors="replace") as handle:
+            values += VARIANT.findall(handle.read())
+    if len(values) != 1:
+        raise BenchError(f"{len(values)} definitions of variant reach {header}, expected 1")
+    try:
+        milliamps = float(values[0])
+    except ValueError:
+        raise BenchError(f"variant = {values[0]} is not a number") from None
+    if not milliamps > 0:
+        raise BenchError(f"variant = {values[0]} is no load")
+    return 1e-3 * milliamps
+
+
+# ------------------------------------------------------------------------------
 # Parameters from the block runs
 # ------------------------------------------------------------------------------
 
@@ -208,7 +442,7 @@ def boost_capacitances(y, drive_boost, omega):
     return values
 
 
-def parameters(op, folder, devices):
+def parameters(op, folder, devices, sizes):
     f_low, y_low, drives_low = nodal_matrix(folder, CONDUCTANCE_HZ)
     f_cap, y_cap, drives_cap = nodal_matrix(folder, CAPACITANCE_HZ)
     w = 2 * math.pi * f_cap
@@ -261,7 +495,9 @@ def parameters(op, folder, devices):
         i_cs=cs_unit.scaled(scale["cs"]), i_cur=cur_unit.scaled(scale["cur"]),
         c_cs_dg=c_cs_dg, c_cs_gd=c_cs_gd, g_bn=0.0, g_bp=0.0, **boost,
         i_bias=devices["boost_bias_a"], i_bias_up=devices["boost_bias_up_a"], v_bn=devices["boost_bn_v"],
-        i_dn_unit=model.Table(devices["dn_vg"], devices["dn_id"]), i_up_unit=up_unit, mirror=BOOST_MIRROR,
+        i_dn_unit=model.Table(devices["dn_vg"], devices["dn_id"]), i_up_unit=up_unit,
+        mirror_dn=sizes["mdn"]["count"], mirror_up=sizes["mup"]["count"],
+        up_diode_units=diode_in_units(sizes["mbq"], sizes["mup"], "MBQ"),
         gbw_hz=gbw, p2_hz=p2, slew_v_per_s=op.get("slew_v_per_s", math.inf),
     )
 
@@ -274,6 +510,14 @@ def parameters(op, folder, devices):
     p.notes["gm_up_core"] = y_low[G][BP].real
     p.notes["c_cs_in"] = c_cs_in
     p.notes["opamp_excess_phase_deg"] = excess
+
+    # the lone copies times the drawn counts must give what the core's own run
+    # measures, which a misread netlist or a copy of the wrong device does not
+    check_units("MP", scale["mp"], 1)
+    check_units("MCS", scale["cs"], sizes["mcs"]["count"])
+    check_units("MCUR", scale["cur"], sizes["mcur"]["count"])
+    check_units("MDN", p.notes["gm_dn_core"] / p.i_dn_unit.slope(p.v_bn), sizes["mdn"]["count"])
+    check_units("MUP", p.notes["gm_up_core"] / p.i_up_unit.slope(p.vdd - p.v_bp), sizes["mup"]["count"])
     return p
 
 
@@ -338,7 +582,7 @@ def trim_prediction(op, trim_op, devices):
     result = trim_budget.budget(
         vref_v=op["op_vref_ss"], sigma_offset_v=sigma_offset, divider_sigma_pct=divider,
         vout_corner_v=op["op_vout"], vout_trim_v=trim_op["op_vout"],
-        load_shift_v=op["op_vout_10ma"] - op["op_vout"])
+        load_shift_v=op["op_vout_full"] - op["op_vout"])
     result["sigma_offset_mv"] = 1e3 * sigma_offset
     result["sigma_divider_pct"] = divider
     result.update({f"offset_{name}_mv": 1e3 * value for name, value in terms.items()})
@@ -350,7 +594,7 @@ def trim_prediction(op, trim_op, devices):
 # ------------------------------------------------------------------------------
 
 OP_NAMES = ["op_vout", "op_g", "op_fb", "op_og", "op_vdd", "op_vref_ss", "op_isup",
-            "op_vout_10ma", "opamp_tail_a"]
+            "op_ifull", "op_vout_full", "opamp_tail_a"]
 DEVICE_NAMES = ["boost_bias_a", "boost_bias_up_a", "boost_bn_v", "gm_pair_s", "gm_sink_s", "gm_mirror_s", "c_cc_f",
                 "r_sink_ohm", "r_mirror_ohm"]
 STEP_NAMES = ["undershoot_mv", "vout_before_v"]
@@ -370,9 +614,15 @@ def main():
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
     try:
+        load_a = rated_load_a(header)
+        with open(netlist) as handle:
+            sizes = core_sizes(handle.read())
+
         small = deck_body(os.path.join(DECKS, "small_signal.sp"))
         op_text = run_deck(folder, "small_signal", header, netlist, small, {"iload": 0.0})
         op = figures(op_text, OP_NAMES)
+        if not math.isclose(op["op_ifull"], load_a, rel_tol=1e-6):
+            raise BenchError(f"the decks load {op['op_ifull']:.4g} A, the header rates {load_a:.4g} A")
 
         circuit = small[:small.index(".control")]
         trim_text = run_deck(folder, "trim_point", header, netlist, circuit + TRIM_POINT,
@@ -381,7 +631,8 @@ def main():
 
         device_text = run_deck(folder, "devices", header, netlist,
                                deck_body(os.path.join(DECKS, "devices.sp")),
-                               {key: op[key] for key in ("op_vout", "op_g", "op_og", "op_vdd")})
+                               {**{key: op[key] for key in ("op_vout", "op_g", "op_og", "op_vdd")},
+                                **device_settings(sizes)})
         device_figures = figures(device_text, DEVICE_NAMES)
         devices = device_tables(folder, op)
         devices.update(device_figures)
@@ -392,10 +643,11 @@ def main():
         transistor_fast, transistor_slow = transistor_loops(folder, header, netlist)
 
         op["slew_v_per_s"] = op["opamp_tail_a"] / devices["c_cc_f"]
-        p = parameters(op, folder, devices)
+        p = parameters(op, folder, devices, sizes)
         pm_fast, pm_slow = model_margins(p)
         unity_hz, second_hz = model.poles(p)
-        undershoot_mv = 1e3 * model.undershoot(p)
+        split = {name: 1e3 * value for name, value in model.undershoot_split(p, step_a=load_a).items()}
+        undershoot_mv = split["total"]
         budget = trim_prediction(op, trim_op, devices)
         error_deg = pm_error(pm_fast["pm_deg"], transistor_fast["pm_deg"])
     except (BenchError, model.ModelError, loopgain.LoopError, OSError) as error:
@@ -403,6 +655,10 @@ def main():
         return 1
 
     print_figures({
+        "rated_load_ma": 1e3 * load_a,
+        "mp_w_um": sizes["mp"]["w"], "mp_fingers": sizes["mp"]["nf"],
+        "mcs_units_drawn": sizes["mcs"]["count"], "mcur_units_drawn": sizes["mcur"]["count"],
+        "mdn_units": sizes["mdn"]["count"], "mup_units": sizes["mup"]["count"],
         "c_g0_pf": 1e12 * p.c_g0, "c_gs_pf": 1e12 * p.c_gs_total, "c_sg_pf": 1e12 * p.c_sg_total,
         "c_out_pf": 1e12 * p.c_out,
         "c_ff_pf": 1e12 * p.c_ff, "c_fb_pf": 1e12 * p.c_fb,
@@ -432,11 +688,13 @@ def main():
         "undershoot_model_mv": undershoot_mv,
         "undershoot_transistor_mv": step["undershoot_mv"],
         "undershoot_error_pct": 100 * abs(undershoot_mv - step["undershoot_mv"]) / step["undershoot_mv"],
+        "undershoot_delay_mv": split["delay"], "undershoot_slew_mv": split["slew"],
+        "undershoot_charge_mv": split["charge"],
     })
     if math.isfinite(p.p2_hz):
         print_figures({"opamp_p2_mhz": 1e-6 * p.p2_hz})
     print_figures({f"trim_{name}": value for name, value in budget.items()})
-    for current, v_gs, charge, gm, c_gs in model.pass_device_table(p, PASS_TABLE_A):
+    for current, v_gs, charge, gm, c_gs in model.pass_device_table(p, sorted(set(PASS_TABLE_A) | {load_a})):
         tag = f"{current * 1e3:g}ma".replace(".", "p")
         print_figures({f"mp_vgs_{tag}_v": v_gs, f"mp_charge_{tag}_pc": 1e12 * charge,
                        f"mp_gm_{tag}_ms": 1e3 * gm, f"mp_cgs_{tag}_pf": 1e12 * c_gs})

@@ -9,7 +9,9 @@ boost's nodes BN and BP on their diodes, coupled to VOUT by C_BN and C_BP and
 copied N times into G. The
 slow loop is the op-amp, an integrator with a second pole, on OG, which sets
 the current of MCUR. The load step integrates the same nodes in time with MP's
-current and gate charge, MCS, MCUR and the boost devices as tables.
+current and gate charge, MCS, MCUR and the boost devices as tables. Rerun with
+mechanisms made ideal, it also parts its undershoot into the loop's delay, the
+slew of G and MP's gate charge.
 """
 
 import bisect
@@ -138,8 +140,9 @@ class Parameters:
     # gate boost: coupling capacitors, the rest of each node's capacitance and
     # its conductance beyond the diode's gm, the mirrors' gate-drain charge
     # (G sees c_dn_dg from BN, BN sees c_dn_gd from G; likewise MUP), the
-    # bias currents of BN's and BP's legs, the unit devices' current against
-    # gate voltage, mirror ratio
+    # bias currents of BN's and BP's legs, BN's voltage, one mirror unit's
+    # current against its gate voltage, the number of units on each side and
+    # BP's diode in MUP units
     c_bn: float
     c_bp: float
     c_node_bn: float
@@ -155,8 +158,10 @@ class Parameters:
     v_bn: float
     i_dn_unit: Table
     i_up_unit: Table
+    mirror_dn: float
+    mirror_up: float
+    up_diode_units: float
     vdd: float
-    mirror: int = 4
     # op-amp: unity-gain frequency, second pole, slew rate
     gbw_hz: float = 0.0
     p2_hz: float = math.inf
@@ -175,10 +180,10 @@ class Parameters:
 
     @property
     def v_bp(self):
-        return self.vdd - self.i_up_unit.inverse(self.i_bias_up)
+        return self.vdd - self.i_up_unit.inverse(self.i_bias_up / self.up_diode_units)
 
     def i_up_diode(self, v_bp):
-        return self.i_up_unit(self.vdd - v_bp)
+        return self.up_diode_units * self.i_up_unit(self.vdd - v_bp)
 
     # small-signal values at the operating point
     @property
@@ -207,15 +212,15 @@ class Parameters:
 
     @property
     def gm_dn(self):
-        return self.mirror * self.i_dn_unit.slope(self.v_bn)
+        return self.mirror_dn * self.i_dn_unit.slope(self.v_bn)
 
     @property
     def gm_bp(self):
-        return self.i_up_unit.slope(self.vdd - self.v_bp)
+        return self.up_diode_units * self.i_up_unit.slope(self.vdd - self.v_bp)
 
     @property
     def gm_up(self):
-        return self.mirror * self.gm_bp
+        return self.mirror_up * self.i_up_unit.slope(self.vdd - self.v_bp)
 
     @property
     def c_boost_low(self):
@@ -261,7 +266,7 @@ def admittance(p, s, fast_closed=False):
     shunt(FB, p.g2 + s * p.c_fb)
     y[FB][G] -= s * p.c_cs_gd
 
-    # gate boost: diodes at BN and BP, capacitors to VOUT, N-fold mirrors into G
+    # gate boost: diodes at BN and BP, capacitors to VOUT, mirrors into G
     shunt(BN, p.gm_bn + p.g_bn + s * p.c_node_bn)
     branch(BN, VOUT, s * p.c_bn)
     shunt(BP, p.gm_bp + p.g_bp + s * p.c_node_bp)
@@ -328,17 +333,33 @@ def poles(p):
 # Load step
 # ------------------------------------------------------------------------------
 
-def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s=20e-12):
+IDEAL_MECHANISMS = ("charge", "slew")
+
+
+def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s=20e-12, ideal=()):
     """VOUT against time for a load step from the operating point, by RK4.
 
     The states are the five nodes and OG, each as its move from the operating
     point. Every device is a table less its value at the operating point, so
     the model starts at rest.
+
+    ideal names mechanisms to take out of the step. "charge" removes the
+    charge that a move of MP's Vgs takes, the whole coupling of G and VOUT
+    (MP's tables and the part beyond them). "slew" keeps MCS and MDN at their
+    small-signal gm below the operating point, so that they never cut off and
+    G's pull-up has no limit.
     """
+    unknown = set(ideal) - set(IDEAL_MECHANISMS)
+    if unknown:
+        raise ModelError(f"no mechanism {', '.join(sorted(unknown))} to make ideal")
+    charge = 0.0 if "charge" in ideal else 1.0
+    unlimited = "slew" in ideal
+    gm_cs, gm_dn = p.gm_cs, p.gm_dn
+
     v_bp0 = p.v_bp
     rest = {
         "mp": p.i_mp(p.v_gs), "cs": p.i_cs(p.v_fb), "cur": p.i_cur(p.v_og),
-        "dn": p.mirror * p.i_dn_unit(p.v_bn), "up": p.mirror * p.i_up_diode(v_bp0),
+        "dn": p.mirror_dn * p.i_dn_unit(p.v_bn), "up": p.mirror_up * p.i_up_unit(p.vdd - v_bp0),
     }
 
     def load(time):
@@ -350,10 +371,13 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
         i_mp = p.i_mp(v_gs) - rest["mp"]
         i_cs = p.i_cs(p.v_fb + dfb) - rest["cs"]
         i_cur = p.i_cur(p.v_og + dog) - rest["cur"]
-        i_dn = p.mirror * p.i_dn_unit(p.v_bn + dbn) - rest["dn"]
-        i_up = p.mirror * p.i_up_diode(v_bp0 + dbp) - rest["up"]
+        i_dn = p.mirror_dn * p.i_dn_unit(p.v_bn + dbn) - rest["dn"]
+        i_up = p.mirror_up * p.i_up_unit(p.vdd - v_bp0 - dbp) - rest["up"]
         i_bn_diode = p.dn_scale * p.i_dn_unit(p.v_bn + dbn) - p.i_bias
         i_bp_diode = p.i_up_diode(v_bp0 + dbp) - p.i_bias_up
+        if unlimited:
+            i_cs = gm_cs * dfb if dfb < 0 else i_cs
+            i_dn = gm_dn * dbn if dbn < 0 else i_dn
 
         currents = [
             i_cur - i_cs + i_up - i_dn - p.g_g * dg,
@@ -362,8 +386,8 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
             -i_bn_diode - p.g_bn * dbn,
             i_bp_diode - p.g_bp * dbp,
         ]
-        c = p.c_gs(v_gs) + p.c_gs_wiring
-        c_back = p.c_sg(v_gs) + p.c_sg_wiring
+        c = charge * (p.c_gs(v_gs) + p.c_gs_wiring)
+        c_back = charge * (p.c_sg(v_gs) + p.c_sg_wiring)
         capacitance = [
             [p.c_g0 + c, -c, -p.c_cs_dg, -p.c_dn_dg, -p.c_up_dg],
             [-c_back, p.c_out + c + p.c_ff + p.c_bn + p.c_bp, -p.c_ff, -p.c_bn, -p.c_bp],
@@ -398,6 +422,28 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
 def undershoot(p, **step):
     times, vout = load_step(p, **step)
     return p.v_out - min(vout)
+
+
+def undershoot_split(p, **step):
+    """The undershoot and its three parts (delay, slew, charge), which add up to it.
+
+    The step is rerun with MP's charge, G's drive limit or both made ideal.
+    Slew and charge are each what taking that mechanism out saves, averaged
+    over taking it out first and after the other: MP's charge drags G down,
+    which G's drive must then make up at its limit, and the average shares
+    that overlap equally. Delay is the undershoot left with both taken out,
+    the drop that builds up before the loop lifts G.
+    """
+    whole = undershoot(p, **step)
+    no_charge = undershoot(p, ideal=("charge",), **step)
+    no_slew = undershoot(p, ideal=("slew",), **step)
+    neither = undershoot(p, ideal=("charge", "slew"), **step)
+    return {
+        "total": whole,
+        "delay": neither,
+        "slew": ((whole - no_slew) + (no_charge - neither)) / 2,
+        "charge": ((whole - no_charge) + (no_slew - neither)) / 2,
+    }
 
 
 def pass_device_table(p, currents_a):

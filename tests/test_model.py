@@ -32,7 +32,7 @@ def parameters(**change):
         c_bn=0.0, c_bp=0.0, c_node_bn=20e-15, c_node_bp=20e-15, g_bn=0.0, g_bp=0.0,
         c_dn_dg=0.0, c_dn_gd=0.0, c_up_dg=0.0, c_up_gd=0.0, i_bias=1e-6, i_bias_up=1e-6, v_bn=0.7,
         i_dn_unit=model.Table([0.5, 0.7, 0.9], [0.1e-6, 1e-6, 10e-6]),
-        i_up_unit=model.Table([0.6, 0.8, 1.0], [0.1e-6, 1e-6, 10e-6]),
+        i_up_unit=model.Table([0.6, 0.8, 1.0], [0.1e-6, 1e-6, 10e-6]), mirror_dn=4, mirror_up=4, up_diode_units=1,
         gbw_hz=240e3, p2_hz=10e6, slew_v_per_s=1.2e6,
     )
     values.update(change)
@@ -176,6 +176,60 @@ def test_undershoot_grows_with_the_step():
     small = model.undershoot(p, step_a=1e-3, stop_s=600e-9, dt_s=50e-12)
     large = model.undershoot(p, step_a=2e-3, stop_s=600e-9, dt_s=50e-12)
     assert 0 < small < large
+
+
+def follower_with_floating_gate():
+    """No drive into G at all, so the gate moves only through MP's charge.
+
+    G and VOUT couple by 1 pF each way, 0.4 pF of it beyond MP's tables.
+    """
+    flat = dict(i_cs=linear(0.0, x0=1.2, y0=37e-6), i_cur=linear(0.0, x0=2.3, y0=37e-6), gbw_hz=0.0)
+    coupling = dict(c_gs=linear(0.0, x0=0.8, y0=0.6e-12), c_gs_wiring=0.4e-12,
+                    c_sg=linear(0.0, x0=0.8, y0=0.6e-12), c_sg_wiring=0.4e-12)
+    return parameters(g_g=1e-12, **flat, **coupling)
+
+
+SHORT_STEP = dict(step_a=1e-3, stop_s=300e-9, dt_s=100e-12)
+
+
+def test_undershoot_split_of_a_gate_dragged_by_its_charge():
+    # with C_gs = C_G0 the floating gate follows half of VOUT's drop, so the
+    # droop I / (gm + g) doubles nearly; no device limits, so no slew part
+    p = follower_with_floating_gate()
+    g = p.g_out + p.g1 * p.g2 / (p.g1 + p.g2)
+    split = model.undershoot_split(p, **SHORT_STEP)
+    assert split["delay"] == pytest.approx(1e-3 / (p.gm_mp + g), rel=0.01)
+    assert split["charge"] == pytest.approx(1e-3 / (p.gm_mp / 2 + g) - 1e-3 / (p.gm_mp + g), rel=0.01)
+    assert abs(split["slew"]) < 1e-5
+    assert split["delay"] + split["slew"] + split["charge"] == pytest.approx(split["total"], rel=1e-12)
+
+
+def clipped(slope, x0, y0, span=2.0, points=401):
+    """A law that is linear at its operating point and cuts off at zero current."""
+    xs = [x0 - span + 2 * span * i / (points - 1) for i in range(points)]
+    return model.Table(xs, [max(0.0, y0 + slope * (x - x0)) for x in xs])
+
+
+def test_undershoot_split_slew_is_what_the_cut_off_costs():
+    # MCS at 5 uA cuts off 29 mV under its operating point; made ideal it keeps
+    # its 170 uS, which is the linear law of the same device
+    limited = parameters(i_cs=clipped(170e-6, x0=1.2, y0=5e-6))
+    linear_law = parameters(i_cs=linear(170e-6, x0=1.2, y0=5e-6))
+    step = dict(SHORT_STEP, step_a=2e-3)
+    split = model.undershoot_split(limited, **step)
+    assert model.undershoot(limited, ideal=("slew",), **step) == pytest.approx(
+        model.undershoot(linear_law, **step), rel=1e-9)
+    expected = ((model.undershoot(limited, **step) - model.undershoot(linear_law, **step))
+                + (model.undershoot(limited, ideal=("charge",), **step)
+                   - model.undershoot(linear_law, ideal=("charge",), **step))) / 2
+    assert split["slew"] == pytest.approx(expected, rel=1e-9)
+    assert split["slew"] > 0.1 * split["total"]
+    assert split["delay"] + split["slew"] + split["charge"] == pytest.approx(split["total"], rel=1e-12)
+
+
+def test_load_step_refuses_an_unknown_mechanism():
+    with pytest.raises(model.ModelError, match="boost"):
+        model.load_step(parameters(), ideal=("boost",), **SHORT_STEP)
 
 
 def test_pass_device_table_reads_its_current_back():
@@ -475,7 +529,7 @@ def test_devices_deck_prints_every_device_figure():
 def test_trim_prediction_reads_the_device_figures():
     devices = dict(gm_pair_s=10e-6, gm_sink_s=30e-6, gm_mirror_s=20e-6, r_sink_ohm=200e3,
                    r_mirror_ohm=200e3)
-    op = dict(opamp_tail_a=2e-6, op_vref_ss=1.2, op_vout=1.8, op_vout_10ma=1.8)
+    op = dict(opamp_tail_a=2e-6, op_vref_ss=1.2, op_vout=1.8, op_vout_full=1.8)
     result = bench.trim_prediction(op, {"op_vout": 1.8}, devices)
     _, terms = opamp().sigma_offset_v()
     assert result["offset_sink_vth_mv"] == pytest.approx(1e3 * terms["sink_vth"])
@@ -483,3 +537,116 @@ def test_trim_prediction_reads_the_device_figures():
     del devices["gm_sink_s"]
     with pytest.raises(KeyError):
         bench.trim_prediction(op, {"op_vout": 1.8}, devices)
+
+
+# ------------------------------------------------------------------------------
+# Core sizes and rated load
+# ------------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def core_case():
+    with open(os.path.join(CASES, "model_core.spice")) as handle:
+        return handle.read()
+
+
+def test_core_sizes_of_a_known_netlist():
+    sizes = bench.core_sizes(core_case())
+    assert (sizes["mp"]["w"], sizes["mp"]["nf"], sizes["mp"]["l"]) == (40, 4, 0.5)
+    assert sizes["mp"]["ad"] == pytest.approx(11.6)
+    assert (sizes["mcs"]["count"], sizes["mcs"]["w"], sizes["mcs"]["l"]) == (3, 2.1, 2)
+    assert (sizes["mcur"]["count"], sizes["mcur"]["w"]) == (3, 24.3)
+    assert (sizes["mdn"]["count"], sizes["mup"]["count"]) == (6, 2)
+    assert (sizes["mbn"]["w"], sizes["mbn"]["nf"]) == (4, 2)
+    assert (sizes["mbq"]["w"], sizes["mbq"]["nf"]) == (4, 2)
+    for role in ("mbp", "mbs", "mbm", "mbk"):
+        assert sizes[role]["count"] == 1, role
+    assert bench.diode_in_units(sizes["mbq"], sizes["mup"], "MBQ") == pytest.approx(2)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X23 G bp VDD", "X23 G bq VDD", "MUP"),
+    ("X22 bp bp VDD VDD", "X22 bp bp VSS VDD", "no MBQ"),
+    ("X5 G CS_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.609 pd=4.78 as=0.609 ps=4.78 w=2.1",
+     "X5 G CS_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.609 pd=4.78 as=0.609 ps=4.78 w=4.2", "MCS"),
+    ("w=20 l=0.5 nf=2", "w=20 l=0.5 nf=1", "MP"),
+    ("X21 bp bm VSS VSS", "X21 bp bm VDD VSS", "MBK"),
+    ("w=24.3 l=2 m=2", "w=24.3 l=2 m=two", "unparsed"),
+    ("w=24.3 l=2 m=2", "w={wcur} l=2", "unparsed"),
+    ("X11 bn bn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1",
+     "X11 bn bn VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1", "nets"),
+    (".ends test_core\n", "", "opens inside"),
+    (".ends test_amp\n", "", "not closed"),
+    ("test_amp VDD VSS INP INN OUT", "test_amp VDD VSS VOUT G FB CS_IN OG VREF_SS LIM EN_B T0 T1 T2 T3 VOUT_AC OG_PUSH",
+     "2 subcircuits"),
+])
+def test_core_sizes_refuse_a_garbled_netlist(old, new, message):
+    text = core_case()
+    assert text.count(old) == 1
+    with pytest.raises(bench.BenchError, match=message):
+        bench.core_sizes(text.replace(old, new))
+
+
+def test_core_sizes_refuse_a_netlist_without_the_core():
+    with pytest.raises(bench.BenchError, match="0 subcircuits"):
+        bench.core_sizes(".subckt test_amp VDD VSS INP INN OUT\n.ends test_amp\n")
+
+
+def test_diode_must_share_the_unit_finger():
+    unit = dict(w=2, l=1, nf=1)
+    assert bench.diode_in_units(dict(w=6, l=1, nf=3), unit, "MBQ") == pytest.approx(3)
+    with pytest.raises(bench.BenchError, match="MBQ"):
+        bench.diode_in_units(dict(w=2, l=2, nf=1), unit, "MBQ")
+    with pytest.raises(bench.BenchError, match="MBQ"):
+        bench.diode_in_units(dict(w=4, l=1, nf=1), unit, "MBQ")
+
+
+def test_check_units_in_both_directions():
+    bench.check_units("MCS", 8.3, 8)
+    bench.check_units("MCS", 7.7, 8)
+    for measured in (4.0, 16.0):
+        with pytest.raises(bench.BenchError, match="MCS"):
+            bench.check_units("MCS", measured, 8)
+
+
+def test_devices_deck_uses_exactly_the_sizes_that_the_bench_sets():
+    deck = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "model",
+                        "devices.sp")
+    with open(deck) as handle:
+        used = set(re.findall(r"\{(m[a-z]+_[a-z]+)\}", handle.read()))
+    settings = bench.device_settings(bench.core_sizes(core_case()))
+    assert used == set(settings)
+    assert settings["mp_w"] == 40 and settings["mdn_w"] == 2 and settings["mbq_nf"] == 2
+
+
+def write_header(folder, definitions, include=True):
+    variant = folder / "variant.inc"
+    variant.write_text("* variant\n" + "".join(f".param variant = {value}\n" for value in definitions))
+    header = folder / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=3.3\n" + (f'.include "{variant}"\n' if include else ""))
+    return str(header)
+
+
+@pytest.mark.parametrize("milliamps", ["10", "30"])
+def test_rated_load_from_the_header(tmp_path, milliamps):
+    assert bench.rated_load_a(write_header(tmp_path, [milliamps])) == pytest.approx(1e-3 * float(milliamps))
+
+
+@pytest.mark.parametrize("definitions, include, message", [
+    ([], True, "0 definitions"),
+    (["30"], False, "0 definitions"),
+    (["10", "30"], True, "2 definitions"),
+    (["thirty"], True, "not a number"),
+    (["0"], True, "no load"),
+])
+def test_rated_load_refuses_a_garbled_header(tmp_path, definitions, include, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.rated_load_a(write_header(tmp_path, definitions, include))
+
+
+def test_rated_load_refuses_a_missing_include(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f'* tt\n.include "{tmp_path / "gone.inc"}"\n')
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        bench.rated_load_a(str(header))

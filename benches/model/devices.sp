@@ -2,24 +2,27 @@
 * Each device is a copy of one unit of the core or op-amp, biased from sources
 * at the operating point that small_signal.sp found (op_vout, op_g, op_og,
 * op_vdd). Extracted netlists renumber their devices, so device quantities
-* come from these copies.
+* come from these copies. benches/model_bench.py sizes the core's copies from
+* the simulated core netlist (the parameters mp_w to mbq_ps), so one deck
+* serves every variant: MP whole, one unit each of MCS, MCUR, MDN and MUP, and
+* the boost's bias legs and diodes whole.
 
 * pass device, body on its source
-xmp     d_mp   g_mp   s_mp   s_mp  sky130_fd_pr__nfet_g5v0d10v5 w=1300 l=0.5 nf=56
-+       ad=377 as=377 pd=2632 ps=2632
+xmp     d_mp   g_mp   s_mp   s_mp  sky130_fd_pr__nfet_g5v0d10v5 w={mp_w} l={mp_l} nf={mp_nf}
++       ad={mp_ad} as={mp_as} pd={mp_pd} ps={mp_ps}
 vmpd    d_mp   0      {op_vdd}
 vmps    s_mp   0      {op_vout}
 vmpg    g_mp   s_mp   0.9
 
 * one unit of MCS, drain on G
-xcs     d_cs   g_cs   0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
-+       ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcs     d_cs   g_cs   0      0     sky130_fd_pr__nfet_g5v0d10v5 w={mcs_w} l={mcs_l} nf={mcs_nf}
++       ad={mcs_ad} as={mcs_as} pd={mcs_pd} ps={mcs_ps}
 vcsd    d_cs   0      {op_g}
 vcsg    g_cs   0      1.2
 
 * one unit of MCUR, drain on G
-xcur    d_cur  g_cur  s_cur  s_cur sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
+xcur    d_cur  g_cur  s_cur  s_cur sky130_fd_pr__pfet_g5v0d10v5 w={mcur_w} l={mcur_l} nf={mcur_nf}
++       ad={mcur_ad} as={mcur_as} pd={mcur_pd} ps={mcur_ps}
 vcurs   s_cur  0      {op_vdd}
 vcurd   d_cur  0      {op_g}
 vcurg   g_cur  0      {op_og}
@@ -27,28 +30,28 @@ vcurg   g_cur  0      {op_og}
 * gate boost: bias legs on OG, NMOS and PMOS diode and one mirror unit each.
 * BP's leg is copied once more (MBS, MBM, MBK), so its current differs from
 * BN's by a few per cent.
-xbp     bn     g_b    s_b    s_b   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbn     bn     bn     0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp     bn     g_b    s_b    s_b   sky130_fd_pr__pfet_g5v0d10v5 w={mbp_w} l={mbp_l} nf={mbp_nf}
++       ad={mbp_ad} as={mbp_as} pd={mbp_pd} ps={mbp_ps}
+xbn     bn     bn     0      0     sky130_fd_pr__nfet_g5v0d10v5 w={mbn_w} l={mbn_l} nf={mbn_nf}
++       ad={mbn_ad} as={mbn_as} pd={mbn_pd} ps={mbn_ps}
 vbs     s_b    0      {op_vdd}
 vbg     g_b    0      {op_og}
-xbs     bm     g_b    s_m    s_m   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbm     bm     bm     0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbk     bp     bm     0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbq     bp     bp     s_q    s_q   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbs     bm     g_b    s_m    s_m   sky130_fd_pr__pfet_g5v0d10v5 w={mbs_w} l={mbs_l} nf={mbs_nf}
++       ad={mbs_ad} as={mbs_as} pd={mbs_pd} ps={mbs_ps}
+xbm     bm     bm     0      0     sky130_fd_pr__nfet_g5v0d10v5 w={mbm_w} l={mbm_l} nf={mbm_nf}
++       ad={mbm_ad} as={mbm_as} pd={mbm_pd} ps={mbm_ps}
+xbk     bp     bm     0      0     sky130_fd_pr__nfet_g5v0d10v5 w={mbk_w} l={mbk_l} nf={mbk_nf}
++       ad={mbk_ad} as={mbk_as} pd={mbk_pd} ps={mbk_ps}
+xbq     bp     bp     s_q    s_q   sky130_fd_pr__pfet_g5v0d10v5 w={mbq_w} l={mbq_l} nf={mbq_nf}
++       ad={mbq_ad} as={mbq_as} pd={mbq_pd} ps={mbq_ps}
 vbms    s_m    0      {op_vdd}
 vbqs    s_q    0      {op_vdd}
-xdn     d_dn   g_dn   0      0     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn     d_dn   g_dn   0      0     sky130_fd_pr__nfet_g5v0d10v5 w={mdn_w} l={mdn_l} nf={mdn_nf}
++       ad={mdn_ad} as={mdn_as} pd={mdn_pd} ps={mdn_ps}
 vdnd    d_dn   0      {op_g}
 vdng    g_dn   0      0.7
-xup     d_up   g_up   s_up   s_up  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup     d_up   g_up   s_up   s_up  sky130_fd_pr__pfet_g5v0d10v5 w={mup_w} l={mup_l} nf={mup_nf}
++       ad={mup_ad} as={mup_as} pd={mup_pd} ps={mup_ps}
 vups    s_up   0      {op_vdd}
 vupd    d_up   0      {op_g}
 vupg    g_up   0      {op_vdd - 0.8}

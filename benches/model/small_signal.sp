@@ -32,6 +32,9 @@ ibp     0 xdut.xtop.xcore.bp  dc 0 ac 0
 
 .nodeset v(vout)=1.8 v(fb)=1.2 v(cs_in)=1.2
 
+* the rated load (benches/regulator.inc) as a vector for the control block
+.csparam op_ifull = {ifull}
+
 .control
 set num_threads=1
 op
@@ -91,12 +94,13 @@ ac dec 10 1k 1g
 wrdata drive_boost.txt v(xdut.xtop.g) v(vout) v(fb) v(xdut.xtop.xcore.bn) v(xdut.xtop.xcore.bp) v(og_amp) i(vac)
 alter vac acmag=0
 
-* output at 10 mA, and the op-amp's tail current for its slew rate
-alter iload dc=10m
+* output at the rated load, and the op-amp's tail current for its slew rate
+alter iload dc=$&op_ifull
 op
-let op_vout_10ma = v(vout)
+let op_vout_full = v(vout)
 let tail = @m.xdut.xtop.xamp.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xtop.xamp.xtail2.msky130_fd_pr__pfet_g5v0d10v5[id]
-echo "op_vout_10ma = $&op_vout_10ma"
+echo "op_ifull = $&op_ifull"
+echo "op_vout_full = $&op_vout_full"
 echo "opamp_tail_a = $&tail"
 .endc
 .end
