@@ -20,6 +20,7 @@ FAST_LOW_PHASE_DEG = 0.0
 BOOST_LOW_PHASE_DEG = 90.0
 FLOOR_LOW_PHASE_DEG = -45.0
 LOW_PHASE_TOLERANCE_DEG = 75.0
+LOW_END_SHARE = 0.1
 
 
 class LoopError(Exception):
@@ -103,12 +104,16 @@ def margin(frequencies, ratios, low_phase_deg):
     """Figures of one return ratio and its phase margin.
 
     low_phase_deg is the middle of the phases that the loop may show at the
-    lowest frequency when its feedback is negative: the slow loop lies between
-    0 (flat gain) and -90 (an integrator), the fast loop, read with the slow
-    loop open, near 0, and the gate boost, a band-pass loop through its
-    coupling capacitors, near +90. A sign swapped anywhere in the loop moves
-    it by 180 degrees, and a return ratio with a right-half-plane pole starts
-    near 180 or +-90 degrees away, out of the window.
+    low end when its feedback is negative: the slow loop lies between 0 (flat
+    gain) and -90 (an integrator), the fast loop, read with the slow loop
+    open, near 0, and the gate boost, a band-pass loop through its coupling
+    capacitors, near +90. A sign swapped anywhere in the loop moves it by 180
+    degrees, and a return ratio with a right-half-plane pole starts near 180
+    or +-90 degrees away, out of the window. The low end is the lowest
+    frequency at which |T| is within 20 dB of its peak: apareg30's pull-up
+    gives the boost's band-pass loop a small gain at DC (about -15 dB, at
+    phase 0) from its sense device's drain conductance, and the loop's own
+    rising part starts above it.
 
     The phase is followed continuously from the lowest frequency. The margin
     is the least distance from 180 degrees at any unity-gain crossing, and a
@@ -116,9 +121,11 @@ def margin(frequencies, ratios, low_phase_deg):
     rising and falling pair of crossings, fails: the Bode reading would no
     longer show the Nyquist plot clear of -1.
     """
-    low = phase_deg(ratios[0])
+    peak_gain = max(abs(ratio) for ratio in ratios)
+    low_index = next(i for i, ratio in enumerate(ratios) if abs(ratio) >= LOW_END_SHARE * peak_gain)
+    low = phase_deg(ratios[low_index])
     if abs((low - low_phase_deg + 180.0) % 360.0 - 180.0) > LOW_PHASE_TOLERANCE_DEG:
-        raise LoopError(f"not negative feedback: phase {low:.0f} deg at {frequencies[0]:.4g} Hz, "
+        raise LoopError(f"not negative feedback: phase {low:.0f} deg at {frequencies[low_index]:.4g} Hz, "
                         f"expected {low_phase_deg:+.0f}")
     all_crossings = crossings(frequencies, ratios)
     falling = [c for c in all_crossings if c[1] == "falling"]

@@ -1,32 +1,27 @@
 * ==============================================================================
-* apareg30_core.spice       fast-loop core for 30 mA
+* apareg30_core.spice       30 mA fast-loop core and pull-up
 * ==============================================================================
-* Starting point only: apareg_core with MP three times as wide and MCS and
-* MCUR doubled. The comments below are still apareg_core's.
 
 .subckt apareg30_core VDD VSS VOUT G FB CS_IN OG VREF_SS LIM EN_B T0 T1 T2 T3 VOUT_AC OG_PUSH
 
 * ------------------------------------------------------------------------------
 * Pass device
 * ------------------------------------------------------------------------------
-* Isolated p-well over deep n-well, body on VOUT. 56 fingers of 23.2 um: at
-* ss_cold and 10 mA (7.7 uA/um) Vgs is about 1.10 V (L = 0.5 um table), so G
-* sits about 0.2 V under 3.15 V. Narrower than 1.8 mm to cut Cgs, which the
-* load step must charge.
-xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=3897.6 l=0.5 nf=168
-+       ad=1130 as=1130 pd=7891 ps=7891
+* Isolated p-well over deep n-well, body on VOUT. 92 fingers of 23.2 um. The
+* undershoot is set in the first 5 to 10 ns of the step, while MP's Vgs rises
+* in weak inversion and Cgs drags G down, so MP is as narrow as the headroom
+* allows: at ss_cold and 30 mA (14 uA/um) G sits about 0.19 V under 3.15 V
+* (headroom). Each 10 fingers less saves about 4 mV of undershoot and 10 mV of
+* headroom.
+xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=2134.4 l=0.5 nf=92
++       ad=619 as=619 pd=4295 ps=4295
 
 * ------------------------------------------------------------------------------
 * Common-source stage and current source
 * ------------------------------------------------------------------------------
-* MCS at Vgs = 1.2 V: 4.16 uA/um, gm/ID 4.6 (tt, L = 2 um), so 8.4 um gives
-* 35 uA and 161 uS. The spread of ID/W at 1.2 V is only 3.2 to 5.0 uA/um from
-* ss_cold to ff_hot. Units of 2.1 um rather than 2.25 um save about 3.3 uA in
-* MCS, MCUR, the floor's copy and the boost. Narrower units pull the fast
-* loop's crossover at ff_hot under three times the slow loop's and cost supply
-* rejection at 1 MHz (doc/failures.rst, section 24). Four unit instances,
-* because the kit's threshold term follows the width of an instance and the
-* floor replica is one unit.
+* MCS as in apareg, 10 units of 2.1 um at VREF (about 87 uA, 400 uS at tt). A
+* 12th and 11th unit cost 17 uA for 2 mV of undershoot (MCS's gm/ID is fixed
+* near 4.6 at a 1.2 V gate).
 xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 +       ad=0.609 as=0.609 pd=4.78 ps=4.78
 xmcs2   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
@@ -43,65 +38,75 @@ xmcs7   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 +       ad=0.609 as=0.609 pd=4.78 ps=4.78
 xmcs8   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 +       ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmcs9   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmcs10  G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
++       ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* MCUR at gm/ID 10: 0.29 uA/um, gm/gds 160, vdsat 0.16 V (tt, L = 2 um). L = 2 um
-* keeps its ro near 0.5 MOhm for a fast-loop DC gain of about 40. Five units of
-* 24.3 um (0.29 uA/um at 35 uA), the floor's copy being one of them.
-xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur6  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur7  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur8  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur9  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmcur10 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
+* MCUR at 0.43 uA/um, 1.5 times apareg's density. At apareg's density the slow
+* loop crossed at up to 7.6 MHz at 30 mA (the pull-ups in parallel lose their
+* drain voltage there, so MCUR takes their share), too close to the fast
+* crossover, and kept 49 deg; the denser units lower gm(MCUR) for the same
+* current at 0.06 V more of vdsat. 13 units of 16.2 um.
+xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur6  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur7  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur8  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur9  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur10 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur11 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur12 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
+xmcur13 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
++       ad=4.698 as=4.698 pd=32.98 ps=32.98
 
 * ------------------------------------------------------------------------------
 * Gate capacitance, power-down pull-down, bleed
 * ------------------------------------------------------------------------------
-* 0.35 pF of MIM. The gate boost below damps the gate and output nodes, so C_G
-* only adds to the devices' own capacitance on G; more of it slows G on a
-* release.
-xcg     G      VSS           sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+* 0.72 pF of MIM behind 2.6 kOhm. C_G damps the local loops at VOUT_AC at no
+* load (about 2 deg of margin per 0.1 pF); its resistor lets G move ahead of
+* C_G above 85 MHz. More of C_G pulls the fast crossover at 30 mA under three
+* times the slow one (23 against 7.7 MHz at ss_cold with 0.8 pF).
+xcg     GC     VSS           sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xrz     G      GC     VSS    sky130_fd_pr__res_high_po w=1.41 l=10
 xmpd    G      EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 13.0 kOhm (138 uA at 1.8 V): 230 ohm/um plus 278 ohm of heads at w = 1.41 um (tt).
-* The bleed also sets MP's gm at no load, which bounds the load capacitance,
-* so it gave only 5.5 uA to the quiescent budget (doc/failures.rst, section 24).
-xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=55.2
+* 22.1 kOhm (81 uA at 1.8 V). The bleed sets MP's no-load current, from which
+* the step must raise Vgs, so it is the quiescent current that buys the most
+* undershoot (doubling it gives about 25 mV at ff_hot), and the budget's
+* remainder goes here.
+xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=95
 
 * ------------------------------------------------------------------------------
 * Gate boost
 * ------------------------------------------------------------------------------
-* Two small class-AB drivers on G whose gates BN and BP sit on diodes and are
-* coupled to the output by MIM capacitors on VOUT_AC (VOUT, split only for the
-* loop probe). At DC the boost is a constant few uA. Below the diodes' corners
-* (about 5 MHz) the capacitor current flows into the diodes and is copied four
-* times into G, about 4 pF from VOUT to G; above them the output moves the
-* gates directly. A rise turns MDN on, exponentially for large steps, and MUP
-* off, a fall the reverse. The boost closes
-* a local loop from VOUT to G around MP that damps the gate and output poles,
-* and its large-signal current speeds G on a release and on a load step.
-* Both bias legs copy MCUR through OG, so the boost comes up with MCUR on a
-* wake-up and never pushes G while MCUR is off.
+* As in apareg_core, both bias legs copying MCUR through OG. The pull-down has
+* four times the width on a diode of four units, so its rest current is
+* apareg's and a release drives G down harder. C_BN is 0.8 pF: with 1.8 pF the
+* local loops at VOUT_AC kept 52 deg at ff_hot and no load. The pull-up MUP is apareg's:
+* six to twelve times as much of it met the undershoot, but its source is VDD
+* and C_BP holds its gate to VOUT, so psrr at 1 MHz fell to about -10 dB.
 
-* pull-down side: 4 x 1.1 uA at rest (tt)
+* pull-down side
 xmbp    BN     OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn    BN     BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn    BN     BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdn1   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn2   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
@@ -110,9 +115,33 @@ xmdn3   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn4   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbn    BN     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xmdn5   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn6   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn7   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn8   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn9   G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn10  G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn11  G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn12  G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn13  G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn14  G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn15  G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn16  G      BN     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbn    BN     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* pull-up side: BM mirrors the bias into the PMOS diode on BP
+* pull-up side
 xmbs    BM     OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbm    BM     BM     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1
@@ -129,31 +158,126 @@ xmup3   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup4   G      BP     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C_BP of 0.13 pF raises BP's diode corner, so MUP follows VDD less: with
-* 0.39 pF it carried 10 uA/V of the supply into G at 1 MHz (psrr), for about
-* 7 mV less undershoot at ss, 85 C, 3.15 V.
 xcbp    BP     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* ------------------------------------------------------------------------------
+* Pull-up referenced to VOUT and VSS
+* ------------------------------------------------------------------------------
+* MNU sits with its source on VOUT and its gate on VB, a copy of VBD (a diode
+* MNR on VOUT) filtered through R_F and C_VB (60 kOhm, 5 pF, 300 ns). When VOUT
+* falls faster than VB follows, MNU's Vgs grows and its current rises
+* exponentially from about 1 uA, and the mirror MQD-MQO puts eight times that
+* into G. The mirror's diode follows VDD, so the supply does not reach G
+* through it. Its currents end in VOUT (I_R and MNU's) or replace part of
+* MCUR's (the mirror's), so it adds almost nothing to the quiescent current.
+* MNR and MNU have their sources and bodies on VOUT_AC, so that the probe at
+* VOUT_AC breaks this loop with the boost's, in an isolated p-well on VOUT.
+* I_R (MBR on OG, about 5 uA) copies MCUR, so the pull-up comes up with MCUR
+* in a wake-up, and it charges C_VB through R_F within about 1 us. MNU to MNR
+* is 5 to 24: with more of MNU's small-signal gain the fast loop, read with
+* this one closed, fell through 0 dB under three times the slow crossover.
+xmbr    VBD    OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=11.3 l=2 nf=1
++       ad=3.277 as=3.277 pd=23.18 ps=23.18
+xmnr1   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr2   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr3   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr4   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr5   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr6   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr7   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr8   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr9   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr10  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr11  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr12  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr13  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr14  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr15  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr16  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr17  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr18  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr19  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr20  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr21  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr22  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr23  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr24  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrf     VBD    VB     VSS    sky130_fd_pr__res_high_po w=1.41 l=260
+xcvb    VB     VSS           sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmnu1   Q      VB     VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnu2   Q      VB     VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnu3   Q      VB     VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnu4   Q      VB     VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnu5   Q      VB     VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
++       ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* mirror into G, L = 0.5 um to keep Q's pole above 100 MHz
+xmqd    Q      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo1   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo2   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo3   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo4   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo5   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo6   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo7   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqo8   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Power-down: VBD to VSS, so that MNU and the mirror are off while OG is at
+* VDD. Left floating, VB kept MNU near its threshold and drew 1.9 uA at ff_hot.
+xmvb    VBD    EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * OG floor
 * ------------------------------------------------------------------------------
-* MSN is one unit of MCUR (1/5), cascoded by MSC from the divider tap CAS so
-* that its drain follows G and it sees about the Vsd of MCUR. MYS is one unit
-* of MCS (1/4) at VREF_SS. While MSN carries less than MYS can sink, Y sits
-* near VSS and the clamp is off. Above 5/4 = 1.25 times what MCS draws at
-* VREF_SS the excess flows into MYD, and MXC sinks 2/5 of it from the op-amp's
-* first-stage output, which stops the Miller capacitor charging, while MXP
-* pushes as much into OG directly (OG_PUSH, joined to OG above the core so
-* that the OG probe breaks the floor's loops too). The push needs no op-amp
-* bias, so the floor also holds on a supply ramp with EN high, when the
-* op-amp's input stage has no headroom yet. The ratio bounds FB at
-* VREF_SS + Vov(MCS)(sqrt(1.25) - 1), about 50 mV.
-* MYD is five units against one of MXN and two of MXC and MXP, because with one
-* unit the floor's own loop crossed near 16 MHz with no margin (floor_loop).
-xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
-xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=1 nf=1
-+       ad=7.05 as=7.05 pd=49.2 ps=49.2
+* As in apareg_core: MSN copies MCUR, cascoded by MSC from the divider tap CAS,
+* MYS is one unit of MCS at VREF_SS, and above the ratio the excess sinks from
+* LIM (MXC) and pushes into OG (MXP). MSN is 21.3 um, 1.32 MCUR units, because
+* the pull-up below adds about a sixth to G's pull-up in proportion to MCUR:
+* the floor clamps on the whole pull-up against 10 units of MCS. At 1.25
+* units it did not clamp at ff_hot with FB 100 mV under VREF_SS; at 1.5 units
+* it clamped in regulation (floor_loop, function).
+xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=2 nf=1
++       ad=6.177 as=6.177 pd=43.18 ps=43.18
+xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=1 nf=1
++       ad=6.177 as=6.177 pd=43.18 ps=43.18
 xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 +       ad=0.609 as=0.609 pd=4.78 ps=4.78
 xmyd1   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1

@@ -312,3 +312,18 @@ def test_whole_mode_without_its_files_fails(tmp_path):
 
 def test_floor_and_whole_together_fail(tmp_path):
     assert loopgain.main(["--floor", "--whole", str(tmp_path)]) == 1
+
+
+def test_boost_with_a_small_gain_at_dc_is_read_in_its_rising_part():
+    # apareg30's pull-up: a flat -15 dB at phase 0 under the band-pass loop
+    ratios = [r + 0.25 for r in band_pass(1.0, 20e3, 0.3e6, 10e6, 40e6)]
+    assert loopgain.phase_deg(ratios[0]) < 15
+    figures = loopgain.margin(frequencies(), ratios, loopgain.BOOST_LOW_PHASE_DEG)
+    assert figures["low_phase_deg"] > 30
+    assert figures["pm_deg"] == pytest.approx(180 + phase_at_crossing(ratios, "falling"), abs=0.1)
+
+
+def test_boost_with_a_small_gain_at_dc_and_a_swapped_sign_fails():
+    ratios = [-(r + 0.25) for r in band_pass(1.0, 20e3, 0.3e6, 10e6, 40e6)]
+    with pytest.raises(loopgain.LoopError, match="not negative feedback"):
+        loopgain.margin(frequencies(), ratios, loopgain.BOOST_LOW_PHASE_DEG)
