@@ -16,8 +16,8 @@ iload   vout    0 pwl(0 0 12u 0 12.1u {ifull})
 * the instance width, so the unit's own geometry is used)
 eog     og_copy 0 xdut.xtop.og 0 1
 eg      g_copy  0 xdut.xtop.xreg.g  0 1
-xlone   g_copy og_copy vdd_pin vdd_pin sky130_fd_pr__pfet_g5v0d10v5 w={mcur_unit_w} l=2 nf=1
-+       ad={0.29*mcur_unit_w} as={0.29*mcur_unit_w} pd={2*mcur_unit_w+0.6} ps={2*mcur_unit_w+0.6}
+xlone   g_copy og_copy vdd_pin vdd_pin sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
 
 .control
 set num_threads=1

@@ -23,8 +23,8 @@ ecur_g  cur_g   0 xdut.xtop.og            0 1
 ecur_d  cur_d   0 xdut.xtop.xreg.g        0 1
 ecur_s  cur_s   0 vdd_pin            0 1
 vcur    cur_d   cur_dm dc 0
-xcur    cur_dm  cur_g  cur_s  cur_s  sky130_fd_pr__pfet_g5v0d10v5 w={mcur_unit_w} l=2 nf=1
-+       ad={0.29*mcur_unit_w} as={0.29*mcur_unit_w} pd={2*mcur_unit_w+0.6} ps={2*mcur_unit_w+0.6}
+xcur    cur_dm  cur_g  cur_s  cur_s  sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.05 as=7.05 pd=49.2 ps=49.2
 eup_g   up_g    0 xdut.xtop.xreg.xcore.bp 0 1
 vup     cur_d   up_dm  dc 0
 xup     up_dm   up_g   cur_s  cur_s  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1

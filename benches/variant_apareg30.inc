@@ -4,9 +4,6 @@
 * The decks instantiate regulator and regulator_open, so one deck serves both
 * variants. The configuration includes this file ahead of every deck.
 
-* MCUR's unit width, for the benches' lone copies of one unit
-.param mcur_unit_w = 16.2
-
 .param variant = 30
 
 .subckt regulator VDD VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3

@@ -7,14 +7,14 @@
 * ------------------------------------------------------------------------------
 * Pass device
 * ------------------------------------------------------------------------------
-* Isolated p-well over deep n-well, body on VOUT. 92 fingers of 23.2 um. The
+* Isolated p-well over deep n-well, body on VOUT. 84 fingers of 23.2 um. The
 * undershoot is set in the first 5 to 10 ns of the step, while MP's Vgs rises
 * in weak inversion and Cgs drags G down, so MP is as narrow as the headroom
-* allows: at ss_cold and 30 mA (14 uA/um) G sits about 0.19 V under 3.15 V
-* (headroom). Each 10 fingers less saves about 4 mV of undershoot and 10 mV of
-* headroom.
-xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=2134.4 l=0.5 nf=92
-+       ad=619 as=619 pd=4295 ps=4295
+* allows: at ss_cold and 30 mA (15.4 uA/um) G stays 30 mV further below VDD
+* than MCUR's vdsat (headroom). Each 8 fingers less saves about 3 mV of
+* undershoot and 12 mV of headroom.
+xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=1948.8 l=0.5 nf=84
++       ad=565 as=565 pd=3922 ps=3922
 
 * ------------------------------------------------------------------------------
 * Common-source stage and current source
@@ -43,46 +43,43 @@ xmcs9   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 xmcs10  G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 +       ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* MCUR at 0.43 uA/um, 1.5 times apareg's density. At apareg's density the slow
-* loop crossed at up to 7.6 MHz at 30 mA (the pull-ups in parallel lose their
-* drain voltage there, so MCUR takes their share), too close to the fast
-* crossover, and kept 49 deg; the denser units lower gm(MCUR) for the same
-* current at 0.06 V more of vdsat. 13 units of 16.2 um.
-xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur6  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur7  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur8  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur9  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur10 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur11 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur12 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
-xmcur13 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16.2 l=2 nf=1
-+       ad=4.698 as=4.698 pd=32.98 ps=32.98
+* MCUR in apareg's units of 24.3 um at gm/ID 10, 13 of them. The pull-ups in
+* parallel with it (MUP, the mirror MQO) lose their drain voltage near full load,
+* so MCUR carries their share there.
+xmcur1  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur2  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur3  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur4  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur5  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur6  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur7  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur8  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur9  G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur10 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur11 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur12 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
+xmcur13 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
++       ad=7.047 as=7.047 pd=49.18 ps=49.18
 
 * ------------------------------------------------------------------------------
 * Gate capacitance, power-down pull-down, bleed
 * ------------------------------------------------------------------------------
-* 0.72 pF of MIM behind 2.6 kOhm. C_G damps the local loops at VOUT_AC at no
-* load (about 2 deg of margin per 0.1 pF); its resistor lets G move ahead of
-* C_G above 85 MHz. More of C_G pulls the fast crossover at 30 mA under three
-* times the slow one (23 against 7.7 MHz at ss_cold with 0.8 pF).
-xcg     GC     VSS           sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 1.57 pF of MIM behind 2.6 kOhm. C_G damps the local loops at VOUT_AC at no
+* load (61 deg at ff_hot with 1.15 pF, 67 deg with 1.57 pF); its resistor lets
+* G move ahead of C_G above 40 MHz, which gives back about 1 mV of undershoot.
+xcg     GC     VSS           sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrz     G      GC     VSS    sky130_fd_pr__res_high_po w=1.41 l=10
 xmpd    G      EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -176,8 +173,8 @@ xcbp    BP     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * in a wake-up, and it charges C_VB through R_F within about 1 us. MNU to MNR
 * is 5 to 24: with more of MNU's small-signal gain the fast loop, read with
 * this one closed, fell through 0 dB under three times the slow crossover.
-xmbr    VBD    OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=11.3 l=2 nf=1
-+       ad=3.277 as=3.277 pd=23.18 ps=23.18
+xmbr    VBD    OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=17 l=2 nf=1
++       ad=4.93 as=4.93 pd=34.58 ps=34.58
 xmnr1   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
 +       ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnr2   VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
@@ -269,15 +266,16 @@ xmvb    VBD    EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 * ------------------------------------------------------------------------------
 * As in apareg_core: MSN copies MCUR, cascoded by MSC from the divider tap CAS,
 * MYS is one unit of MCS at VREF_SS, and above the ratio the excess sinks from
-* LIM (MXC) and pushes into OG (MXP). MSN is 21.3 um, 1.32 MCUR units, because
-* the pull-up below adds about a sixth to G's pull-up in proportion to MCUR:
-* the floor clamps on the whole pull-up against 10 units of MCS. At 1.25
-* units it did not clamp at ff_hot with FB 100 mV under VREF_SS; at 1.5 units
-* it clamped in regulation (floor_loop, function).
-xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=2 nf=1
-+       ad=6.177 as=6.177 pd=43.18 ps=43.18
-xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=21.3 l=1 nf=1
-+       ad=6.177 as=6.177 pd=43.18 ps=43.18
+* LIM (MXC) and pushes into OG (MXP). MSN is 27.7 um, 1.14 MCUR units, because
+* the pull-up below adds to G's pull-up in proportion to MCUR: the floor
+* clamps on the whole pull-up against 10 units of MCS. At 1.32 units it was
+* partly on in regulation (Y at 0.48 to 0.88 V), which cut the slow loop's DC
+* gain (psrr -21 dB at 1 kHz and 30 mA); at 1.07 units it did not clamp at
+* ff_hot with FB held 100 mV under VREF_SS (floor_loop, function).
+xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=27.7 l=2 nf=1
++       ad=8.033 as=8.033 pd=55.98 ps=55.98
+xmsc    Y      CAS    D      D     sky130_fd_pr__pfet_g5v0d10v5 w=27.7 l=1 nf=1
++       ad=8.033 as=8.033 pd=55.98 ps=55.98
 xmys    Y      VREF_SS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 +       ad=0.609 as=0.609 pd=4.78 ps=4.78
 xmyd1   Y      Y      VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
