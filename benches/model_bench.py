@@ -10,7 +10,9 @@ the lone devices' tables at that operating point, each device sized from the
 core in SIGNOFF_NETLIST; load_step.sp and loops.sp, the rows' own decks, give
 the transistor undershoot and fast-loop margin. The model is built from the
 first two only. Both the model and load_step.sp step to the rated load, which
-the configuration's include sets as variant (in mA).
+the configuration's include sets as variant (in mA). A core with the pull-up
+referenced to VOUT adds pull_up_nodes.sp, which holds its nodes VBD, VB and Q
+in the nodal matrix too, and pull_up.sp, its lone devices and C_G's resistor.
 
 Usage: model_bench.py    (a signoff command bench: SIGNOFF_HEADER,
                           SIGNOFF_NETLIST, SIGNOFF_DIR)
@@ -141,6 +143,9 @@ CORE_PORTS = ("VDD", "VSS", "VOUT", "G", "FB", "CS_IN", "OG", "VREF_SS", "LIM", 
 NFET = "SKY130_FD_PR__NFET_G5V0D10V5"
 PFET = "SKY130_FD_PR__PFET_G5V0D10V5"
 GEOMETRY = ("w", "l", "nf", "ad", "as", "pd", "ps")
+RESISTOR = "SKY130_FD_PR__RES_HIGH_PO"
+CAPACITOR = "SKY130_FD_PR__CAP_MIM_M3_1"
+PULL_UP_ROLES = ("mnu", "mnr", "mqo", "mqd")
 
 
 @dataclass
@@ -281,17 +286,36 @@ def units(devices, role):
     return size
 
 
+def pull_up_gates(devices):
+    """BP and, where the core has the pull-up, Q: the PMOS mirrors' gates into G.
+
+    Both are diode nodes on VDD. Q's diode is pulled down from VOUT_AC (MNU),
+    BP's from VSS (MBK, which core_sizes then finds).
+    """
+    gates = {device.gate for device in devices if device.kind == PFET
+             and {device.drain, device.source} == {"G", "VDD"} and device.gate not in CORE_PORTS}
+    pulled = sorted(net for net in gates if any(
+        device.kind == NFET and {device.drain, device.source} == {net, "VOUT_AC"} for device in devices))
+    if len(pulled) > 1:
+        raise BenchError(f"MQO: {len(pulled)} internal gate nets between G and VDD on VOUT_AC, expected 1")
+    rest = gates - set(pulled)
+    if len(rest) != 1:
+        raise BenchError(f"MUP: {len(rest)} internal gate nets between G and VDD, expected 1")
+    return rest.pop(), (pulled[0] if pulled else None)
+
+
 def core_sizes(text):
     """Sizes of the devices that the model copies, from the core's subcircuit.
 
     Devices are found by their nets, because an extracted netlist renames and
     splits them: MP into its fingers, the boost's nodes into lower case.
     """
-    devices = mosfets(core_statements(text))
+    statements = core_statements(text)
+    devices = mosfets(statements)
     bn = internal_gate(devices, NFET, ("G", "VSS"), "MDN")
-    bp = internal_gate(devices, PFET, ("G", "VDD"), "MUP")
+    bp, q = pull_up_gates(devices)
     bm = internal_gate(devices, NFET, (bp, "VSS"), "MBK")
-    return {
+    sizes = {
         "mp": merged(between(devices, NFET, "G", ("VDD", "VOUT")), "MP"),
         "mcs": units(between(devices, NFET, "CS_IN", ("G", "VSS")), "MCS"),
         "mcur": units(between(devices, PFET, "OG", ("G", "VDD")), "MCUR"),
@@ -304,11 +328,108 @@ def core_sizes(text):
         "mbk": merged(between(devices, NFET, bm, (bp, "VSS")), "MBK"),
         "mbq": merged(between(devices, PFET, bp, (bp, "VDD")), "MBQ"),
     }
+    if q is not None:
+        sizes.update(pull_up_sizes(devices, q))
+    return sizes
+
+
+def pull_up_sizes(devices, q):
+    """MNU and MNR units, MQO units and their diode MQD, by their nets from Q."""
+    vb = internal_gate(devices, NFET, (q, "VOUT_AC"), "MNU")
+    diodes = {device.gate for device in devices if device.kind == NFET and device.gate == device.drain
+              and device.source == "VOUT_AC" and device.gate not in CORE_PORTS}
+    if len(diodes) != 1:
+        raise BenchError(f"MNR: {len(diodes)} diode nets on VOUT_AC, expected 1")
+    vbd = diodes.pop()
+    return {
+        "mnu": units(between(devices, NFET, vb, (q, "VOUT_AC")), "MNU"),
+        "mnr": units(between(devices, NFET, vbd, (vbd, "VOUT_AC")), "MNR"),
+        "mqo": units(between(devices, PFET, q, ("G", "VDD")), "MQO"),
+        "mqd": merged(between(devices, PFET, q, (q, "VDD")), "MQD"),
+        "nets": {"vbd": vbd, "vb": vb, "q": q},
+    }
+
+
+def passives(statements):
+    """Kit poly resistors and MIM capacitors: nets in upper case, w and l in um.
+
+    Magic writes a resistor of fixed width as its own device
+    (sky130_fd_pr__res_high_po_1p41), so the width comes from the name there.
+    """
+    found = []
+    for statement in statements:
+        words = statement.split()
+        if words[0][0].lower() != "x":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        kind = nodes[-1].upper() if nodes else ""
+        resistor = kind.startswith(RESISTOR)
+        if not (resistor or kind == CAPACITOR):
+            continue
+        if len(nodes) != (4 if resistor else 3):
+            raise BenchError(f"{words[0]}: {len(nodes) - 1} nets on a {kind.lower()}")
+        values = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                try:
+                    values[key.lower()] = float(value)
+                except ValueError:
+                    raise BenchError(f"{words[0]}: unparsed {word}") from None
+        fixed = re.fullmatch(RESISTOR + r"_(\d+)P(\d+)", kind)
+        if fixed and "w" not in values:
+            values["w"] = float(f"{fixed.group(1)}.{fixed.group(2)}")
+        if not (values.get("w", 0) > 0 and values.get("l", 0) > 0):
+            raise BenchError(f"{words[0]}: no w or l")
+        if values.get("m", 1.0) != 1.0:
+            raise BenchError(f"{words[0]}: m on a passive device")
+        found.append(dict(name=words[0], ends=(nodes[0].upper(), nodes[1].upper()), resistor=resistor,
+                          w=values["w"], l=values["l"]))
+    return found
+
+
+def passive_between(devices, resistor, ends, role):
+    """The one resistor or capacitor between two nets."""
+    matches = [device for device in devices if device["resistor"] == resistor and set(device["ends"]) == set(ends)]
+    if len(matches) != 1:
+        raise BenchError(f"{role}: {len(matches)} devices between {' and '.join(ends)}, expected 1")
+    return {"w": matches[0]["w"], "l": matches[0]["l"]}
+
+
+def core_passives(text, sizes):
+    """R_F and C_VB of the pull-up, and C_G's series resistor where it has one.
+
+    C_G is a MIM on VSS, either on G or on a net that a resistor joins to G.
+    """
+    found = passives(core_statements(text))
+    result = {}
+    if "nets" in sizes:
+        nets = sizes["nets"]
+        result["rf"] = passive_between(found, True, (nets["vbd"], nets["vb"]), "R_F")
+        result["cvb"] = passive_between(found, False, (nets["vb"], "VSS"), "C_VB")
+    behind = [device for device in found if device["resistor"] and "G" in device["ends"]
+              and device["ends"][0] != device["ends"][1]]
+    if len(behind) > 1:
+        raise BenchError(f"C_G: {len(behind)} resistors on G, expected at most 1")
+    if behind:
+        gc = [net for net in behind[0]["ends"] if net != "G"][0]
+        result["rz"] = {"w": behind[0]["w"], "l": behind[0]["l"]}
+        result["cg"] = passive_between(found, False, (gc, "VSS"), "C_G")
+    return result
 
 
 def device_settings(sizes):
     """The .param lines that size devices.sp's copies."""
-    return {f"{role}_{key}": size[key] for role, size in sizes.items() for key in GEOMETRY}
+    return {f"{role}_{key}": size[key] for role, size in sizes.items()
+            if role not in PULL_UP_ROLES + ("nets",) for key in GEOMETRY}
+
+
+def pull_up_settings(sizes, passive_sizes):
+    """The .param lines that size pull_up.sp's copies."""
+    # MQD is the MQO unit in diode units, so it has no copy of its own
+    settings = {f"{role}_{key}": sizes[role][key] for role in ("mnu", "mnr", "mqo") for key in GEOMETRY}
+    settings.update({f"{role}_{key}": size[key] for role, size in passive_sizes.items() for key in ("w", "l")})
+    return settings
 
 
 def diode_in_units(diode, unit, role):
@@ -367,27 +488,28 @@ def rated_load_a(header):
 # Parameters from the block runs
 # ------------------------------------------------------------------------------
 
-def nodal_matrix(folder, frequency):
-    """Y of the model's five nodes from their injections, and the drive runs.
+def nodal_matrix(folder, frequency, nodes=model.NODES, prefix="", extra=1):
+    """Y of the model's nodes from their injections, and the drive runs.
 
     Each drive's entry is Y times the node voltages that it causes: the
-    current that the driven pin sends into each node, negated.
+    current that the driven pin sends into each node, negated. The files
+    hold `extra` vectors after the nodes (OG_AMP in small_signal.sp).
     """
-    size = len(model.NODES)
+    size = len(nodes)
     columns, actual = [], None
-    for node in model.NODES:
-        actual, vector = read_complex_at(os.path.join(folder, f"inject_{node}.txt"), size + 1, frequency)
+    for node in nodes:
+        actual, vector = read_complex_at(os.path.join(folder, f"{prefix}inject_{node}.txt"), size + extra, frequency)
         columns.append(vector[:size])
     impedance = [[columns[j][i] for j in range(size)] for i in range(size)]
     admittance = [model.solve(impedance, [1.0 if k == j else 0.0 for k in range(size)]) for j in range(size)]
     y = [[admittance[j][i] for j in range(size)] for i in range(size)]
     drives = {}
     for name in ("drive_cs", "drive_og", "drive_boost"):
-        _, vector = read_complex_at(os.path.join(folder, name + ".txt"), size + 2, frequency)
+        _, vector = read_complex_at(os.path.join(folder, prefix + name + ".txt"), size + extra + 1, frequency)
         voltages = vector[:size]
         drives[name] = [sum(y[i][j] * voltages[j] for j in range(size)) for i in range(size)]
         drives[name + "_voltages"] = voltages
-        drives[name + "_source"] = vector[size + 1]
+        drives[name + "_source"] = vector[size + extra]
     return actual, y, drives
 
 
@@ -442,9 +564,18 @@ def boost_capacitances(y, drive_boost, omega):
     return values
 
 
-def parameters(op, folder, devices, sizes):
-    f_low, y_low, drives_low = nodal_matrix(folder, CONDUCTANCE_HZ)
-    f_cap, y_cap, drives_cap = nodal_matrix(folder, CAPACITANCE_HZ)
+def parameters(op, folder, devices, sizes, pull_up=None):
+    """The model's parameters from the block runs.
+
+    With the pull-up, every node's row comes from the runs of
+    pull_up_nodes.sp, in which its nodes are held too.
+    """
+    if pull_up:
+        nodes, prefix, extra = model.NODES + model.PULL_UP_NODES, "pull_up_", 0
+    else:
+        nodes, prefix, extra = model.NODES, "", 1
+    f_low, y_low, drives_low = nodal_matrix(folder, CONDUCTANCE_HZ, nodes, prefix, extra)
+    f_cap, y_cap, drives_cap = nodal_matrix(folder, CAPACITANCE_HZ, nodes, prefix, extra)
     w = 2 * math.pi * f_cap
 
     G, VOUT, FB, BN, BP = model.G, model.VOUT, model.FB, model.BN, model.BP
@@ -518,7 +649,73 @@ def parameters(op, folder, devices, sizes):
     check_units("MCUR", scale["cur"], sizes["mcur"]["count"])
     check_units("MDN", p.notes["gm_dn_core"] / p.i_dn_unit.slope(p.v_bn), sizes["mdn"]["count"])
     check_units("MUP", p.notes["gm_up_core"] / p.i_up_unit.slope(p.vdd - p.v_bp), sizes["mup"]["count"])
+
+    if pull_up:
+        p.pull_up = pull_up_parameters(y_low, y_cap, drives_cap["drive_boost"], w, pull_up, sizes)
+        p.gate_rc = model.GateRC(r_z=pull_up["devices"]["r_z_ohm"], c_g=pull_up["devices"]["c_g_f"])
+        p.c_g0 -= p.gate_rc.c_g
+        if not p.c_g0 > 0:
+            raise BenchError(f"C_G's copy ({1e12 * p.gate_rc.c_g:.4g} pF) exceeds G's capacitance")
+        check_pull_up(p, y_low, drives_low["drive_boost"], pull_up["devices"], sizes)
     return p
+
+
+def pull_up_parameters(y_low, y_cap, boost_cap, omega, pull_up, sizes):
+    """The pull-up's block from the eight-node matrix and the lone units.
+
+    The VOUT_AC drive shows what each pull-up node couples to VOUT through
+    MNR and MNU, whose sources sit there.
+    """
+    G, VBD, VB, Q = model.G, model.VBD, model.VB, model.Q
+    op, devices = pull_up["op"], pull_up["devices"]
+    g_f = -y_low[VB][VBD].real
+    c_nu = boost_cap[VB].imag / omega
+    c_vq = -y_cap[VB][Q].imag / omega
+    c_nr = boost_cap[VBD].imag / omega
+    c_q_out = boost_cap[Q].imag / omega
+    block = model.PullUp(
+        v_vbd=op["op_vbd"], v_vb=op["op_vb"], v_q=op["op_q"],
+        i_nu_unit=model.Table(devices["nu_vgs"], devices["nu_id"]),
+        i_nr_unit=model.Table(devices["nr_vgs"], devices["nr_id"]),
+        i_qo_unit=model.Table(devices["qo_vsg"], devices["qo_id"]),
+        units_nu=sizes["mnu"]["count"], units_nr=sizes["mnr"]["count"], units_qo=sizes["mqo"]["count"],
+        diode_units=diode_in_units(sizes["mqd"], sizes["mqo"], "MQD"),
+        g_f=g_f, c_vb=y_cap[VB][VB].imag / omega - c_nu - c_vq, g_vb=y_low[VB][VB].real - g_f,
+        c_nu=c_nu, c_vq=c_vq, c_nr=c_nr, c_node_vbd=y_cap[VBD][VBD].imag / omega - c_nr, g_vbd=0.0,
+        c_q_out=c_q_out, c_node_q=y_cap[Q][Q].imag / omega - c_q_out - c_vq, g_q=0.0,
+        c_qo_dg=-y_cap[G][Q].imag / omega, c_qo_gd=-y_cap[Q][G].imag / omega,
+    )
+    # Q's coupling to VOUT is MNU's drain charge against its source, which the
+    # kit's charge model can make negative, so only the nodes' own must be positive
+    values = {name: getattr(block, name) for name in ("c_vb", "c_nu", "c_nr", "c_node_vbd", "c_node_q")}
+    if not all(value > 0 for value in values.values()) or not g_f > 0:
+        raise BenchError("pull-up nodes read " + ", ".join(
+            f"{name} {1e15 * value:.4g} fF" for name, value in values.items()) + f", R_F {1 / g_f:.4g} Ohm")
+    return block
+
+
+def check_pull_up(p, y_low, boost_low, devices, sizes):
+    """The pull-up's lone copies against the core's own run, and its rest conductances."""
+    G, VBD, VB, Q = model.G, model.VBD, model.VB, model.Q
+    pu = p.pull_up
+    pu.g_vbd = y_low[VBD][VBD].real - p.gm_nr - pu.g_f
+    pu.g_q = y_low[Q][Q].real - p.gm_qd
+    p.notes["gm_nu_core"] = y_low[Q][VB].real
+    p.notes["gm_nr_core"] = boost_low[VBD].real
+    p.notes["gm_qo_core"] = y_low[G][Q].real
+    check_units("MNU", p.notes["gm_nu_core"] / (p.gm_nu / pu.units_nu), pu.units_nu)
+    check_units("MNR", p.notes["gm_nr_core"] / (p.gm_nr / pu.units_nr), pu.units_nr)
+    check_units("MQO", p.notes["gm_qo_core"] / (p.gm_qo / pu.units_qo), pu.units_qo)
+    check_units("R_F", devices["r_f_ohm"] * pu.g_f, 1)
+    check_units("C_VB", pu.c_vb / devices["c_vb_f"], 1)
+
+
+def pull_up_tables(folder, op):
+    nu_vgs, (nu_id,) = read_columns(os.path.join(folder, "mnu.txt"), 1)
+    nr_vgs, (nr_id,) = read_columns(os.path.join(folder, "mnr.txt"), 1)
+    qo_vg, (qo_id,) = read_columns(os.path.join(folder, "mqo.txt"), 1)
+    return {"nu_vgs": nu_vgs, "nu_id": nu_id, "nr_vgs": nr_vgs, "nr_id": nr_id,
+            "qo_vsg": [op["op_vdd"] - v for v in qo_vg], "qo_id": qo_id}
 
 
 def device_tables(folder, op):
@@ -598,6 +795,32 @@ OP_NAMES = ["op_vout", "op_g", "op_fb", "op_og", "op_vdd", "op_vref_ss", "op_isu
 DEVICE_NAMES = ["boost_bias_a", "boost_bias_up_a", "boost_bn_v", "gm_pair_s", "gm_sink_s", "gm_mirror_s", "c_cc_f",
                 "r_sink_ohm", "r_mirror_ohm"]
 STEP_NAMES = ["undershoot_mv", "vout_before_v"]
+PULL_UP_OP_NAMES = ["op_vbd", "op_vb", "op_q"]
+PULL_UP_DEVICE_NAMES = ["r_f_ohm", "r_z_ohm", "c_vb_f", "c_g_f"]
+
+
+def pull_up_runs(folder, header, netlist, circuit, op, sizes, passive_sizes):
+    """The eight-node matrix and the pull-up's lone copies, for a core with the pull-up.
+
+    pull_up_nodes.sp probes the nets by their schematic names, which the nets
+    found from the devices must match.
+    """
+    names = {role: net.lower() for role, net in sizes["nets"].items()}
+    if names != {"vbd": "vbd", "vb": "vb", "q": "q"}:
+        raise BenchError("pull-up nets " + ", ".join(f"{role} {net}" for role, net in names.items())
+                         + " are not those that pull_up_nodes.sp probes")
+    missing = {"rf", "cvb", "rz", "cg"} - set(passive_sizes)
+    if missing:
+        raise BenchError(f"pull_up.sp needs R_F, C_VB, R_Z and C_G; {', '.join(sorted(missing))} not in the core")
+    text = run_deck(folder, "pull_up_nodes", header, netlist,
+                    circuit + deck_body(os.path.join(DECKS, "pull_up_nodes.sp")), {"iload": 0.0})
+    pull_op = figures(text, PULL_UP_OP_NAMES)
+    params = {**{key: op[key] for key in ("op_vout", "op_g", "op_vdd")},
+              "op_q": pull_op["op_q"], "op_vb": pull_op["op_vb"], **pull_up_settings(sizes, passive_sizes)}
+    text = run_deck(folder, "pull_up", header, netlist, deck_body(os.path.join(DECKS, "pull_up.sp")), params)
+    devices = figures(text, PULL_UP_DEVICE_NAMES)
+    devices.update(pull_up_tables(folder, op))
+    return {"op": pull_op, "devices": devices}
 
 
 def print_figures(values):
@@ -616,7 +839,11 @@ def main():
     try:
         load_a = rated_load_a(header)
         with open(netlist) as handle:
-            sizes = core_sizes(handle.read())
+            text = handle.read()
+        sizes = core_sizes(text)
+        passive_sizes = core_passives(text, sizes)
+        if "rz" in passive_sizes and "nets" not in sizes:
+            raise BenchError("C_G behind a resistor is modelled only with the pull-up")
 
         small = deck_body(os.path.join(DECKS, "small_signal.sp"))
         op_text = run_deck(folder, "small_signal", header, netlist, small, {"iload": 0.0})
@@ -642,8 +869,12 @@ def main():
         step = figures(step_text, STEP_NAMES)
         transistor_fast, transistor_slow = transistor_loops(folder, header, netlist)
 
+        pull_up = None
+        if "nets" in sizes:
+            pull_up = pull_up_runs(folder, header, netlist, circuit, op, sizes, passive_sizes)
+
         op["slew_v_per_s"] = op["opamp_tail_a"] / devices["c_cc_f"]
-        p = parameters(op, folder, devices, sizes)
+        p = parameters(op, folder, devices, sizes, pull_up)
         pm_fast, pm_slow = model_margins(p)
         unity_hz, second_hz = model.poles(p)
         split = {name: 1e3 * value for name, value in model.undershoot_split(p, step_a=load_a).items()}
@@ -691,6 +922,20 @@ def main():
         "undershoot_delay_mv": split["delay"], "undershoot_slew_mv": split["slew"],
         "undershoot_charge_mv": split["charge"],
     })
+    if p.pull_up:
+        pu = p.pull_up
+        print_figures({
+            "mnu_units": pu.units_nu, "mnr_units": pu.units_nr, "mqo_units": pu.units_qo,
+            "gm_nu_us": 1e6 * p.gm_nu, "gm_nu_core_us": 1e6 * p.notes["gm_nu_core"],
+            "gm_nr_us": 1e6 * p.gm_nr, "gm_nr_core_us": 1e6 * p.notes["gm_nr_core"],
+            "gm_qd_us": 1e6 * p.gm_qd, "gm_qo_us": 1e6 * p.gm_qo, "gm_qo_core_us": 1e6 * p.notes["gm_qo_core"],
+            "i_nu_rest_ua": 1e6 * pu.units_nu * pu.i_nu_unit(pu.v_vb - p.v_out),
+            "r_f_kohm": 1e-3 / pu.g_f, "c_vb_pf": 1e12 * pu.c_vb,
+            "c_nu_ff": 1e15 * pu.c_nu, "c_nr_ff": 1e15 * pu.c_nr, "c_node_vbd_ff": 1e15 * pu.c_node_vbd,
+            "c_node_q_ff": 1e15 * pu.c_node_q, "c_q_out_ff": 1e15 * pu.c_q_out, "c_qo_dg_ff": 1e15 * pu.c_qo_dg,
+            "r_z_kohm": 1e-3 * p.gate_rc.r_z, "c_g_pf": 1e12 * p.gate_rc.c_g,
+            "undershoot_without_pull_up_mv": split["without_pull_up"], "undershoot_pull_up_mv": split["pull_up"],
+        })
     if math.isfinite(p.p2_hz):
         print_figures({"opamp_p2_mhz": 1e-6 * p.p2_hz})
     print_figures({f"trim_{name}": value for name, value in budget.items()})

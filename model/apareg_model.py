@@ -6,12 +6,14 @@
 The fast loop is five nodes: G and VOUT coupled by MP's Cgs and gm, the
 divider tap FB behind R1 || C_ff and joined to MCS's gate CS_IN, and the gate
 boost's nodes BN and BP on their diodes, coupled to VOUT by C_BN and C_BP and
-copied N times into G. The
+copied N times into G. A core with the pull-up referenced to VOUT adds its
+nodes VBD, VB and Q, and a C_G behind a resistor adds the node GC. The
 slow loop is the op-amp, an integrator with a second pole, on OG, which sets
 the current of MCUR. The load step integrates the same nodes in time with MP's
 current and gate charge, MCS, MCUR and the boost devices as tables. Rerun with
 mechanisms made ideal, it also parts its undershoot into the loop's delay, the
-slew of G and MP's gate charge.
+slew of G and MP's gate charge, and rerun without the pull-up, it gives what
+the pull-up saves.
 """
 
 import bisect
@@ -19,7 +21,9 @@ import math
 from dataclasses import dataclass, field
 
 NODES = ("g", "vout", "fb", "bn", "bp")
+PULL_UP_NODES = ("vbd", "vb", "q")
 G, VOUT, FB, BN, BP = range(5)
+VBD, VB, Q = range(5, 8)
 
 
 class ModelError(Exception):
@@ -103,6 +107,54 @@ def solve(matrix, vector):
 # ------------------------------------------------------------------------------
 
 @dataclass
+class PullUp:
+    """The pull-up referenced to VOUT: MNU from Q into VOUT, gated by VB.
+
+    VB is VBD (MNR's diode on VOUT, fed by I_R) behind R_F and C_VB. MQD is
+    Q's diode on VDD and MQO copies it into G. The unit tables are against
+    Vgs (MNU at its drain on Q, MNR as a diode) and Vsg (MQO at its drain on
+    G, which also serves as MQD's law in diode units). I_R is held at its
+    operating point.
+    """
+    v_vbd: float
+    v_vb: float
+    v_q: float
+    i_nu_unit: Table
+    i_nr_unit: Table
+    i_qo_unit: Table
+    units_nu: float
+    units_nr: float
+    units_qo: float
+    diode_units: float
+    # R_F, VB's capacitance to VSS (C_VB) and its conductance
+    g_f: float
+    c_vb: float
+    g_vb: float
+    # MNU's gate to VOUT and to Q, MNR's gate to VOUT, the rest of VBD's
+    # capacitance and its conductance beyond MNR's gm and R_F
+    c_nu: float
+    c_vq: float
+    c_nr: float
+    c_node_vbd: float
+    g_vbd: float
+    # Q: coupling to VOUT, the rest of its capacitance, its conductance beyond
+    # MQD's gm, and MQO's gate-drain charge (G sees c_qo_dg from Q, Q sees
+    # c_qo_gd from G)
+    c_q_out: float
+    c_node_q: float
+    g_q: float
+    c_qo_dg: float
+    c_qo_gd: float
+
+
+@dataclass
+class GateRC:
+    """C_G behind its series resistor R_Z, on the node GC."""
+    r_z: float
+    c_g: float
+
+
+@dataclass
 class Parameters:
     # operating point
     v_out: float
@@ -110,7 +162,7 @@ class Parameters:
     v_fb: float
     v_og: float
     # gate node: capacitance to AC ground and conductance (MCS, MCUR, boost),
-    # with the other four nodes held
+    # with the other nodes held; a C_G behind R_Z is in gate_rc, not here
     c_g0: float
     g_g: float
     # pass device against Vgs: current, the capacitance that G sees to VOUT
@@ -166,7 +218,20 @@ class Parameters:
     gbw_hz: float = 0.0
     p2_hz: float = math.inf
     slew_v_per_s: float = math.inf
+    pull_up: PullUp = None
+    gate_rc: GateRC = None
     notes: dict = field(default_factory=dict)
+
+    @property
+    def size(self):
+        return len(NODES) + (len(PULL_UP_NODES) if self.pull_up else 0) + (1 if self.gate_rc else 0)
+
+    @property
+    def gc(self):
+        """GC's index, after the pull-up's nodes."""
+        if not self.gate_rc:
+            raise ModelError("no C_G behind a resistor")
+        return self.size - 1
 
     # derived operating point of the boost
     @property
@@ -222,6 +287,28 @@ class Parameters:
     def gm_up(self):
         return self.mirror_up * self.i_up_unit.slope(self.vdd - self.v_bp)
 
+    # pull-up, MQD and MQO at Q's operating point
+    @property
+    def gm_nu(self):
+        return self.pull_up.units_nu * self.pull_up.i_nu_unit.slope(self.pull_up.v_vb - self.v_out)
+
+    @property
+    def gm_nr(self):
+        return self.pull_up.units_nr * self.pull_up.i_nr_unit.slope(self.pull_up.v_vbd - self.v_out)
+
+    @property
+    def gm_qd(self):
+        return self.pull_up.diode_units * self.pull_up.i_qo_unit.slope(self.vdd - self.pull_up.v_q)
+
+    @property
+    def gm_qo(self):
+        return self.pull_up.units_qo * self.pull_up.i_qo_unit.slope(self.vdd - self.pull_up.v_q)
+
+    @property
+    def c_gate(self):
+        """G's capacitance to AC ground with C_G's resistor shorted."""
+        return self.c_g0 + (self.gate_rc.c_g if self.gate_rc else 0.0)
+
     @property
     def c_boost_low(self):
         """VOUT-to-G capacitance that the boost copies below its diodes' corners."""
@@ -234,13 +321,13 @@ class Parameters:
 # ------------------------------------------------------------------------------
 
 def admittance(p, s, fast_closed=False):
-    """Nodal matrix of G, VOUT, FB, BN and BP at complex frequency s.
+    """Nodal matrix of G, VOUT, FB, BN and BP (and VBD, VB, Q, GC) at complex frequency s.
 
     Currents into a node are positive on the right-hand side, so each row is
     the sum of conductances and capacitances from that node, and a
     transconductance from node j into node i enters as -gm at [i][j].
     """
-    y = [[0j] * 5 for _ in range(5)]
+    y = [[0j] * p.size for _ in range(p.size)]
 
     def branch(a, b, admittance_ab):
         y[a][a] += admittance_ab
@@ -276,6 +363,30 @@ def admittance(p, s, fast_closed=False):
     y[BN][G] -= s * p.c_dn_gd
     y[BP][G] -= s * p.c_up_gd
 
+    # pull-up: MNR's diode and MNU's gate on VOUT, R_F and C_VB, MNU from Q
+    # into VOUT, Q's diode and the mirror into G
+    if p.pull_up:
+        pu = p.pull_up
+        branch(VBD, VOUT, p.gm_nr + s * pu.c_nr)
+        shunt(VBD, pu.g_vbd + s * pu.c_node_vbd)
+        branch(VBD, VB, pu.g_f)
+        shunt(VB, pu.g_vb + s * pu.c_vb)
+        branch(VB, VOUT, s * pu.c_nu)
+        branch(VB, Q, s * pu.c_vq)
+        y[Q][VB] += p.gm_nu
+        y[Q][VOUT] -= p.gm_nu
+        y[VOUT][VB] -= p.gm_nu
+        y[VOUT][VOUT] += p.gm_nu
+        shunt(Q, p.gm_qd + pu.g_q + s * pu.c_node_q)
+        branch(Q, VOUT, s * pu.c_q_out)
+        y[G][Q] += p.gm_qo - s * pu.c_qo_dg
+        y[Q][G] -= s * pu.c_qo_gd
+
+    # C_G behind R_Z
+    if p.gate_rc:
+        branch(G, p.gc, 1 / p.gate_rc.r_z)
+        shunt(p.gc, s * p.gate_rc.c_g)
+
     # MCS from FB into G when the fast loop is closed
     if fast_closed:
         y[G][FB] += mcs_admittance(p, s)
@@ -290,7 +401,7 @@ def mcs_admittance(p, s):
 def fast_return_ratio(p, frequency):
     """Return ratio at the CS_IN break with OG held (slow loop open)."""
     s = 2j * math.pi * frequency
-    currents = [0j] * 5
+    currents = [0j] * p.size
     currents[G] = -mcs_admittance(p, s)
     voltages = solve(admittance(p, s), currents)
     return -voltages[FB]
@@ -305,7 +416,7 @@ def opamp_gain(p, frequency):
 def slow_return_ratio(p, frequency):
     """Return ratio at the OG break with the fast loop closed."""
     s = 2j * math.pi * frequency
-    currents = [0j] * 5
+    currents = [0j] * p.size
     currents[G] = -p.gm_cur
     voltages = solve(admittance(p, s, fast_closed=True), currents)
     return -opamp_gain(p, frequency) * voltages[FB]
@@ -324,8 +435,8 @@ def poles(p):
     with the gate's coupling taken as reciprocal.
     """
     beta_high = p.c_ff / (p.c_ff + p.c_fb)
-    unity = beta_high * p.gm_cs / (2 * math.pi * p.c_g0)
-    second = p.gm_mp / (2 * math.pi * (p.c_out + p.c_gs_total * (1 + p.c_out / p.c_g0)))
+    unity = beta_high * p.gm_cs / (2 * math.pi * p.c_gate)
+    second = p.gm_mp / (2 * math.pi * (p.c_out + p.c_gs_total * (1 + p.c_out / p.c_gate)))
     return unity, second
 
 
@@ -333,7 +444,7 @@ def poles(p):
 # Load step
 # ------------------------------------------------------------------------------
 
-IDEAL_MECHANISMS = ("charge", "slew")
+IDEAL_MECHANISMS = ("charge", "slew", "pull_up")
 
 
 def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s=20e-12, ideal=()):
@@ -347,14 +458,26 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
     charge that a move of MP's Vgs takes, the whole coupling of G and VOUT
     (MP's tables and the part beyond them). "slew" keeps MCS and MDN at their
     small-signal gm below the operating point, so that they never cut off and
-    G's pull-up has no limit.
+    G's pull-up has no limit. "pull_up" holds MNU at its rest current, so that
+    neither VOUT nor G gets anything from the pull-up.
     """
     unknown = set(ideal) - set(IDEAL_MECHANISMS)
     if unknown:
         raise ModelError(f"no mechanism {', '.join(sorted(unknown))} to make ideal")
+    if "pull_up" in ideal and not p.pull_up:
+        raise ModelError("no pull-up to take out of the step")
     charge = 0.0 if "charge" in ideal else 1.0
     unlimited = "slew" in ideal
+    held = "pull_up" in ideal
     gm_cs, gm_dn = p.gm_cs, p.gm_dn
+    size = p.size
+    pu = p.pull_up
+    if pu:
+        rest_nu = pu.units_nu * pu.i_nu_unit(pu.v_vb - p.v_out)
+        rest_nr = pu.units_nr * pu.i_nr_unit(pu.v_vbd - p.v_out)
+        rest_q = pu.i_qo_unit(p.vdd - pu.v_q)
+    if p.gate_rc:
+        gc, g_z, c_g = p.gc, 1 / p.gate_rc.r_z, p.gate_rc.c_g
 
     v_bp0 = p.v_bp
     rest = {
@@ -366,7 +489,8 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
         return step_a * min(max((time - start_s) / edge_s, 0.0), 1.0)
 
     def derivative(time, state):
-        dg, dout, dfb, dbn, dbp, dog = state
+        dg, dout, dfb, dbn, dbp = state[:5]
+        dog = state[size]
         v_gs = p.v_gs + dg - dout
         i_mp = p.i_mp(v_gs) - rest["mp"]
         i_cs = p.i_cs(p.v_fb + dfb) - rest["cs"]
@@ -395,6 +519,40 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
             [-p.c_dn_gd, -p.c_bn, 0.0, p.c_node_bn + p.c_bn, 0.0],
             [-p.c_up_gd, -p.c_bp, 0.0, 0.0, p.c_node_bp + p.c_bp],
         ]
+        if size > 5:
+            for row in capacitance:
+                row.extend([0.0] * (size - 5))
+            capacitance.extend([0.0] * size for _ in range(size - 5))
+            currents.extend([0.0] * (size - 5))
+
+        if pu:
+            dvbd, dvb, dq = state[VBD], state[VB], state[Q]
+            i_nu = 0.0 if held else pu.units_nu * pu.i_nu_unit(pu.v_vb + dvb - p.v_out - dout) - rest_nu
+            i_nr = pu.units_nr * pu.i_nr_unit(pu.v_vbd + dvbd - p.v_out - dout) - rest_nr
+            q_unit = pu.i_qo_unit(p.vdd - pu.v_q - dq) - rest_q
+            i_rf = pu.g_f * (dvbd - dvb)
+            currents[G] += pu.units_qo * q_unit
+            currents[VOUT] += i_nu + i_nr
+            currents[VBD] = -i_nr - i_rf - pu.g_vbd * dvbd
+            currents[VB] = i_rf - pu.g_vb * dvb
+            currents[Q] = pu.diode_units * q_unit - i_nu - pu.g_q * dq
+            capacitance[G][Q] -= pu.c_qo_dg
+            capacitance[VOUT][VOUT] += pu.c_nr + pu.c_nu + pu.c_q_out
+            for node, value in ((VBD, pu.c_nr), (VB, pu.c_nu), (Q, pu.c_q_out)):
+                capacitance[VOUT][node] -= value
+                capacitance[node][VOUT] -= value
+            capacitance[VBD][VBD] = pu.c_node_vbd + pu.c_nr
+            capacitance[VB][VB] = pu.c_vb + pu.c_nu + pu.c_vq
+            capacitance[VB][Q] -= pu.c_vq
+            capacitance[Q][VB] -= pu.c_vq
+            capacitance[Q][Q] = pu.c_node_q + pu.c_q_out + pu.c_vq
+            capacitance[Q][G] -= pu.c_qo_gd
+
+        if p.gate_rc:
+            i_z = g_z * (dg - state[gc])
+            currents[G] -= i_z
+            currents[gc] = i_z
+            capacitance[gc][gc] = c_g
         rates = solve(capacitance, currents)
 
         # op-amp: FB is its non-inverting input
@@ -402,7 +560,7 @@ def load_step(p, step_a=10e-3, edge_s=100e-9, start_s=20e-9, stop_s=1.2e-6, dt_s
         og_rate = max(-p.slew_v_per_s, min(p.slew_v_per_s, og_rate))
         return rates + [og_rate]
 
-    state = [0.0] * 6
+    state = [0.0] * (size + 1)
     time = 0.0
     times, vout = [0.0], [p.v_out]
     while time < stop_s:
@@ -427,6 +585,9 @@ def undershoot(p, **step):
 def undershoot_split(p, **step):
     """The undershoot and its three parts (delay, slew, charge), which add up to it.
 
+    With the pull-up, the three parts are those of the step with it, and
+    the step is also rerun without it: pull_up is what the pull-up saves.
+
     The step is rerun with MP's charge, G's drive limit or both made ideal.
     Slew and charge are each what taking that mechanism out saves, averaged
     over taking it out first and after the other: MP's charge drags G down,
@@ -438,12 +599,16 @@ def undershoot_split(p, **step):
     no_charge = undershoot(p, ideal=("charge",), **step)
     no_slew = undershoot(p, ideal=("slew",), **step)
     neither = undershoot(p, ideal=("charge", "slew"), **step)
-    return {
+    split = {
         "total": whole,
         "delay": neither,
         "slew": ((whole - no_slew) + (no_charge - neither)) / 2,
         "charge": ((whole - no_charge) + (no_slew - neither)) / 2,
     }
+    if p.pull_up:
+        split["without_pull_up"] = undershoot(p, ideal=("pull_up",), **step)
+        split["pull_up"] = split["without_pull_up"] - whole
+    return split
 
 
 def pass_device_table(p, currents_a):

@@ -26,7 +26,9 @@ TOP_LEVELS = {"apareg", "apareg_open", "apareg30", "apareg30_open"}
 MACRO_PORTS = ["vdd", "vss", "vout", "vref", "en", "trim0", "trim1", "trim2", "trim3"]
 
 # decks of a block or of lone kit devices, which never hold the regulator
-WITHOUT_REGULATOR = {"benches/core_divider.sp", "benches/model/devices.sp", "benches/noise/switch.sp"}
+# pull_up_nodes.sp is run after the circuit of small_signal.sp
+WITHOUT_REGULATOR = {"benches/core_divider.sp", "benches/model/devices.sp", "benches/model/pull_up.sp",
+                     "benches/model/pull_up_nodes.sp", "benches/noise/switch.sp"}
 
 
 class DeckError(Exception):
@@ -294,6 +296,13 @@ def test_deck_uses_the_variant_wrappers(deck):
     text = read_file(deck)
     assert deck_problems(text) == []
     assert holds_regulator(text) == (deck not in WITHOUT_REGULATOR)
+
+
+def test_pull_up_nodes_run_on_the_small_signal_circuit():
+    small = read_file("benches/model/small_signal.sp")
+    text = small[:small.index(".control")] + read_file("benches/model/pull_up_nodes.sp")
+    assert deck_problems(text) == []
+    assert holds_regulator(text)
 
 
 @pytest.mark.parametrize("name", ["trim.py", "trim_range.py"])

@@ -650,3 +650,239 @@ def test_rated_load_refuses_a_missing_include(tmp_path):
     header.write_text(f'* tt\n.include "{tmp_path / "gone.inc"}"\n')
     with pytest.raises(bench.BenchError, match="does not exist"):
         bench.rated_load_a(str(header))
+
+
+# ------------------------------------------------------------------------------
+# Pull-up referenced to VOUT and C_G behind a resistor
+# ------------------------------------------------------------------------------
+
+def pull_up(**change):
+    """MNU at 1 uA and 20 uS, MQD at 14 uS, eight MQO units, R_F and C_VB of 300 ns."""
+    values = dict(
+        v_vbd=2.5, v_vb=2.5, v_q=2.4,
+        i_nu_unit=linear(4e-6, x0=0.7, y0=0.2e-6), i_nr_unit=linear(3e-6, x0=0.7, y0=0.2e-6),
+        i_qo_unit=linear(14e-6, x0=0.9, y0=1e-6),
+        units_nu=5, units_nr=25, units_qo=8, diode_units=1,
+        g_f=1 / 60e3, c_vb=5e-12, g_vb=0.0, c_nu=1e-18, c_vq=1e-18, c_nr=1e-18, c_node_vbd=1e-18,
+        g_vbd=0.0, c_q_out=1e-18, c_node_q=1e-18, g_q=0.0, c_qo_dg=0.0, c_qo_gd=0.0,
+    )
+    values.update(change)
+    return model.PullUp(**values)
+
+
+def held_gate_current(p, frequency):
+    """Current into G per volt on VOUT, with G, VOUT, FB, BN and BP held."""
+    s = 2j * math.pi * frequency
+    y = model.admittance(p, s)
+    free = [model.VBD, model.VB, model.Q]
+    rhs = [-y[i][model.VOUT] for i in free]
+    voltages = model.solve([[y[i][j] for j in free] for i in free], rhs)
+    return -sum(y[model.G][j] * v for j, v in zip(free, voltages))
+
+
+def test_pull_up_mirrors_mnu_into_the_gate_above_the_filter():
+    # above R_F C_VB, VB holds: G gets 8 gm(MQO)/gm(MQD) . gm(MNU) = 8 x 20 uS per volt
+    # that VOUT falls; at DC VB follows VOUT through MNR and G gets nothing
+    p = parameters(pull_up=pull_up())
+    assert p.gm_nu == pytest.approx(20e-6) and p.gm_qo == pytest.approx(8 * 14e-6)
+    assert held_gate_current(p, 1e9) == pytest.approx(-160e-6, rel=1e-3)
+    assert abs(held_gate_current(p, 1.0)) < 1e-9
+    wider = parameters(pull_up=pull_up(units_qo=16))
+    assert held_gate_current(wider, 1e9) == pytest.approx(-320e-6, rel=1e-3)
+
+
+def test_gate_rc_adds_its_branch_to_the_gate():
+    # C_G behind R_Z adds s C / (1 + s R C) to G's row, folded through GC
+    rc = model.GateRC(r_z=2.6e3, c_g=0.72e-12)
+    frequency = 1 / (2 * math.pi * rc.r_z * rc.c_g)
+    s = 2j * math.pi * frequency
+    plain = model.admittance(parameters(), s)
+    y = model.admittance(parameters(gate_rc=rc), s)
+    gc = parameters(gate_rc=rc).gc
+    folded = y[model.G][model.G] - y[model.G][gc] * y[gc][model.G] / y[gc][gc]
+    assert folded - plain[model.G][model.G] == pytest.approx(s * rc.c_g / (1 + s * rc.r_z * rc.c_g), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        parameters().gc
+
+
+def test_pull_up_lowers_the_undershoot_and_the_split_names_it():
+    step = dict(SHORT_STEP, step_a=2e-3, dt_s=50e-12)
+    # node capacitances near the core's, so that the step is not stiff
+    block = pull_up(c_nu=86e-15, c_vq=2e-15, c_nr=0.36e-12, c_node_vbd=30e-15, c_q_out=-10e-15, c_node_q=60e-15,
+                    c_qo_dg=11e-15, c_qo_gd=3e-15)
+    split = model.undershoot_split(parameters(pull_up=block), **step)
+    alone = model.undershoot(parameters(), **step)
+    # held, the pull-up still adds MNR's and MNU's 0.44 pF to VOUT's 10 pF
+    assert split["without_pull_up"] == pytest.approx(alone, rel=0.05)
+    assert split["pull_up"] == pytest.approx(split["without_pull_up"] - split["total"])
+    assert split["pull_up"] > 0.05 * alone
+    assert split["delay"] + split["slew"] + split["charge"] == pytest.approx(split["total"])
+    with pytest.raises(model.ModelError, match="no pull-up"):
+        model.load_step(parameters(), ideal=("pull_up",), **step)
+
+
+def test_gate_rc_in_the_step_matches_a_plain_c_g_when_r_z_is_small():
+    # half of the 1 pF on G behind 100 Ohm (50 ps) steps as 1 pF; behind 10 kOhm
+    # (5 ns) G is lighter for the first nanoseconds and the undershoot smaller
+    step = dict(SHORT_STEP, step_a=2e-3, dt_s=20e-12)
+    plain = model.undershoot(parameters(), **step)
+    near = model.undershoot(parameters(c_g0=0.5e-12, gate_rc=model.GateRC(r_z=100.0, c_g=0.5e-12)), **step)
+    far = model.undershoot(parameters(c_g0=0.5e-12, gate_rc=model.GateRC(r_z=10e3, c_g=0.5e-12)), **step)
+    half = model.undershoot(parameters(c_g0=0.5e-12), **step)
+    assert near == pytest.approx(plain, rel=5e-3)
+    assert half < far < plain
+
+
+def pull_up_case():
+    with open(os.path.join(CASES, "model_core_pull_up.spice")) as handle:
+        return handle.read()
+
+
+def test_core_sizes_of_a_known_pull_up():
+    text = pull_up_case()
+    sizes = bench.core_sizes(text)
+    assert sizes["nets"] == {"vbd": "VBD", "vb": "VB", "q": "Q"}
+    assert (sizes["mnu"]["count"], sizes["mnr"]["count"], sizes["mqo"]["count"]) == (3, 4, 6)
+    assert (sizes["mup"]["count"], sizes["mnu"]["w"], sizes["mqo"]["l"]) == (2, 8, 0.5)
+    assert bench.diode_in_units(sizes["mqd"], sizes["mqo"], "MQD") == pytest.approx(2)
+    assert bench.core_passives(text, sizes) == {
+        "rf": {"w": 1.41, "l": 260}, "cvb": {"w": 50, "l": 50}, "rz": {"w": 1.41, "l": 10}, "cg": {"w": 19, "l": 19}}
+    assert bench.core_passives(core_case(), bench.core_sizes(core_case())) == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X49 q vb VOUT_AC", "X49 q vbd VOUT_AC", "MNU"),
+    ("X52 VDD q G VDD", "X52 VDD vbd G VDD", "MQO: 2"),
+    ("X44 vbd vbd VOUT_AC", "X44 vbx vbx VOUT_AC", "MNR"),
+    ("X45 vbd vb VSS", "X45 vbd vbx VSS", "R_F"),
+    ("X46 vb VSS", "X46 vb VDD", "C_VB"),
+    ("X29 gc VSS", "X29 gc VDD", "C_G"),
+    ("X40 G gc VSS sky130_fd_pr__res_high_po_1p41 l=10", "X40 G gc VSS sky130_fd_pr__res_high_po_1p41 l=ten",
+     "unparsed"),
+    ("X46 vb VSS sky130_fd_pr__cap_mim_m3_1 l=50 w=50", "X46 vb VSS sky130_fd_pr__cap_mim_m3_1 l=50 w=50 m=2",
+     "m on a passive"),
+    ("X46 vb VSS sky130_fd_pr__cap_mim_m3_1", "X46 vb sky130_fd_pr__cap_mim_m3_1", "nets"),
+    ("X53 G q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5",
+     "X53 G q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=2 l=0.5", "MQO"),
+])
+def test_pull_up_sizes_refuse_a_garbled_netlist(old, new, message):
+    text = pull_up_case()
+    assert text.count(old) == 1
+    with pytest.raises(bench.BenchError, match=message):
+        text = text.replace(old, new)
+        bench.core_passives(text, bench.core_sizes(text))
+
+
+def test_pull_up_deck_uses_exactly_the_sizes_that_the_bench_sets():
+    decks = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "model")
+    with open(os.path.join(decks, "pull_up.sp")) as handle:
+        text = handle.read()
+    used = set(re.findall(r"\{(m[a-z]+_[a-z]+|[rc][a-z]+_[wl])\}", text))
+    sizes = bench.core_sizes(pull_up_case())
+    settings = bench.pull_up_settings(sizes, bench.core_passives(pull_up_case(), sizes))
+    assert used == set(settings)
+    assert settings["mnr_w"] == 8 and settings["mqo_l"] == 0.5 and settings["rf_l"] == 260
+    assert not set(settings) & set(bench.device_settings(sizes))
+    printed = set(re.findall(r'^echo "(\w+) = ', text, re.MULTILINE))
+    assert not set(bench.PULL_UP_DEVICE_NAMES) - printed
+    with open(os.path.join(decks, "pull_up_nodes.sp")) as handle:
+        printed = set(re.findall(r'^echo "(\w+) = ', handle.read(), re.MULTILINE))
+    assert not set(bench.PULL_UP_OP_NAMES) - printed
+
+
+def known_pull_up_network(frequency):
+    """Y of the eight nodes: known_network and the pull-up's rows, with the VOUT_AC drive."""
+    w = 2 * math.pi * frequency
+    c = lambda farads: 1j * w * farads  # noqa: E731
+    y, boost = known_network(frequency)
+    y = [row + [0j] * 3 for row in y] + [[0j] * 8 for _ in range(3)]
+    G, VBD, VB, Q = model.G, model.VBD, model.VB, model.Q
+    y[VBD][VBD] = 80e-6 + 1 / 60e3 + 2e-6 + c(0.39e-12)
+    y[VBD][VB] = y[VB][VBD] = -1 / 60e3
+    y[VB][VB] = 1 / 60e3 + c(5.1e-12)
+    y[VB][Q] = -c(2e-15)
+    y[Q][VB] = 16e-6 - c(2e-15)
+    y[Q][Q] = 14e-6 + 1e-6 + c(60e-15)
+    y[G][Q] = 112e-6 - c(11e-15)
+    y[Q][G] = -c(3e-15)
+    drive = [-value for value in boost] + [80e-6 + c(0.36e-12), c(86e-15), 16e-6 - c(10e-15)]
+    return y, drive
+
+
+def pull_up_inputs(gm_nu_unit=16e-6 / 5):
+    """Lone tables whose slopes at the operating point give the known network's gm."""
+    op = {"op_vbd": 2.5, "op_vb": 2.5, "op_q": 2.4}
+    line = lambda slope, x0: ([x0 - 0.2 + 0.005 * i for i in range(81)],  # noqa: E731
+                              [1e-6 + slope * 0.005 * (i - 40) for i in range(81)])
+    nu_vgs, nu_id = line(gm_nu_unit, 0.7)
+    nr_vgs, nr_id = line(80e-6 / 24, 0.7)
+    qo_vsg, qo_id = line(14e-6, 0.9)
+    devices = dict(nu_vgs=nu_vgs, nu_id=nu_id, nr_vgs=nr_vgs, nr_id=nr_id, qo_vsg=qo_vsg, qo_id=qo_id,
+                   r_f_ohm=60e3, c_vb_f=5.1e-12 - 86e-15 - 2e-15, r_z_ohm=2.6e3, c_g_f=0.72e-12)
+    unit = lambda count, w, l: dict(w=w, l=l, nf=1, count=count)  # noqa: E731
+    sizes = {"mnu": unit(5, 8, 1), "mnr": unit(24, 8, 1), "mqo": unit(8, 4, 0.5), "mqd": unit(1, 4, 0.5)}
+    return {"op": op, "devices": devices}, sizes
+
+
+def test_pull_up_parameters_of_a_known_network():
+    w = 2 * math.pi * 1e6
+    y, drive = known_pull_up_network(1e6)
+    inputs, sizes = pull_up_inputs()
+    block = bench.pull_up_parameters(y, y, drive, w, inputs, sizes)
+    expected = dict(g_f=1 / 60e3, c_vb=5.1e-12 - 86e-15 - 2e-15, c_nu=86e-15, c_vq=2e-15, c_nr=0.36e-12,
+                    c_node_vbd=0.03e-12, c_q_out=-10e-15, c_node_q=68e-15, c_qo_dg=11e-15, c_qo_gd=3e-15)
+    for name, value in expected.items():
+        assert getattr(block, name) == pytest.approx(value, rel=1e-6), name
+    assert (block.units_nu, block.units_nr, block.units_qo, block.diode_units) == (5, 24, 8, 1)
+
+    p = parameters(v_out=1.8, vdd=3.3, pull_up=block)
+    bench.check_pull_up(p, y, drive, inputs["devices"], sizes)
+    assert p.pull_up.g_vbd == pytest.approx(2e-6, rel=1e-6)
+    assert p.pull_up.g_q == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_check_pull_up_refuses_a_copy_of_half_the_gm():
+    w = 2 * math.pi * 1e6
+    y, drive = known_pull_up_network(1e6)
+    inputs, sizes = pull_up_inputs(gm_nu_unit=8e-6 / 5)
+    block = bench.pull_up_parameters(y, y, drive, w, inputs, sizes)
+    with pytest.raises(bench.BenchError, match="MNU measures 10"):
+        bench.check_pull_up(parameters(pull_up=block), y, drive, inputs["devices"], sizes)
+    inputs, sizes = pull_up_inputs()
+    inputs["devices"]["r_f_ohm"] = 120e3
+    block = bench.pull_up_parameters(y, y, drive, w, inputs, sizes)
+    with pytest.raises(bench.BenchError, match="R_F"):
+        bench.check_pull_up(parameters(pull_up=block), y, drive, inputs["devices"], sizes)
+
+
+def test_pull_up_parameters_refuse_a_node_smaller_than_its_coupling():
+    w = 2 * math.pi * 1e6
+    y, drive = known_pull_up_network(1e6)
+    y[model.VBD][model.VBD] = 80e-6 + 1 / 60e3 + 1j * w * 0.3e-12
+    inputs, sizes = pull_up_inputs()
+    with pytest.raises(bench.BenchError, match="c_node_vbd"):
+        bench.pull_up_parameters(y, y, drive, w, inputs, sizes)
+
+
+def test_nodal_matrix_reads_the_eight_node_runs(tmp_path):
+    frequency = 1e6
+    nodes = model.NODES + model.PULL_UP_NODES
+    for sweep_index, sweep in enumerate((frequency, 2 * frequency)):
+        y, drive = known_pull_up_network(sweep)
+        runs = {f"pull_up_inject_{node}": ([1.0 if k == j else 0.0 for k in range(8)], None)
+                for j, node in enumerate(nodes)}
+        runs["pull_up_drive_cs"] = ([-400e-6] + [0] * 7, -1e-9j)
+        runs["pull_up_drive_og"] = ([730e-6] + [0] * 7, 0j)
+        runs["pull_up_drive_boost"] = (drive, 2e-6j)
+        for name, (current, source) in runs.items():
+            values = list(model.solve(y, current)) + ([source] if source is not None else [])
+            line = " ".join(f"{sweep:.12e} {v.real:.12e} {v.imag:.12e}" for v in values)
+            with open(tmp_path / (name + ".txt"), "a" if sweep_index else "w") as handle:
+                handle.write(line + "\n")
+    _, recovered, drives = bench.nodal_matrix(str(tmp_path), frequency, nodes, "pull_up_", 0)
+    assert recovered[model.Q][model.VB].real == pytest.approx(16e-6, rel=1e-6)
+    assert recovered[model.G][model.Q].real == pytest.approx(112e-6, rel=1e-6)
+    assert drives["drive_boost"][model.VBD].real == pytest.approx(80e-6, rel=1e-6)
+    assert drives["drive_cs_source"] == pytest.approx(-1e-9j)
+    with pytest.raises(loopgain.LoopError, match="fields"):
+        bench.nodal_matrix(str(tmp_path), frequency, nodes, "pull_up_", 1)
