@@ -258,6 +258,11 @@ xmqo8   G      Q      VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 
 * Power-down: VBD to VSS, so that MNU and the mirror are off while OG is at
 * VDD. Left floating, VB kept MNU near its threshold and drew 1.9 uA at ff_hot.
+* A wake-up from power-down starts with VBD and VB near 0 V, and until I_R has
+* charged C_VB the drain junction of MNR in VOUT's p-well holds VOUT a diode
+* drop above VBD. One ss_cold mismatch sample in ten then overshoots to 2.04 V
+* at 0 mA; pulling VB or VBD to VOUT or VB to VSS instead did worse on the
+* restart after a 100 ns EN-low pulse (doc/failures.rst, section 32).
 xmvb    VBD    EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
