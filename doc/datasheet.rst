@@ -755,3 +755,148 @@ holds the stretch undershoot (139.4 mV at tt and 154.3 mV at ff_hot against
 (-5.2 dB at ff_hot against -15 dB, psrr, extracted; unmet after three recorded
 attempts), the p-well junction's stand-in, and the wiring capacitance of the
 drawn core above the plan's budgets (every row holds with it).
+
+For apareg30 it holds the core's layout and its extracted rows (not built),
+the stretch undershoot, the supply rejection at 1 MHz and 30 mA and the worst
+supply rejection, the restart peak under mismatch, the gap at code 15 and
+30 mA, the power-down entry, the loops under mismatch and the misses at the
+crossings (section 12.5).
+
+12. The 30 mA variant apareg30
+==============================
+
+apareg30 is apareg rated 0 to 30 mA with 10 pF. It has the same ports, the
+same op-amp, bias, soft-start and logic, and its own core apareg30_core
+(spice/apareg30_core.spice, top level spice/apareg30.spice). Every figure in
+this section is from the schematic core with the wiring estimates of
+spice/apareg30.spice (G and its coupling to VOUT at the pass device's layout
+target, the p-well junction as 1.0 pF of MIM from VOUT to VDD), at the three
+corners of section 1, from `signoff sim signoff/apareg30.toml BENCH`.
+
+12.1 Core
+---------
+
+The undershoot for a 0 to 30 mA step with 100 ns edges is set in the first 5
+to 10 ns, at 1 to 3 mA of load: G cannot move yet, VOUT falls until MP's Vgs
+in weak inversion carries the load, and Cgs drags G down with it. The variant
+therefore adds a pull-up that senses VOUT directly and is referenced to VOUT
+and VSS. MNU has its source on VOUT and its gate on VB, a copy of the diode
+voltage VBD (MNR on VOUT, fed by I_R from OG) filtered by 60 kOhm and 5 pF.
+When VOUT falls faster than VB can follow, MNU's current rises exponentially
+from about 1 uA, and a PMOS mirror whose diode follows VDD puts eight times
+that into G. Its DC currents end in VOUT or replace part of MCUR's, so it adds
+almost nothing to the supply current. The gate boost's VDD-referenced pull-up
+MUP is kept at apareg's size, because a larger one cost the supply rejection
+at 1 MHz (doc/failures.rst, section 28).
+
+The following table lists the core's changes against apareg_core.
+
+======================== ===================================== ==========================================
+Part                     apareg_core                           apareg30_core
+======================== ===================================== ==========================================
+MP                       56 x 23.2 um (1.30 mm), L 0.5 um      84 x 23.2 um (1.95 mm), L 0.5 um
+MCS                      4 units of 2.1/2 um (34.9 uA)         10 units (87 uA)
+MCUR                     5 units of 24.3/2 um                  13 units of 24.3/2 um
+Floor copy MSN           1 unit                                1.14 units (27.7/2 um)
+C_G                      0.35 pF                               1.57 pF behind 2.6 kOhm
+Boost pull-down          4 units on a 1-unit diode, 0.65 pF    16 units on a 4-unit diode, 0.8 pF
+Boost pull-up            4 units, C_BP 0.13 pF                 unchanged
+Bleed                    13.0 kOhm (138.5 uA)                  22.2 kOhm (81 uA)
+Pull-up                  none                                  MBR, MNR (24 units), R_F, C_VB, MNU (5),
+                                                               MQD, MQO (8), MVB
+Divider, trim, C_ff      71 units, 1.5 pF                      unchanged
+======================== ===================================== ==========================================
+
+12.2 Quiescent budget
+---------------------
+
+The budget was set before the core was sized, with the bleed paying and the
+pull-up as the source of the fast loop's extra drive. The lines below are the
+design's currents at tt and no load; the pull-up's currents end in VOUT (I_R
+and MNU's, which MP then carries less of) or in G in place of MCUR's, so they
+add no line.
+
+=============================== ==========
+Item                            uA at tt
+=============================== ==========
+Bleed (22.2 kOhm at 1.8 V)      81
+MCS and MCUR                    87
+Floor copy (1.14 MCUR units)    8.7
+Gate boost bias legs and pair   3
+Divider                         10
+Op-amp                          13.2
+Bias                            5.0
+Pull-up                         0
+Sum                             208
+Measured (quiescent)            210.2
+=============================== ==========
+
+The measured figure is 210.2 uA against the specification's 230 uA and the
+project's 218 uA; 2 uA of it is not itemised.
+
+12.3 Results
+------------
+
+The table gives the rows of signoff/apareg30.toml at the three corners
+(schematic core). Loop margins are the lowest over 0, 0.1, 1, 10 and 30 mA.
+
+========================================== ============ ========= ========= =========
+Row                                        Limit        tt        ss_cold   ff_hot
+========================================== ============ ========= ========= =========
+Undershoot, 0 to 30 mA                     200 mV       178.0     152.8     192.9
+Peak after 30 to 0 mA                      1.98 V       1.944     1.924     1.960
+Recovery to 1 % (stretch)                  1000 ns      63        71        151
+Headroom margin at 30 mA                   0 mV         239       29.9      452
+pm_fast                                    50 deg       80.2      78.3      85.1
+pm_slow                                    50 deg       72.5      77.6      66.2
+pm_boost (boost and pull-up at VOUT_AC)    50 deg       73.1      84.1      67.2
+pm_loop, whole loop                        50 deg       94.4      89.3      106.1
+pm_loop_cmax, 35 pF, 0 and 0.1 mA          45 deg       56.2      56.2      60.8
+pm_floor                                   50 deg       79.7      85.7      73.0
+Quiescent current                          230 uA, tt   210.2     (173.8)   (248.4)
+Power-down current                         2 uA, ff_hot (0.006)   (0.003)   0.108
+Wake-up to 2 % at 1 mA                     5 us         2.59      3.09      2.10
+Peak in wake-up, 10 samples                1.98 V       1.807     1.846     1.805
+Restart peak, 0 mA and 100 ns EN pulse,    1.98 V       1.807     2.043     1.805
+10 samples                                                        (missed)
+psrr at 1 kHz, 0 to 30 mA                  -50 dB       -77.8     -77.2     -73.0
+psrr at 1 MHz, 0 to 30 mA                  -26 dB       -29.4     -20.7     -30.9
+                                                                  (missed)
+Worst psrr up to 10 MHz                    -15 dB       -9.5      -9.6      -8.9
+                                                        (missed)  (missed)  (missed)
+line_step, 1 and 30 mA                     20 mV        2.5       3.4       2.3
+Model against transistors, undershoot      20 %, tt     11.4
+========================================== ============ ========= ========= =========
+
+Figures in parentheses are run at corners that the row does not judge. The
+trim rows are listed in the README with the trim bench's run.
+
+12.4 Model
+----------
+
+The model bench holds the pull-up in its nodal matrix (eight nodes, with VBD,
+VB and Q) and in the time integration of the step, from lone copies of MNU,
+MNR and MQO checked against the core's own run. At tt it gives 198.3 mV
+against the transistors' 178.0 mV (11.4 %, model bench, schematic core) and
+a fast-loop margin 0.54 deg from the transistors'. Its split of the
+undershoot is 90.9 mV of delay, 5.3 mV of slew of G and 102.1 mV of MP's
+charge. Run with MNU held at its resting current the model gives 246.6 mV,
+so the pull-up saves about 48 mV. The model holds I_R constant and reads
+MQO's table at G's resting voltage.
+
+12.5 Limits
+-----------
+
+- At trim code 15 with the nominal reference (1.92 V), 30 mA and ss_cold,
+  G has no headroom and the regulator does not regulate. A die trimmed to
+  code 15 has a low reference and an output of 1.80 V; that case is not run
+  at 30 mA. The whole loop at code 15 is read up to 10 mA.
+- The supply rejection at 1 MHz misses at 30 mA and ss_cold (-20.7 dB),
+  because G sits close to VDD at full load (doc/failures.rst, section 31).
+- One ss_cold mismatch sample of ten overshoots to 2.04 V in the wake-up at
+  0 mA (doc/failures.rst, section 32).
+- Entering power-down the pull-up's mirror drives 1.4 to 2.1 mA into G
+  against MPD for a few hundred ns (design review, R44); no bench holds it.
+- No loop row runs under mismatch (design review, R48).
+- The crossings of the ranges are listed in the README.
+- The core is not drawn, so no figure is extracted.

@@ -19,8 +19,10 @@ R28), then by a fresh reviewer with the specification and the revision only,
 before it was simulated (R31 to R34), and again after it was amended (R35
 to R37). The landing of revision B was then read on the extracted core (R38 to
 R41): the whole loop at one break, the load capacitance, the quiescent margin
-and the model's fast loop. R29 and R30 belong to the drawn macro and the 30 mA
-variant, which are not built yet. The table
+and the model's fast loop. R30 concerns the 30 mA variant apareg30, whose
+plan with its new pull-up was reviewed by a fresh reviewer with the
+specification and that plan only, after its first sizing on the schematic core
+(R42 to R49). R29 belongs to the drawn macro, which is not built yet. The table
 below keeps one line for each finding: the failing case, its severity, the
 fix, and the test or run that covers it. Figures quoted as met come from the
 schematic runs named in the README.
@@ -387,6 +389,97 @@ schematic runs named in the README.
        tt, 0.73 deg at ss_cold and 0.57 deg at ff_hot (doc/failures.rst, section 23)
      - model_pm_error (at most 5 deg at tt); model bench at three corners
        (datasheet, section 8)
+   * - R30
+     - apareg30 has no current to speed its fast loop: MCS's gm/ID is fixed
+       near 4.6 by its 1.2 V gate, and the scaled core undershot 304 to
+       345 mV and drew 251 uA
+     - high
+     - The quiescent budget written line by line, and a pull-up referenced to
+       VOUT and VSS added as the extra drive: MNU senses VOUT against a
+       filtered copy of its own bias and a PMOS mirror whose diode follows VDD
+       puts eight times its current into G. More MCS current, a lower bleed and
+       a larger VDD-referenced boost pull-up were run first and are recorded
+       (doc/failures.rst, sections 27 to 29)
+     - apareg30: quiescent and quiescent_margin at tt, undershoot at three
+       corners, loops at 0 to 30 mA, wakeup at ss_cold over ten samples;
+       the ss, 85 C, 3.15 V crossing by make crossings (its miss is pending)
+   * - R42
+     - apareg30's undershoot at the ss, 85 C, 3.15 V crossing exceeds 200 mV
+       (223 mV in the plan) and ff_hot keeps 2 mV: MP's Vgs step from 85 uA
+       to 30 mA is 0.51 V at ss and 85 C against 0.35 V at ss and -40 C, and
+       no listed lever fits the budget
+     - high
+     - MP narrowed to 84 fingers and C_G raised with the floor corrected
+       (R43): 192.9 mV at ff_hot, 178.0 at tt, 152.8 at ss_cold. The crossing
+       miss and its analysis stand in signoff/pending
+     - apareg30 undershoot; make crossings (apareg30)
+   * - R43
+     - apareg30's floor clamps in regulation: with MSN at 1.32 MCUR units the
+       clamp sits 5.5 % above MCUR's share at ss_cold and no load and below it
+       at 30 mA, so the slow loop opens
+     - high
+     - Seen in the runs as well (clamp node at 0.48 to
+       0.88 V, psrr at 1 kHz -21 dB at 30 mA, the slow crossover up to
+       7.7 MHz). MSN at 1.14 units: clamp node 0.21 to 0.37 V, the floor
+       still clamps in floor_loop at every corner (doc/failures.rst,
+       section 30). Not run under mismatch at 30 mA beyond the trim rows
+     - apareg30 function (prints the clamp node), floor_loop, psrr_1k, trim
+       (20 samples at 0, 1 and 30 mA)
+   * - R44
+     - Entering power-down, VBD is pulled to VSS within nanoseconds while VB
+       decays through R_F (300 ns), so MNU's Vgs grows and the mirror drives
+       up to 1.4 to 2.1 mA into G against MPD for a few hundred ns
+     - high
+     - Moving the discharge to VB (to VSS or to VOUT) cuts the pulse but
+       made the restart after a 100 ns EN-low pulse overshoot (2.00 V at
+       ss_cold); VBD to VSS stays. Not fixed: the pulse ends in MPD and
+       VSS and no row holds it; a bench of the power-down entry is not built
+     - signoff/pending (apareg30_pd_entry)
+   * - R45
+     - VB is starved in a wake-up: I_R copies MCUR, which the floor holds
+       low early on, so C_VB charges late and the pull-up's current arrives
+       after the 5 us point
+     - medium
+     - The wake-ups settle within 2 % in 3.1 us at worst (wakeup, three
+       corners and ten samples), but the same lag lets MNR's drain junction
+       hold VOUT and causes the 2.04 V overshoot of one ss_cold sample
+       (doc/failures.rst, section 32). A keeper current for VBD is the fix
+       named there, not yet built
+     - wakeup, wakeup_mismatch, peak_restart_mismatch (pending for apareg30)
+   * - R46
+     - At trim code 15 with the nominal reference (VOUT 1.92 V), 30 mA and
+       ss_cold, G needs 70 mV more than the supply less MCUR's vdsat, so the
+       regulator cannot regulate; a wider MP does not reach it
+     - high
+     - Confirmed: the loops run at code 15, 30 mA and ss_cold finds no
+       regulating operating point. A trimmed die at code 15 has a low
+       reference and sits at 1.80 V, so the whole loop at code 15 is read up
+       to 10 mA and code 0 at 30 mA, and the gap stands in signoff/pending
+     - pm_loop_codes (0 to 10 mA), pm_loop_code0_full; signoff/pending
+       (apareg30_code15_full)
+   * - R47
+     - apareg30's release peak keeps 4 mV at the hot crossing, less than
+       half a trim step (7.2 mV)
+     - medium
+     - After the resizing: 1.960 V at ff_hot (20 mV) and 1.987 V at the
+       ss, 85 C, 3.15 V crossing, which misses and is pending
+     - peak_release; make crossings (apareg30)
+   * - R48
+     - The mirror's diode MQD (4/0.5 um at about 1 uA) has 15 % current
+       sigma, about +-3.4 dB on the pull-up's loop gain at 3 sigma, which can
+       move the fast loop's crossing
+     - medium
+     - Not changed: longer mirror units move Q's pole into the local loops'
+       crossover. No loop row is run under mismatch; stated in the datasheet
+       as not verified
+     - not covered (datasheet, section 10)
+   * - R49
+     - C_VB drawn as one 50 x 50 um MIM cannot be generated: the kit's
+       generator stops at 30 x 30 um
+     - low
+     - To be drawn as four 25 x 25 um MIMs in parallel when the core is
+       drawn
+     - apareg30_core's layout and LVS (not built)
 
 2. Notes
 ========

@@ -21,6 +21,11 @@ at VREF_SS, so the output stays bounded through wake-up and supply ramps in any
 state of the op-amp. A resistive bleed keeps about 138 uA in MP at no load. EN
 powers the macro down and TRIM[3:0] trims the output by about 0.8 % a step.
 
+apareg30 is the same regulator for 0 to 30 mA, with the same ports and blocks
+and its own core, which adds a pull-up of G referenced to VOUT and VSS
+(section 3.1). Its core is not drawn yet, so its figures are from the
+schematic core.
+
 Every block is hand-written SPICE on the kit's devices (5 V transistors,
 res_high_po resistors, MIM capacitors) and runs in ngspice. The fast-loop core
 apareg_core is drawn by a Magic script (layout/) and passes DRC and LVS; every
@@ -33,34 +38,40 @@ model.
 
 ## 1. Results
 
-The table gives each row of the specification as simulated with the core drawn
-and extracted (capacitance only) by `signoff sim signoff/apareg.toml BENCH
---corner CORNER` with the design as committed. Corners: tt (3.3 V, 27 C),
-ss_cold (ss, 3.15 V, -40 C, high resistors and capacitors), ff_hot (ff,
-3.45 V, 85 C, low resistors and capacitors). Loop margins are the lowest over
-0, 0.1, 1 and 10 mA.
+The table gives each row of the specification for both variants: apareg (0 to
+10 mA) simulated with its core drawn and extracted (capacitance only), and
+apareg30 (0 to 30 mA, section 3.1 and datasheet section 12) on its
+schematic core with wiring estimates, because apareg30_core is not drawn yet.
+Each figure is from `signoff sim signoff/apareg.toml BENCH --corner CORNER` or
+`signoff sim signoff/apareg30.toml BENCH --corner CORNER` with the design as
+committed. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.15 V, -40 C, high
+resistors and capacitors), ff_hot (ff, 3.45 V, 85 C, low resistors and
+capacitors). The rated load is 10 mA for apareg and 30 mA for apareg30, and
+loop margins are the lowest over 0, 0.1, 1 and 10 mA, and 30 mA for apareg30.
 
-| Row (bench)                              | Limit      | tt      | ss_cold | ff_hot  |
-|------------------------------------------|------------|---------|---------|---------|
-| function: settled error, code 8          | ≤ 1.5 %    | 0.052   | 0.039   | 0.076   |
-| undershoot, 0 to 10 mA (load_step)       | ≤ 200 mV   | 139.4   | 111.8   | 154.3   |
-| undershoot, stretch (load_step)          | ≤ 120 mV   | 139.4 (missed) | 111.8 | 154.3 (missed) |
-| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 43      | 43      | 153     |
-| peak after 10 to 0 mA (load_step)        | ≤ 1.98 V   | 1.900   | 1.884   | 1.910   |
-| pm_fast (loops)                          | ≥ 50 deg   | 92.8    | 91.1    | 100.6   |
-| pm_slow (loops)                          | ≥ 50 deg   | 71.6    | 77.3    | 63.8    |
-| headroom margin at 10 mA (headroom)      | ≥ 0 mV     | 350 (not a row) | 130 | 573 (not a row) |
-| quiescent current (quiescent)            | ≤ 230 uA   | 216.0   | 186.5 (not a row) | 251 (not a row) |
-| power-down current (powerdown)           | ≤ 2 uA     | 0.003 (not a row) | 0.002 (not a row) | 0.064 |
-| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.59    | 3.10    | 2.10    |
-| peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.799   | 1.799   |
-| bias start-up (bias_start)               | 1          | 1       | 1       | 1       |
-| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.37 | 0.39 | 0.42 |
-| untrimmed error at code 8 (trim, worst of 20) | reported | 0.57 | 0.56 | 0.59 |
-| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.31 | 3.88 (not a row) | 4.26 (not a row) |
+| Row (bench)                              | Limit      | apareg tt | ss_cold | ff_hot | apareg30 tt | ss_cold | ff_hot |
+|------------------------------------------|------------|---------|---------|---------|---------|---------|---------|
+| netlist of the core                      |            | extracted | extracted | extracted | schematic | schematic | schematic |
+| function: settled error, code 8          | ≤ 1.5 %    | 0.052   | 0.039   | 0.076   | 0.053   | 0.040   | 0.077   |
+| undershoot, 0 to rated load (load_step)  | ≤ 200 mV   | 139.4   | 111.8   | 154.3   | 178.0   | 152.8   | 192.9   |
+| undershoot, stretch (load_step)          | ≤ 120 mV   | missed  | met     | missed  | missed  | missed  | missed  |
+| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 43      | 43      | 153     | 63      | 71      | 151     |
+| peak after rated load to 0 mA (load_step) | ≤ 1.98 V  | 1.900   | 1.884   | 1.910   | 1.944   | 1.924   | 1.960   |
+| pm_fast (loops)                          | ≥ 50 deg   | 92.8    | 91.1    | 100.6   | 80.2    | 78.3    | 85.1    |
+| pm_slow (loops)                          | ≥ 50 deg   | 71.6    | 77.3    | 63.8    | 72.5    | 77.6    | 66.2    |
+| headroom margin at rated load (headroom) | ≥ 0 mV, ss_cold | 350 (not a row) | 130 | 573 (not a row) | 239 (not a row) | 29.9 | 452 (not a row) |
+| quiescent current (quiescent)            | ≤ 230 uA, tt | 216.0 | 186.5 (not a row) | 251 (not a row) | 210.2 | 173.8 (not a row) | 248.4 (not a row) |
+| power-down current (powerdown)           | ≤ 2 uA, ff_hot | 0.003 (not a row) | 0.002 (not a row) | 0.064 | 0.006 (not a row) | 0.003 (not a row) | 0.108 |
+| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.59    | 3.10    | 2.10    | 2.59    | 3.09    | 2.10    |
+| peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.799   | 1.799   | 1.800   | 1.801   | 1.799   |
+| bias start-up (bias_start)               | 1          | 1       | 1       | 1       | 1       | 1       | 1       |
+| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.37 | 0.39 | 0.42 | TRIM30_TT | TRIM30_SS | TRIM30_FF |
+| untrimmed error at code 8 (trim, worst of 20) | reported | 0.57 | 0.56 | 0.59 | UNTR30_TT | UNTR30_SS | UNTR30_FF |
+| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.31 | 3.88 (not a row) | 4.26 (not a row) | 11.4 | | |
 
-The project's own rows cover findings of the design review (doc/design_review.rst)
-and the supply rejection:
+The project's own rows of apareg cover findings of the design review
+(doc/design_review.rst) and the supply rejection (apareg30's are in datasheet
+section 12.3):
 
 | Row (bench)                                   | Limit     | tt    | ss_cold | ff_hot |
 |-----------------------------------------------|-----------|-------|---------|--------|
@@ -141,6 +152,24 @@ stretch undershoot. The worst figures there are these:
 | psrr_1meg (psrr)                | -26.8 dB     | ss, 85 C, 3.15 V                |
 | psrr_worst (psrr, pending)      | -4.8 dB      | ss, 85 C, 3.15 V, 0 mA          |
 | line_step (line)                | 3.05 mV      | ss, 85 C, 3.15 V                |
+
+apareg30's crossings (`make crossings`, tools/crossings.py --variant apareg30,
+schematic core, the same benches and crossings) hold every row except these,
+which stand in signoff/pending:
+
+| Figure (bench)                       | Worst     | Limit   | Crossing                        |
+|--------------------------------------|-----------|---------|---------------------------------|
+| undershoot, 0 to 30 mA (load_step)   | 211.5 mV  | 200 mV  | ss, 85 C, 3.15 V                |
+| undershoot, 0 to 30 mA (load_step)   | 202.3 mV  | 200 mV  | ff, 85 C, 3.45 V, high passives |
+| peak after release (load_step)       | 1.987 V   | 1.98 V  | ss, 85 C, 3.15 V                |
+| restart peak, 10 samples (wakeup)    | 2.140 V   | 1.98 V  | ss, -40 C, low passives         |
+| psrr_1meg at 30 mA (psrr)            | -21.7 dB  | -26 dB  | ss, 85 C, 3.15 V                |
+| psrr_worst (psrr)                    | -8.1 dB   | -15 dB  | ss, 85 C, 3.15 V                |
+
+The least margins that hold there are pm_fast 76.1 deg and pm_slow 64.5 deg
+(ss, -40 C, low passives), pm_boost 67.7 deg and pm_floor 70.1 deg (ff, 85 C,
+3.45 V, high passives), the whole loop 86.7 deg (ss, 85 C, 3.15 V) and the
+headroom 30.0 mV (ss, -40 C, low passives).
 
 The load step at tt looks as follows (tools/plots.py, which reruns the
 load_step bench at tt on the extracted core; the dashed line is 1.98 V). The
@@ -254,6 +283,33 @@ The three loops are read in turn so that no return ratio has right-half-plane
 poles: the gate boost with the fast and slow loops opened for AC, the fast loop
 with the slow loop open, the slow loop with both others closed
 (doc/design_review.rst, section 2).
+
+### 3.1 The 30 mA variant
+
+apareg30 keeps the ports, the op-amp, the bias, the soft-start and the logic,
+and has its own core apareg30_core and top level spice/apareg30.spice. Its
+quiescent budget at tt was set before the core was sized, with the bleed
+paying: bleed 81 uA, MCS and MCUR 87, floor copy 8.7, boost 3, divider 10,
+op-amp 13.2, bias 5.0 (208 uA; 210.2 uA measured, quiescent, schematic core).
+The extra drive that the step needs comes from a pull-up referenced to VOUT
+and VSS rather than from more current: MNU senses VOUT against a filtered copy
+of its own bias and a PMOS mirror whose diode follows VDD puts eight times its
+current into G; its DC currents end in VOUT or replace part of MCUR's. A lower
+bleed, more MCS current and a larger VDD-referenced boost pull-up were run
+first and are recorded in doc/failures.rst (sections 27 to 29); the last one
+met the undershoot but cost the supply rejection at 1 MHz (-10 dB against
+-26 dB). The other block changes are MP at 1.95 mm, ten MCS units, thirteen
+MCUR units, C_G of 1.57 pF behind 2.6 kOhm, a stronger boost pull-down and a
+floor copy of 1.14 units, because the pull-up adds to G's pull-up in
+proportion to MCUR (datasheet, section 12).
+
+One set of benches serves both variants. signoff/apareg.toml and
+signoff/apareg30.toml each put their own include (benches/variant_apareg.inc,
+benches/variant_apareg30.inc) ahead of every deck; it sets the rated load and
+defines the subcircuits regulator and regulator_open that the decks
+instantiate, and benches/regulator.inc explains the two stand-in definitions
+that let signoff find every cell of either variant.
+
 ## 4. Layout of the core
 
 apareg_core is drawn by layout/apareg_core.tcl, which places three parts
