@@ -19,8 +19,8 @@ xmp     VDD    G      VOUT   VOUT  sky130_fd_pr__nfet_g5v0d10v5 w=1948.8 l=0.5 n
 * ------------------------------------------------------------------------------
 * Common-source stage and current source
 * ------------------------------------------------------------------------------
-* MCS as in apareg, 10 units of 2.1 um at VREF (about 87 uA, 400 uS at tt). A
-* 12th and 11th unit cost 17 uA for 2 mV of undershoot (MCS's gm/ID is fixed
+* MCS as in apareg, 10 units of 2.1 um at VREF (about 87 uA, 400 uS at tt).
+* Two more units cost 17 uA and gave no undershoot back (MCS's gm/ID is fixed
 * near 4.6 at a 1.2 V gate).
 xmcs1   G      CS_IN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 nf=1
 +       ad=0.609 as=0.609 pd=4.78 ps=4.78
@@ -78,7 +78,7 @@ xmcur13 G      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24.3 l=2 nf=1
 * ------------------------------------------------------------------------------
 * 1.57 pF of MIM behind 2.6 kOhm. C_G damps the local loops at VOUT_AC at no
 * load (61 deg at ff_hot with 1.15 pF, 67 deg with 1.57 pF); its resistor lets
-* G move ahead of C_G above 40 MHz, which gives back about 1 mV of undershoot.
+* G move ahead of C_G above 40 MHz.
 xcg     GC     VSS           sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrz     G      GC     VSS    sky130_fd_pr__res_high_po w=1.41 l=10
 xmpd    G      EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
@@ -94,10 +94,11 @@ xrbl    VOUT   VSS    VSS    sky130_fd_pr__res_high_po w=1.41 l=95
 * ------------------------------------------------------------------------------
 * As in apareg_core, both bias legs copying MCUR through OG. The pull-down has
 * four times the width on a diode of four units, so its rest current is
-* apareg's and a release drives G down harder. C_BN is 0.8 pF: with 1.8 pF the
-* local loops at VOUT_AC kept 52 deg at ff_hot and no load. The pull-up MUP is apareg's:
-* six to twelve times as much of it met the undershoot, but its source is VDD
-* and C_BP holds its gate to VOUT, so psrr at 1 MHz fell to about -10 dB.
+* apareg's and a release drives G down harder. C_BN is 0.8 pF: with 1.8 pF
+* the local loops at VOUT_AC kept 52 deg at ff_hot and no load. The pull-up
+* MUP is apareg's: six to twelve times as much of it met the undershoot, but
+* its source is VDD and C_BP holds its gate to VOUT, so psrr at 1 MHz fell to
+* about -10 dB.
 
 * pull-down side
 xmbp    BN     OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
@@ -170,7 +171,8 @@ xcbp    BP     VOUT_AC       sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * MNR and MNU have their sources and bodies on VOUT_AC, so that the probe at
 * VOUT_AC breaks this loop with the boost's, in an isolated p-well on VOUT.
 * I_R (MBR on OG, about 5 uA) copies MCUR, so the pull-up comes up with MCUR
-* in a wake-up, and it charges C_VB through R_F within about 1 us. MNU to MNR
+* in a wake-up; while the floor holds MCUR low early in the wake-up, C_VB
+* charges late (doc/failures.rst, section 32). MNU to MNR
 * is 5 to 24: with more of MNU's small-signal gain the fast loop, read with
 * this one closed, fell through 0 dB under three times the slow crossover.
 xmbr    VBD    OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=17 l=2 nf=1
@@ -224,6 +226,8 @@ xmnr23  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
 xmnr24  VBD    VBD    VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
 +       ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrf     VBD    VB     VSS    sky130_fd_pr__res_high_po w=1.41 l=260
+* one MIM of 50 x 50 um here; the kit's generator stops at 30 um, so it is to
+* be drawn as four of 25 x 25 um
 xcvb    VB     VSS           sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmnu1   Q      VB     VOUT_AC VOUT_AC sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1
 +       ad=2.32 as=2.32 pd=16.58 ps=16.58
