@@ -868,8 +868,10 @@ line_step, 1 and 30 mA                     20 mV        2.5       3.4       2.3
 Model against transistors, undershoot      20 %, tt     11.4
 ========================================== ============ ========= ========= =========
 
-Figures in parentheses are run at corners that the row does not judge. The
-trim rows are listed in the README with the trim bench's run.
+Figures in parentheses are run at corners that the row does not judge. After
+the production trim the worst of 20 samples is 0.38, 0.39 and 0.38 % at 0, 1
+and 30 mA (trim, tt, ss_cold, ff_hot), and 0.58, 0.56 and 0.61 % untrimmed at
+code 8.
 
 12.4 Model
 ----------

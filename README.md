@@ -65,8 +65,8 @@ loop margins are the lowest over 0, 0.1, 1 and 10 mA, and 30 mA for apareg30.
 | wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.59    | 3.10    | 2.10    | 2.59    | 3.09    | 2.10    |
 | peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.799   | 1.799   | 1.800   | 1.801   | 1.799   |
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       | 1       | 1       | 1       |
-| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.37 | 0.39 | 0.42 | TRIM30_TT | TRIM30_SS | TRIM30_FF |
-| untrimmed error at code 8 (trim, worst of 20) | reported | 0.57 | 0.56 | 0.59 | UNTR30_TT | UNTR30_SS | UNTR30_FF |
+| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.37 | 0.39 | 0.42 | 0.38 | 0.39 | 0.38 |
+| untrimmed error at code 8 (trim, worst of 20) | reported | 0.57 | 0.56 | 0.59 | 0.58 | 0.56 | 0.61 |
 | model against transistors, undershoot (model) | ≤ 20 %, tt | 3.31 | 3.88 (not a row) | 4.26 (not a row) | 11.4 | | |
 
 The project's own rows of apareg cover findings of the design review
