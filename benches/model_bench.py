@@ -50,6 +50,19 @@ class BenchError(Exception):
 # Running decks
 # ------------------------------------------------------------------------------
 
+def instance_values(words):
+    """The numeric parameters (w=2 l=1 ...) of one instance line, by lower-case name."""
+    values = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            try:
+                values[key.lower()] = float(value)
+            except ValueError:
+                raise BenchError(f"{words[0]}: unparsed {word}") from None
+    return values
+
+
 def run_deck(folder, name, header, netlist, body, params):
     """Writes one deck with the sign-off's header and cells, runs it, returns stdout.
 
@@ -221,14 +234,7 @@ def mosfets(statements):
             continue
         if len(nodes) != 5:
             raise BenchError(f"{words[0]}: {len(nodes) - 1} nets on a MOSFET, expected 4")
-        values = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                try:
-                    values[key.lower()] = float(value)
-                except ValueError:
-                    raise BenchError(f"{words[0]}: unparsed {word}") from None
+        values = instance_values(words)
         if "w" not in values or "l" not in values:
             raise BenchError(f"{words[0]}: no w or l")
         copies = values.get("m", 1.0) * values.get("mult", 1.0)
@@ -368,14 +374,7 @@ def passives(statements):
             continue
         if len(nodes) != (4 if resistor else 3):
             raise BenchError(f"{words[0]}: {len(nodes) - 1} nets on a {kind.lower()}")
-        values = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                try:
-                    values[key.lower()] = float(value)
-                except ValueError:
-                    raise BenchError(f"{words[0]}: unparsed {word}") from None
+        values = instance_values(words)
         fixed = re.fullmatch(RESISTOR + r"_(\d+)P(\d+)", kind)
         if fixed and "w" not in values:
             values["w"] = float(f"{fixed.group(1)}.{fixed.group(2)}")
