@@ -50,19 +50,6 @@ class BenchError(Exception):
 # Running decks
 # ------------------------------------------------------------------------------
 
-def instance_values(words):
-    """The numeric parameters (w=2 l=1 ...) of one instance line, by lower-case name."""
-    values = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            try:
-                values[key.lower()] = float(value)
-            except ValueError:
-                raise BenchError(f"{words[0]}: unparsed {word}") from None
-    return values
-
-
 def run_deck(folder, name, header, netlist, body, params):
     """Writes one deck with the sign-off's header and cells, runs it, returns stdout.
 
@@ -220,6 +207,19 @@ def core_statements(text):
     if len(cores) != 1:
         raise BenchError(f"{len(cores)} subcircuits with the core's ports in the netlist, expected 1")
     return subcircuits(text)[cores[0]][1]
+
+
+def instance_values(words):
+    """The numeric parameters (w=2 l=1 ...) of one instance line, by lower-case name."""
+    values = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            try:
+                values[key.lower()] = float(value)
+            except ValueError:
+                raise BenchError(f"{words[0]}: unparsed {word}") from None
+    return values
 
 
 def mosfets(statements):
