@@ -770,8 +770,10 @@ same op-amp, bias, soft-start and logic, and its own core apareg30_core
 (spice/apareg30_core.spice, top level spice/apareg30.spice). Every figure in
 this section is from the schematic core with the wiring estimates of
 spice/apareg30.spice (G and its coupling to VOUT at the pass device's layout
-target, the p-well junction as 1.0 pF of MIM from VOUT to VDD), at the three
-corners of section 1, from `signoff sim signoff/apareg30.toml BENCH`.
+target per um, and the p-well junction as 1.0 pF of MIM from VOUT to VDD, both
+taken for a 3.9 mm MP, about twice what the 1.95 mm MP as sized should give),
+at the three corners of section 1, from `signoff sim signoff/apareg30.toml
+BENCH`.
 
 12.1 Core
 ---------
