@@ -813,28 +813,29 @@ Divider, trim, C_ff      71 units, 1.5 pF                      unchanged
 ---------------------
 
 The budget was set before the core was sized, with the bleed paying and the
-pull-up as the source of the fast loop's extra drive. The lines below are the
-design's currents at tt and no load; the pull-up's currents end in VOUT (I_R
-and MNU's, which MP then carries less of) or in G in place of MCUR's, so they
-add no line.
+pull-up as the source of the fast loop's extra drive. The table gives the
+device currents of the quiescent bench's run at tt and no load, 20 us after
+EN (schematic core). The pull-up's own currents (I_R, 4.3 uA, and MNU's,
+0.9 uA) end in VOUT, so MP carries that much less of the bleed and divider
+(86.0 uA), and its mirror's 7.1 uA into G replaces part of MCUR's (80.3 uA);
+it adds no line.
 
-=============================== ==========
-Item                            uA at tt
-=============================== ==========
-Bleed (22.2 kOhm at 1.8 V)      81
-MCS and MCUR                    87
-Floor copy (1.14 MCUR units)    8.7
-Gate boost bias legs and pair   3
-Divider                         10
-Op-amp                          13.2
-Bias                            5.0
-Pull-up                         0
-Sum                             208
-Measured (quiescent)            210.2
-=============================== ==========
+=============================================== ==========
+Item                                            uA at tt
+=============================================== ==========
+Bleed and divider (MP 86.0, pull-up 5.2)        91.2
+MCS (MCUR, the mirror and MUP feed it)          87.1
+Gate boost pair (16 MDN units)                  3.8
+Gate boost bias legs (MBP, MBS, MBQ)            2.6
+Floor copy (MSN)                                7.0
+Op-amp                                          13.2
+Bias                                            5.0
+Sum                                             209.9
+Supply current (quiescent)                      210.2
+=============================================== ==========
 
-The measured figure is 210.2 uA against the specification's 230 uA and the
-project's 218 uA; 2 uA of it is not itemised.
+The supply current is 210.2 uA against the specification's 230 uA and the
+project's 218 uA.
 
 12.3 Results
 ------------

@@ -279,7 +279,7 @@ xmvb    VBD    EN_B   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 * the pull-up below adds to G's pull-up in proportion to MCUR: the floor
 * clamps on the whole pull-up against 10 units of MCS. At 1.32 units it was
 * partly on in regulation (Y at 0.48 to 0.88 V), which cut the slow loop's DC
-* gain (psrr -21 dB at 1 kHz and 30 mA); at 1.07 units it did not clamp at
+* gain (psrr -21 dB at 1 kHz and 30 mA); at 1.08 units it did not clamp at
 * ff_hot with FB held 100 mV under VREF_SS (floor_loop, function).
 xmsn    D      OG     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=27.7 l=2 nf=1
 +       ad=8.033 as=8.033 pd=55.98 ps=55.98

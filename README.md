@@ -289,8 +289,9 @@ with the slow loop open, the slow loop with both others closed
 apareg30 keeps the ports, the op-amp, the bias, the soft-start and the logic,
 and has its own core apareg30_core and top level spice/apareg30.spice. Its
 quiescent budget at tt was set before the core was sized, with the bleed
-paying: bleed 81 uA, MCS and MCUR 87, floor copy 8.7, boost 3, divider 10,
-op-amp 13.2, bias 5.0 (208 uA; 210.2 uA measured, quiescent, schematic core).
+paying. In the quiescent run (tt, no load, schematic core) the bleed and
+divider take 91.2 uA, MCS 87.1, the boost 6.4, the floor's copy 7.0, the
+op-amp 13.2 and the bias 5.0, 210.2 uA in all (datasheet, section 12.2).
 The extra drive that the step needs comes from a pull-up referenced to VOUT
 and VSS rather than from more current: MNU senses VOUT against a filtered copy
 of its own bias and a PMOS mirror whose diode follows VDD puts eight times its
