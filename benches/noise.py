@@ -79,9 +79,13 @@ def logical_lines(text):
 
 
 def instances(text):
-    """Subcircuit instances: {subckt or None for the top level: [(name, subckt)]}."""
+    """Subcircuit instances: {subckt or None for the top level: [(name, subckt)]}.
+
+    A subcircuit defined twice keeps its first definition, as ngspice does.
+    """
     found = {None: []}
     current = None
+    repeated = False
     for line in logical_lines(text):
         tokens = re.sub(r"\s*=\s*", "=", line).split()
         keyword = tokens[0].lower()
@@ -89,16 +93,20 @@ def instances(text):
             if current is not None or len(tokens) < 2:
                 raise NoiseError(f"unparsed subcircuit line: {line!r}")
             current = tokens[1].lower()
-            found[current] = []
+            repeated = current in found
+            if not repeated:
+                found[current] = []
         elif keyword == ".ends":
             if current is None:
                 raise NoiseError(f".ends outside a subcircuit: {line!r}")
             current = None
+            repeated = False
         elif keyword.startswith("x"):
             positional = [token for token in tokens[1:] if "=" not in token]
             if len(positional) < 2:
                 raise NoiseError(f"unparsed instance line: {line!r}")
-            found[current].append((keyword, positional[-1].lower()))
+            if not repeated:
+                found[current].append((keyword, positional[-1].lower()))
     if current is not None:
         raise NoiseError(f"subcircuit {current} has no .ends")
     return found
@@ -126,6 +134,19 @@ def device_paths(text, model=NFET):
     if not paths:
         raise NoiseError(f"no {model} in the netlist")
     return paths
+
+
+def header_includes(header, root=ROOT):
+    """The project's files that signoff's header includes (the variant's top levels)."""
+    with open(header) as handle:
+        text = handle.read()
+    paths = re.findall(r'^\.include\s+"?(\S+?)"?\s*$', text, flags=re.MULTILINE)
+    parts = []
+    for path in paths:
+        if os.path.commonpath([os.path.abspath(path), root]) == root:
+            with open(path) as handle:
+                parts.append(expand_includes(handle.read(), root))
+    return "\n".join(parts)
 
 
 def expand_includes(text, root=ROOT):
@@ -545,7 +566,9 @@ def altered_count(text):
 
 def regulator(folder, header, netlist, netlist_text, tag, load):
     body = deck_body(os.path.join(DECKS, "regulator.sp"))
-    paths = device_paths(netlist_text + "\n" + expand_includes(body))
+    # ngspice reads the header first, so its variant include defines the
+    # top levels that the deck's own includes define again
+    paths = device_paths(header_includes(header) + "\n" + netlist_text + "\n" + expand_includes(body))
     params = {"iload": load}
 
     text = run_deck(folder, f"op_{tag}", header, netlist, body + operating_point_control(tag, paths),

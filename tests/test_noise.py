@@ -52,6 +52,34 @@ def test_device_paths_from_the_top_level_down():
         "m.xdut.xp.msky130_fd_pr__pfet_g5v0d10v5"]
 
 
+def test_repeated_subcircuit_keeps_its_first_definition():
+    first = ".subckt leaf_cell VDD A VSS\nX9 A VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\n.ends leaf_cell\n"
+    assert noise.device_paths(first + NETLIST) == [
+        "m.xdut.xa.x9.msky130_fd_pr__nfet_g5v0d10v5",
+        "m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5",
+    ]
+    assert noise.device_paths(NETLIST + first)[0] == "m.xdut.xa.x67.msky130_fd_pr__nfet_g5v0d10v5"
+
+
+def test_header_includes_reads_the_project_files_only(tmp_path):
+    project = tmp_path / "project"
+    (project / "benches").mkdir(parents=True)
+    (project / "benches" / "variant.inc").write_text(".subckt top_cell A\n.include benches/leaf.inc\n.ends top_cell\n")
+    (project / "benches" / "leaf.inc").write_text("xa A leaf_cell\n")
+    kit = write(tmp_path, "models.spice", ".subckt kit_cell A\n.ends kit_cell\n")
+    header = write(tmp_path, "header.spice",
+                   f".include {kit}\n.temp 27\n.include \"{project}/benches/variant.inc\"\n")
+    text = noise.header_includes(header, str(project))
+    assert "top_cell" in text and "xa A leaf_cell" in text
+    assert "kit_cell" not in text
+
+
+def test_header_include_missing_fails(tmp_path):
+    header = write(tmp_path, "header.spice", f'.include "{tmp_path}/benches/variant.inc"\n')
+    with pytest.raises(OSError):
+        noise.header_includes(header, str(tmp_path))
+
+
 def test_undefined_subcircuit_fails():
     with pytest.raises(noise.NoiseError, match="leaf_cell is not defined"):
         noise.device_paths(NETLIST.replace(".subckt leaf_cell", ".subckt other_cell"))
