@@ -109,35 +109,35 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - Run
    * - Output after production trim
      - 0, 1, 10 mA, 20 samples a corner
-     - 0.006
-     - 0.20 (mean)
-     - 0.416
+     - 0.0006
+     - 0.18 (mean)
+     - 0.401
      - %
      - trim, three corners
    * - Output error untrimmed (code 8)
      - 0, 1, 10 mA, 20 samples a corner
-     - 0.006
-     - 0.25 (mean)
-     - 0.591
+     - 0.0006
+     - 0.24 (mean)
+     - 0.690
      - %
      - trim, three corners
    * - Quiescent current
      - enabled, no load
-     - 186.5 (ss_cold)
-     - 216.0
-     - 251 (ff_hot)
+     - 186.2 (ss_cold)
+     - 215.9
+     - 251.5 (ff_hot)
      - uA
      - quiescent, three corners
    * - Power-down current
      - EN low, no load
-     - 0.002 (ss_cold)
-     - 0.003
-     - 0.064 (ff_hot)
+     - 0.003 (ss_cold)
+     - 0.005
+     - 0.067 (ff_hot)
      - uA
      - powerdown, three corners
    * - Line regulation
      - 3.15 to 3.45 V, 1 mA
-     - 0.08
+     - 0.09
      - 0.12
      - 0.18
      - mV/V
@@ -174,7 +174,7 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - 0 to 10 mA step
      - 43
      - 43
-     - 153
+     - 151
      - ns
      - load_step, three corners
    * - Phase margin, fast loop
@@ -186,37 +186,37 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
      - loops, three corners
    * - Phase margin, whole loop
      - 0 to 10 mA, code 0, 8, 15
-     - 82.8
-     - 88.4
+     - 82.6
+     - 88.5
      - 
      - deg
      - loops, three corners
    * - Phase margin, whole loop
      - 35 pF, 0 and 0.1 mA, code 0, 8, 15
-     - 47.1
-     - 48.5
+     - 46.7
+     - 48.6
      - 
      - deg
      - loops, three corners
    * - Phase margin, slow loop
      - 0 to 10 mA
-     - 63.8
+     - 64.1
      - 71.6
      - 
      - deg
      - loops, three corners
    * - Wake-up to 2 %
      - 1 mA, 10 samples
-     - 2.09
-     - 2.59
-     - 3.12
+     - 2.10
+     - 2.60
+     - 3.13
      - us
      - wakeup, three corners
    * - Output peak in wake-up
      - 1 mA, 10 samples
-     - 1.791
+     - 1.790
      - 1.799
-     - 1.807
+     - 1.806
      - V
      - wakeup, three corners
    * - Output peak on supply ramp
@@ -229,34 +229,34 @@ worst of 20 (trim) or 10 (wake-up) fixed-seed mismatch samples at each corner.
    * - Supply rejection, VOUT/VDD
      - 1 kHz, 0 to 10 mA
      - 
-     - -78.4
-     - -76.1
+     - -78.3
+     - -76.0
      - dB
      - psrr, three corners
    * - Supply rejection, VOUT/VDD
      - 1 MHz, 0 to 10 mA
      - 
-     - -28.2
-     - -26.7
+     - -28.6
+     - -26.9
      - dB
      - psrr, three corners
    * - Supply rejection, VOUT/VDD
      - 10 MHz, 0 to 10 mA
      - 
-     - -6.2
-     - -5.2
+     - -6.7
+     - -5.8
      - dB
      - psrr, three corners
    * - Output move on a supply step
      - 3.15 to 3.45 to 3.15 V, 1 us edges, 1 and 10 mA
-     - 2.45
-     - 2.61
-     - 2.63
+     - 2.39
+     - 2.42
+     - 2.42
      - mV
      - line, three corners
 
 The specification holds quiescent current at tt only (230 uA), and the
-project holds it to 218 uA there (quiescent_margin). At tt the 216.0 uA are
+project holds it to 218 uA there (quiescent_margin). At tt the 215.9 uA are
 138.5 uA of bleed, 10.0 uA of divider, 34.9 uA in MCS and MCUR, 7.0 uA in the
 floor's copy, 7.0 uA in the gate boost, 13.2 uA in the op-amp and 5.0 uA in
 the bias (quiescent bench and device currents of the same run, extracted
@@ -268,12 +268,12 @@ three corners).
 The fast and slow margins are read with the other loop opened or closed in
 turn. The whole loop is read at one break, at the divider tap, with the fast
 and slow loops broken together and the gate boost closed (the op-amp's input
-pin AMP_IN on the driven side of the probe). It crosses 0 dB once, at 6.2 to
-12.9 MHz. Its phase dips to -145 to -152 deg at 0.35 to 0.6 MHz, where the
-slow path hands the gain over to the fast one and the loop gain is still 30 to 36 dB,
+pin AMP_IN on the driven side of the probe). It crosses 0 dB once, at 6.1 to
+12.4 MHz. Its phase dips to -145 to -152 deg at 0.33 to 0.56 MHz, where the
+slow path hands the gain over to the fast one and the loop gain is still 29 to 36 dB,
 so the least margin wherever the gain is above 1 (pm_loop_mid, reported) is
 28 to 35 deg at the three corners while the margin at the crossing is
-82.8 deg or more.
+82.6 deg or more.
 
 The loop gains at tt are shown below (loops bench, extracted core, the return
 ratios that pm_fast, pm_slow and pm_loop are read from).
@@ -288,11 +288,11 @@ figure is the worst sample.
 =============================== ============ ============ ============
 Figure, worst of 10 samples     tt           ss_cold      ff_hot
 =============================== ============ ============ ============
-Undershoot, 0 to 10 mA          134.2 mV     106.8 mV     149.0 mV
-Peak after 10 to 0 mA           1.905 V      1.889 V      1.914 V
-pm_fast at no load              85.9 deg     83.5 deg     94.7 deg
-pm_slow at no load              71.0 deg     75.8 deg     63.6 deg
-pm_boost at no load             85.2 deg     81.9 deg     88.8 deg
+Undershoot, 0 to 10 mA          141.6 mV     114.5 mV     156.2 mV
+Peak after 10 to 0 mA           1.908 V      1.891 V      1.917 V
+pm_fast at no load              86.1 deg     82.9 deg     93.9 deg
+pm_slow at no load              70.5 deg     75.4 deg     63.3 deg
+pm_boost at no load             88.1 deg     85.5 deg     91.2 deg
 =============================== ============ ============ ============
 
 The regulator rejects supply ripple in two ways. Below the slow loop's
@@ -314,23 +314,23 @@ to 10 MHz is not, and stands in signoff/pending.
 =============================== ============ ============ ============
 Figure                          tt           ss_cold      ff_hot
 =============================== ============ ============ ============
-VOUT/VDD at 1 kHz (worst load)  -78.4 dB     -79.5 dB     -76.1 dB
-VOUT/VDD at 1 MHz               -28.2 dB     -26.7 dB     -30.0 dB
-VOUT/VDD at 10 MHz              -6.2 dB      -7.5 dB      -5.2 dB
-MCUR current per volt, 1 MHz    9.0 uA/V     9.0 uA/V     8.9 uA/V
+VOUT/VDD at 1 kHz (worst load)  -78.3 dB     -79.4 dB     -76.0 dB
+VOUT/VDD at 1 MHz               -28.6 dB     -26.9 dB     -30.5 dB
+VOUT/VDD at 10 MHz              -6.7 dB      -7.9 dB      -5.8 dB
+MCUR current per volt, 1 MHz    8.6 uA/V     8.5 uA/V     8.5 uA/V
 MUP current per volt, 1 MHz     3.3 uA/V     3.6 uA/V     3.9 uA/V
-MCUR current per volt, 10 MHz   46.5 uA/V    42.5 uA/V    52.6 uA/V
-MUP current per volt, 10 MHz    22.0 uA/V    22.4 uA/V    22.5 uA/V
+MCUR current per volt, 10 MHz   40.6 uA/V    37.3 uA/V    45.4 uA/V
+MUP current per volt, 10 MHz    22.6 uA/V    22.9 uA/V    23.0 uA/V
 =============================== ============ ============ ============
 
 The last four lines are the AC drain currents of MCUR (five units) and of the
-boost's pull-up MUP (four units) per volt of VDD, from lone copies of one unit
+boost's pull-up MUP (four units) per volt of VDD at no load, from lone copies of one unit
 of each on the same voltages, so that each supply path into G is seen alone.
 With OG tied to VSS, as before this revision, MCUR carried 397 uA/V at 1 MHz
 and VOUT/VDD was +9.3 dB.
 
 A supply step between 3.15 and 3.45 V with 1 us edges moves the output by
-2.5 to 2.6 mV at 1 and 10 mA (line bench), with no excursion beyond 1 %
+2.3 to 2.4 mV at 1 and 10 mA (line bench), with no excursion beyond 1 %
 (line_step row, at most 20 mV).
 
 4.1 Load capacitance and output impedance
@@ -347,11 +347,11 @@ load and code 0.
 =============== ================ =============== ================
 C_L             Least margin     C_L             Least margin
 =============== ================ =============== ================
-10 pF           82.8 deg         50 pF           35.6 deg
-20 pF           65.6 deg         70 pF           25.3 deg
-30 pF           52.2 deg         100 pF          15.1 deg
-35 pF           47.1 deg         150 pF          4.2 deg
-40 pF           42.7 deg         200 pF to 1 nF  no margin
+10 pF           82.6 deg         50 pF           35.2 deg
+20 pF           65.1 deg         70 pF           25.1 deg
+30 pF           51.8 deg         100 pF          14.9 deg
+35 pF           46.7 deg         150 pF          4.2 deg
+40 pF           42.3 deg         200 pF to 1 nF  no margin
 =============== ================ =============== ================
 
 The largest load capacitance at which the whole loop keeps 45 deg at every
@@ -359,14 +359,14 @@ code and light load at the three corners is 35 pF (40 pF at code 8 alone),
 and pm_loop_cmax holds it in sign-off. From 200 pF on the phase reaches
 -180 deg while the gain is above 1 at ff_hot. The crossings of the ranges
 (make crossings' corners, loops bench at 20 to 35 pF) are worse at fast, hot
-and high supply: ff at 85 C and 3.45 V with high passives gives 49.2 deg at
-25 pF, 43.9 deg at 30 pF and 39.6 deg at 35 pF (no load, code 0), so the range
+and high supply: ff at 85 C and 3.45 V with high passives gives 49.6 deg at
+25 pF, 44.2 deg at 30 pF and 39.8 deg at 35 pF (no load, code 0), so the range
 over the whole operating range is 25 pF, and that is the figure of section 3.
 The load step, wake-up and supply rejection were run with 10 pF only.
 
 The closed-loop output impedance at tt is shown below (zout bench, extracted
 core, 10 pF, code 8). Its magnitude is 0.46 ohm at 100 kHz and 19 ohm at
-1 MHz at no load (0.017 and 0.65 ohm at 10 mA), and it peaks at 643 ohm near
+1 MHz at no load (0.017 and 0.65 ohm at 10 mA), and it peaks at 642 ohm near
 24 MHz at no load and 29 ohm near 150 MHz at 10 mA, above which the 10 pF
 takes over. From below 10 kHz to about 4 MHz its phase lies above 90 deg at
 every load (a negative real part, up to 143 deg near 0.6 MHz). This is the
@@ -395,9 +395,9 @@ The densities (nV/sqrt(Hz)) and the integral (uV rms) at tt are as follows
 ======= ========== ========== ========== ==================
 Load    1 kHz      100 kHz    1 MHz      10 Hz to 100 kHz
 ======= ========== ========== ========== ==================
-0 mA    207.2      147.3      119.1      49.27
-1 mA    207.2      147.3      118.9      49.27
-10 mA   207.2      147.3      118.8      49.28
+0 mA    207.2      147.3      116.1      49.27
+1 mA    207.2      147.3      115.8      49.27
+10 mA   207.2      147.3      115.8      49.27
 ======= ========== ========== ========== ==================
 
 Over the corners the highest figure of the three loads is as follows (noise
@@ -407,9 +407,9 @@ bench, extracted core, one run at each corner).
 Figure, worst of 0, 1 and 10 mA tt           ss_cold      ff_hot
 =============================== ============ ============ ============
 Density at 1 kHz                207.2        189.1        221.2
-Density at 100 kHz              147.3        134.9        153.9
-Density at 1 MHz                119.1        107.4        124.4
-Integral, 10 Hz to 100 kHz      49.28        45.34        51.35
+Density at 100 kHz              147.3        134.8        153.9
+Density at 1 MHz                116.1        104.4        121.8
+Integral, 10 Hz to 100 kHz      49.27        45.33        51.35
 =============================== ============ ============ ============
 
 The figures include the bench's own resistors (19.3 nV/sqrt(Hz) at 1 kHz at
@@ -476,21 +476,28 @@ Wiring beyond the VOUT pin adds its own drop outside the loop.
 =========================
 
 With EN low, MPD holds G at VSS, OG and the op-amp's first-stage output are
-held at VDD, the bias is cut, C_ss is
-discharged and VREF is disconnected, and the macro draws at most 0.066 uA
-(ff_hot). On EN rising the bias starts in about 50 ns, VREF_SS rises as an RC
-ramp (300 kOhm, 2 pF), and the floor makes MCUR follow it through the replica
-of MCS, so the output follows the ramp with no overshoot; the op-amp takes
-over as the ramp flattens. Most of the op-amp's second-stage load is biased
-from VREF_SS, so it ramps with the soft-start; two units on VBN bring OG down
-as soon as the bias runs, which keeps the op-amp from meeting a large error
-late and slewing past the floor. The output is within 2 % in 2.6 us at tt and
-at most 3.12 us over the corners and samples (3.66 us with the first-stage
-output started at VSS, wakeup_rails), and peaks at 1.807 V at most. A 100 ns
-EN-low pulse restarts the ramp (wakeup_modes rows). That restart races the
-bias start-up against the soft-start, and under mismatch it peaks at up to
-1.892 V (ss_cold, one of 10 samples, row peak_restart_mismatch). Supply ramps of 1 us,
-10 us and 1 ms with EN high peak at 1.800 V at most (powerup).
+held at VDD, the bias is cut, C_ss is discharged and VREF is disconnected, and
+the macro draws at most 0.067 uA (ff_hot). On EN rising the bias starts in
+about 50 ns, VREF_SS rises as an RC ramp (300 kOhm, 2 pF), and the floor makes
+MCUR follow it through the replica of MCS, so the output follows the ramp with
+no overshoot; the op-amp takes over as the ramp flattens. Most of the
+op-amp's second-stage load is biased from VREF_SS, so it ramps with the
+soft-start. Three load units that run as soon as the bias does bring OG down
+before that, one on VBN and two on the op-amp's own sink bias. Together they
+outweigh the first stage's full output current, so the first stage cannot
+hold OG up through the Miller capacitor while the output lags the ramp, and
+the op-amp does not meet a large error late and slew past the floor. The
+output is within 2 % in 2.6 us at tt and at most 3.13 us over the corners and
+samples (3.69 us with the first-stage output started at VSS, wakeup_rails),
+and peaks at 1.806 V at most.
+
+A 100 ns EN-low pulse restarts the ramp (wakeup_modes rows). With the 1 mA
+load the output is empty by the end of the pulse. At no load only the bleed
+discharges it, so the ramp restarts from a partly charged output. Both
+restarts peak at 1.806 V at most under mismatch (10 samples at each corner,
+row peak_restart_mismatch), and at 1.813 V in 50 samples at ss_cold (wakeup
+bench). Supply ramps of 1 us, 10 us and 1 ms with EN high peak at 1.800 V at
+most (powerup).
 
 The wake-up at tt with a 1 mA load is shown below (wakeup bench, extracted
 core, EN rising at 2 us).
@@ -555,7 +562,13 @@ five nodes in the matrix every capacitance is flat within 0.1 % from 1 to
 16 MHz and every conductance within 0.2 % from 10 kHz to 16 MHz, except the
 divider's on FB, which rise 0.7 % (to VOUT) and 2.4 % (in all) by 16 MHz
 because the poly's own capacitance is spread along the divider. The parameters
-at the three corners are these (model bench, extracted core).
+at the three corners are these (model bench, extracted core). The model bench
+now stops at ss_cold on its own check of the boost's pull-up, whose size in
+the core's run reads 3.77 units of the lone copy against 4 drawn (outside its
+5 % tolerance), so every ss_cold figure of the model bench in this section,
+the model's and its transistor runs' alike, is from an earlier run of the
+bench, before the op-amp's second stage took its present load
+(doc/failures.rst, section 33). The trim rows' figures are current.
 
 ============================== ============ ============ ============ ======
 Parameter                      tt           ss_cold      ff_hot       Unit
@@ -566,7 +579,7 @@ Csg, VOUT to G (wiring)        1.168        1.172        1.168        pF
 C_out (with 10 pF)             10.50        10.53        10.47        pF
 C_ff                           1.574        1.759        1.399        pF
 C_FB, with CS_IN               0.206        0.215        0.197        pF
-CS_IN, of it from G            54.0, 3.1    54.2, 3.0    54.4, 3.3    fF
+CS_IN, of it from G            54.0, 3.1    54.2, 3.0    54.3, 3.3    fF
 MCS drain charge, G sees       14.9         14.9         15.0         fF
 R1, R2                         60.0, 120    65.9, 132    53.2, 107    kOhm
 gm(MP) at no load              2.71         3.15         2.57         mS
@@ -575,11 +588,11 @@ gm(MCUR)                       359          350          367          uS
 C_BN, C_BP as drawn            0.688, 0.140 0.772, 0.159 0.610, 0.123 pF
 BN, BP beyond C_BN, C_BP       33.2, 28.6   33.4, 28.3   33.2, 28.9   fF
 Mirrors' drain charge, G sees  8.1, 6.5     8.1, 6.4     8.1, 6.7     fF
-Bias of BN's, BP's leg         0.99, 1.07   0.80, 0.85   1.26, 1.39   uA
-gm(MDN), gm(MUP), model        66.0, 49.5   69.9, 47.7   68.5, 54.0   uS
+Bias of BN's, BP's leg         0.99, 1.07   0.80, 0.85   1.23, 1.36   uA
+gm(MDN), gm(MUP), model        66.0, 49.5   69.9, 47.7   67.3, 53.1   uS
 gm(MDN), gm(MUP), core         66.0, 48.5   69.9, 45.2   68.5, 54.3   uS
-Boost below the diodes' corner 3.46         3.92         3.00         pF
-Op-amp GBW                     1298         1020         1664         kHz
+Boost below the diodes' corner 3.46         3.92         2.95         pF
+Op-amp GBW                     1300         1020         1666         kHz
 Op-amp slew                    1.49         0.89         2.40         V/us
 ============================== ============ ============ ============ ======
 
@@ -604,16 +617,16 @@ model_pm_error the fast-margin error to 5 deg, both at tt.
 =============================== ========= ========= ========= ====
 Figure                          tt        ss_cold   ff_hot    Unit
 =============================== ========= ========= ========= ====
-Undershoot, model               144.0     116.1     160.9     mV
+Undershoot, model               144.0     116.1     161.4     mV
 Undershoot, transistors         139.4     111.8     154.3     mV
-Undershoot error                3.31      3.88      4.26      %
-pm_fast at no load, model       92.8      91.8      100.1     deg
+Undershoot error                3.32      3.88      4.62      %
+pm_fast at no load, model       92.8      91.8      98.9      deg
 pm_fast at no load, transistors 92.8      91.1      100.6     deg
-pm_fast error                   0.01      0.73      0.57      deg
-Fast crossover, model           14.9      16.6      12.8      MHz
+pm_fast error                   0.01      0.73      1.77      deg
+Fast crossover, model           14.9      16.6      13.0      MHz
 Fast crossover, transistors     14.8      16.7      12.7      MHz
-pm_slow at no load, model       72.7      74.9      69.8      deg
-pm_slow at no load, transistors 71.6      77.3      63.8      deg
+pm_slow at no load, model       72.7      74.9      69.9      deg
+pm_slow at no load, transistors 71.6      77.3      64.1      deg
 =============================== ========= ========= ========= ====
 
 The model used to read its fast margin 6 to 15 deg high (97.6 against 89.9 deg
@@ -681,16 +694,16 @@ Figure                          tt        ss_cold   ff_hot    Unit
 Sigma of op-amp offset, model   3.17      3.13      3.22      mV
 Sigma of VOUT, model            0.27      0.27      0.28      %
 Untrimmed, worst of 20, model   0.64      0.62      0.67      %
-Untrimmed, worst of 20, trim    0.57      0.56      0.59      %
-Trimmed, worst of 20, model     0.39      0.40      0.41      %
-Trimmed, worst of 20, trim      0.37      0.39      0.42      %
+Untrimmed, worst of 20, trim    0.67      0.66      0.69      %
+Trimmed, worst of 20, model     0.39      0.40      0.40      %
+Trimmed, worst of 20, trim      0.36      0.34      0.40      %
 =============================== ========= ========= ========= ====
 
 The trimmed error is half a trim step (0.41 %) and the small drift between the
-trim conditions and the corner; the samples' worst lies within 0.02 % of
-the model's. The untrimmed worst of the samples is 0.06 to 0.08 % below the
-model's at every corner; their spread (sigma of the read VOUT 4.8 mV, 0.27 %,
-trim bench at tt) is the model's. The model expects the worst of 20
+trim conditions and the corner; the samples' worst lies at most 0.06 % below
+the model's. The untrimmed worst of the samples is 0.02 to 0.04 % above the
+model's; their spread (sigma of the read VOUT 5.3 mV, 0.30 %, trim bench at
+tt) is a little wider than the model's 0.27 %. The model expects the worst of 20
 samples at 2.16 sigma plus the systematic error (0.05 % at tt). The offset is
 the input pair's (3.0 mV of 3.17 mV at tt); the folding sinks add 0.65 mV and
 0.32 mV (threshold and resistors) and the PMOS mirror 0.70 mV and 0.16 mV in
@@ -752,15 +765,14 @@ than implied.
 signoff/pending lists what is not met, and CI prints it. At this revision it
 holds the stretch undershoot (139.4 mV at tt and 154.3 mV at ff_hot against
 120 mV, load_step, extracted), the worst supply rejection up to 10 MHz
-(-5.2 dB at ff_hot against -15 dB, psrr, extracted; unmet after three recorded
+(-5.8 dB at ff_hot against -15 dB, psrr, extracted; unmet after three recorded
 attempts), the p-well junction's stand-in, and the wiring capacitance of the
 drawn core above the plan's budgets (every row holds with it).
 
 For apareg30 it holds the core's layout and its extracted rows (not built),
 the stretch undershoot, the supply rejection at 1 MHz and 30 mA and the worst
-supply rejection, the restart peak under mismatch, the gap at code 15 and
-30 mA, the power-down entry, the loops under mismatch and the misses at the
-crossings (section 12.5).
+supply rejection, the gap at code 15 and 30 mA, the power-down entry, the
+loops under mismatch and the misses at the crossings (section 12.5).
 
 12. The 30 mA variant apareg30
 ==============================
@@ -831,10 +843,10 @@ Floor copy (MSN)                                7.0
 Op-amp                                          13.2
 Bias                                            5.0
 Sum                                             209.9
-Supply current (quiescent)                      210.2
+Supply current (quiescent)                      210.1
 =============================================== ==========
 
-The supply current is 210.2 uA against the specification's 230 uA and the
+The supply current is 210.1 uA against the specification's 230 uA and the
 project's 218 uA.
 
 12.3 Results
@@ -847,33 +859,32 @@ The table gives the rows of signoff/apareg30.toml at the three corners
 Row                                        Limit        tt        ss_cold   ff_hot
 ========================================== ============ ========= ========= =========
 Undershoot, 0 to 30 mA                     200 mV       178.0     152.8     192.9
-Peak after 30 to 0 mA                      1.98 V       1.944     1.924     1.960
-Recovery to 1 % (stretch)                  1000 ns      63        71        151
+Peak after 30 to 0 mA                      1.98 V       1.944     1.924     1.959
+Recovery to 1 % (stretch)                  1000 ns      63        71        149
 Headroom margin at 30 mA                   0 mV         239       29.9      452
 pm_fast                                    50 deg       80.2      78.3      85.1
-pm_slow                                    50 deg       72.5      77.6      66.2
+pm_slow                                    50 deg       72.5      77.2      66.6
 pm_boost (boost and pull-up at VOUT_AC)    50 deg       73.1      84.1      67.2
-pm_loop, whole loop                        50 deg       94.4      89.3      106.1
-pm_loop_cmax, 35 pF, 0 and 0.1 mA          45 deg       56.2      56.2      60.8
-pm_floor                                   50 deg       79.7      85.7      73.0
-Quiescent current                          230 uA, tt   210.2     (173.8)   (248.4)
-Power-down current                         2 uA, ff_hot (0.006)   (0.003)   0.108
-Wake-up to 2 % at 1 mA                     5 us         2.59      3.09      2.10
-Peak in wake-up, 10 samples                1.98 V       1.807     1.846     1.805
-Restart peak, 0 mA and 100 ns EN pulse,    1.98 V       1.807     2.043     1.805
-10 samples                                                        (missed)
-psrr at 1 kHz, 0 to 30 mA                  -50 dB       -77.8     -77.2     -73.0
-psrr at 1 MHz, 0 to 30 mA                  -26 dB       -29.4     -20.7     -30.9
+pm_loop, whole loop                        50 deg       94.5      89.7      105.6
+pm_loop_cmax, 35 pF, 0 and 0.1 mA          45 deg       56.4      56.9      60.1
+pm_floor                                   50 deg       79.6      85.7      73.0
+Quiescent current                          230 uA, tt   210.1     (173.5)   (248.7)
+Power-down current                         2 uA, ff_hot (0.008)   (0.005)   0.111
+Wake-up to 2 % at 1 mA                     5 us         2.60      3.11      2.11
+Peak in wake-up, 10 samples                1.98 V       1.809     1.810     1.807
+Restart peak, 100 ns EN-low, 10 samples    1.98 V       1.809     1.810     1.807
+psrr at 1 kHz, 0 to 30 mA                  -50 dB       -77.7     -77.0     -72.9
+psrr at 1 MHz, 0 to 30 mA                  -26 dB       -29.6     -20.3     -31.4
                                                                   (missed)
-Worst psrr up to 10 MHz                    -15 dB       -9.5      -9.6      -8.9
+Worst psrr up to 10 MHz                    -15 dB       -9.8      -9.9      -9.3
                                                         (missed)  (missed)  (missed)
-line_step, 1 and 30 mA                     20 mV        2.5       3.4       2.3
+line_step, 1 and 30 mA                     20 mV        2.4       3.4       2.2
 Model against transistors, undershoot      20 %, tt     11.4
 ========================================== ============ ========= ========= =========
 
 Figures in parentheses are run at corners that the row does not judge. After
-the production trim the worst of 20 samples is 0.38, 0.39 and 0.38 % at 0, 1
-and 30 mA (trim, tt, ss_cold, ff_hot), and 0.58, 0.56 and 0.61 % untrimmed at
+the production trim the worst of 20 samples is 0.38, 0.40 and 0.36 % at 0, 1
+and 30 mA (trim, tt, ss_cold, ff_hot), and 0.69, 0.68 and 0.71 % untrimmed at
 code 8.
 
 12.4 Model
@@ -896,10 +907,8 @@ MQO's table at G's resting voltage.
   G has no headroom and the regulator does not regulate. A die trimmed to
   code 15 has a low reference and an output of 1.80 V; that case is not run
   at 30 mA. The whole loop at code 15 is read up to 10 mA.
-- The supply rejection at 1 MHz misses at 30 mA and ss_cold (-20.7 dB),
+- The supply rejection at 1 MHz misses at 30 mA and ss_cold (-20.3 dB),
   because G sits close to VDD at full load (doc/failures.rst, section 31).
-- One ss_cold mismatch sample of ten overshoots to 2.04 V in the wake-up at
-  0 mA (doc/failures.rst, section 32).
 - Entering power-down the pull-up's mirror drives 1.4 to 2.1 mA into G
   against MPD for a few hundred ns (design review, R44); no bench holds it.
 - No loop row runs under mismatch (design review, R48).

@@ -441,11 +441,11 @@ schematic runs named in the README.
        after the 5 us point
      - medium
      - The wake-ups settle within 2 % in 3.1 us at worst (wakeup, three
-       corners and ten samples), but the same lag lets MNR's drain junction
-       hold VOUT and causes the 2.04 V overshoot of one ss_cold sample
-       (doc/failures.rst, section 32). A keeper current for VBD is the fix
-       named there, not yet built
-     - wakeup, wakeup_mismatch, peak_restart_mismatch (pending for apareg30)
+       corners and ten samples). The 2.04 V overshoot of one ss_cold sample,
+       first laid on MNR's drain junction (doc/failures.rst, section 32),
+       went with the op-amp's early pull-down of R50; no keeper for VBD is
+       built
+     - wakeup, wakeup_mismatch, peak_restart_mismatch
    * - R46
      - At trim code 15 with the nominal reference (VOUT 1.92 V), 30 mA and
        ss_cold, G needs 70 mV more than the supply less MCUR's vdsat, so the
@@ -480,6 +480,13 @@ schematic runs named in the README.
      - To be drawn as four 25 x 25 um MIMs in parallel when the core is
        drawn
      - apareg30_core's layout and LVS (not built)
+   * - R50
+     - Restart after a 100 ns EN-low pulse at no load: the first stage's
+       current through Cc cancels OG's early pull-down and LIM winds up
+       (2.07 V, ss_cold mismatch)
+     - high
+     - One VBN and two VSN units outweigh it
+     - peak_restart_mismatch (wakeup)
 
 2. Notes
 ========

@@ -60,16 +60,23 @@ xrb     RB    VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
 * ---- second stage, source on VDD, 8 uA ----
 * gm about 75 uS against about 80 fF from OG to VSS and G keeps OG on VDD at
 * 1 MHz (psrr). Most of the load's gate is INN (VREF_SS), a clean 1.2 V on
-* VSS biased as MCS and the floor's replica are: VBN carries -35 dB of the
-* supply at 1 MHz from the bias's PMOS mirror and would move OG. Two units
-* stay on VBN, because a load that waits for VREF_SS let the op-amp meet a
-* large error with OG still at VDD and slew past the floor: 2.05 V on a
-* wake-up at ss, -40 C, low passives, 2.14 V on a 0.5 us supply ramp
-* (doc/failures.rst, section 20).
+* VSS biased as MCS and the floor's replica are. Until VREF_SS passes MCS's
+* threshold the other three units alone pull OG down, and together they must
+* outweigh the first stage's full output current of two sink units. Otherwise
+* LIM, with xcs off, passes that current through Cc into OG, OG stalls, LIM
+* winds up and the output overshoots as VREF_SS comes up (doc/failures.rst,
+* sections 20 and 33). One unit sits on VBN, which runs as soon as the bias
+* does. The other two sit on VSN behind 200 kOhm like the folding sinks, so
+* the supply ripple on VSN moves them far less than VBN's (-35 dB at 1 MHz)
+* moves a plain unit. They are 2/2 um rather than the sinks' 8/8 um, because
+* their gates load VSN, which must come up fast after EN.
 xcs     OUT   LIM    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=24   l=2   nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ gm/ID 9.6 at 0.33 uA/um (tt, L = 2 um)
-xload   OUT   INN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=2   nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 4.07 uA/um at 1.2 V, 3.3 to 4.7 over corners
-xloadb1 OUT   VBN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ units of the bias's 1 uA
-xloadb2 OUT   VBN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xload   OUT   INN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=2   nf=1 ad=0.363 as=0.363 pd=3.08  ps=3.08  $ 4.07 uA/um at 1.2 V, 3.3 to 4.7 over corners
+xloadb  OUT   VBN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ unit of the bias's 1 uA
+xloads1 OUT   VSN    RLS1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ about 1 uA, as a folding sink
+xloads2 OUT   VSN    RLS2  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xrls1   RLS1  VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
+xrls2   RLS2  VSS    VSS   sky130_fd_pr__res_high_po    w=0.35 l=200
 
 * ---- compensation ----
 * Rz, about 2.5 times 1/gm of xcs, puts the Miller zero in the left half

@@ -52,22 +52,22 @@ loop margins are the lowest over 0, 0.1, 1 and 10 mA, and 30 mA for apareg30.
 | Row (bench)                              | Limit      | apareg tt | ss_cold | ff_hot | apareg30 tt | ss_cold | ff_hot |
 |------------------------------------------|------------|---------|---------|---------|---------|---------|---------|
 | netlist of the core                      |            | extracted | extracted | extracted | schematic | schematic | schematic |
-| function: settled error, code 8          | ≤ 1.5 %    | 0.052   | 0.039   | 0.076   | 0.053   | 0.040   | 0.077   |
+| function: settled error, code 8          | ≤ 1.5 %    | 0.052   | 0.040   | 0.076   | 0.053   | 0.040   | 0.077   |
 | undershoot, 0 to rated load (load_step)  | ≤ 200 mV   | 139.4   | 111.8   | 154.3   | 178.0   | 152.8   | 192.9   |
 | undershoot, stretch (load_step)          | ≤ 120 mV   | missed  | met     | missed  | missed  | missed  | missed  |
-| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 43      | 43      | 153     | 63      | 71      | 151     |
-| peak after rated load to 0 mA (load_step) | ≤ 1.98 V  | 1.900   | 1.884   | 1.910   | 1.944   | 1.924   | 1.960   |
+| recovery to 1 %, stretch (load_step)     | ≤ 1000 ns  | 43      | 43      | 151     | 63      | 71      | 149     |
+| peak after rated load to 0 mA (load_step) | ≤ 1.98 V  | 1.900   | 1.884   | 1.910   | 1.944   | 1.924   | 1.959   |
 | pm_fast (loops)                          | ≥ 50 deg   | 92.8    | 91.1    | 100.6   | 80.2    | 78.3    | 85.1    |
-| pm_slow (loops)                          | ≥ 50 deg   | 71.6    | 77.3    | 63.8    | 72.5    | 77.6    | 66.2    |
+| pm_slow (loops)                          | ≥ 50 deg   | 71.6    | 76.9    | 64.1    | 72.5    | 77.2    | 66.6    |
 | headroom margin at rated load (headroom) | ≥ 0 mV, ss_cold | 350 (not a row) | 130 | 573 (not a row) | 239 (not a row) | 29.9 | 452 (not a row) |
-| quiescent current (quiescent)            | ≤ 230 uA, tt | 216.0 | 186.5 (not a row) | 251 (not a row) | 210.2 | 173.8 (not a row) | 248.4 (not a row) |
-| power-down current (powerdown)           | ≤ 2 uA, ff_hot | 0.003 (not a row) | 0.002 (not a row) | 0.064 | 0.006 (not a row) | 0.003 (not a row) | 0.108 |
-| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.59    | 3.10    | 2.10    | 2.59    | 3.09    | 2.10    |
+| quiescent current (quiescent)            | ≤ 230 uA, tt | 215.9 | 186.2 (not a row) | 251.5 (not a row) | 210.1 | 173.5 (not a row) | 248.7 (not a row) |
+| power-down current (powerdown)           | ≤ 2 uA, ff_hot | 0.005 (not a row) | 0.003 (not a row) | 0.067 | 0.008 (not a row) | 0.005 (not a row) | 0.111 |
+| wake-up to 2 % at 1 mA (wakeup)          | ≤ 5 us     | 2.60    | 3.11    | 2.11    | 2.60    | 3.11    | 2.11    |
 | peak during wake-up (wakeup)             | ≤ 1.98 V   | 1.799   | 1.799   | 1.799   | 1.800   | 1.801   | 1.799   |
 | bias start-up (bias_start)               | 1          | 1       | 1       | 1       | 1       | 1       | 1       |
-| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.37 | 0.39 | 0.42 | 0.38 | 0.39 | 0.38 |
-| untrimmed error at code 8 (trim, worst of 20) | reported | 0.57 | 0.56 | 0.59 | 0.58 | 0.56 | 0.61 |
-| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.31 | 3.88 (not a row) | 4.26 (not a row) | 11.4 | | |
+| trim after production trim (trim, worst of 20 samples) | ≤ 1.5 % | 0.36 | 0.34 | 0.40 | 0.38 | 0.40 | 0.36 |
+| untrimmed error at code 8 (trim, worst of 20) | reported | 0.67 | 0.66 | 0.69 | 0.69 | 0.68 | 0.71 |
+| model against transistors, undershoot (model) | ≤ 20 %, tt | 3.32 | not run | 4.62 (not a row) | 11.4 | | |
 
 The project's own rows of apareg cover findings of the design review
 (doc/design_review.rst) and the supply rejection (apareg30's are in datasheet
@@ -75,35 +75,39 @@ section 12.3):
 
 | Row (bench)                                   | Limit     | tt    | ss_cold | ff_hot |
 |-----------------------------------------------|-----------|-------|---------|--------|
-| psrr_1k, VOUT/VDD at 1 kHz, 0, 1, 10 mA (psrr) | ≤ -50 dB | -78.4 | -79.5   | -76.1  |
-| psrr_1meg, at 1 MHz (psrr)                    | ≤ -26 dB  | -28.2 | -26.7   | -30.0  |
-| psrr_worst, 100 Hz to 10 MHz (psrr)           | ≤ -15 dB  | -6.2 (missed) | -7.5 (missed) | -5.2 (missed) |
-| line_step, VDD 3.15-3.45-3.15 V in 1 us, 1 and 10 mA (line) | ≤ 20 mV | 2.61 | 2.56 | 2.63 |
+| psrr_1k, VOUT/VDD at 1 kHz, 0, 1, 10 mA (psrr) | ≤ -50 dB | -78.3 | -79.4   | -76.0  |
+| psrr_1meg, at 1 MHz (psrr)                    | ≤ -26 dB  | -28.6 | -26.9   | -30.5  |
+| psrr_worst, 100 Hz to 10 MHz (psrr)           | ≤ -15 dB  | -6.7 (missed) | -7.9 (missed) | -5.8 (missed) |
+| line_step, VDD 3.15-3.45-3.15 V in 1 us, 1 and 10 mA (line) | ≤ 20 mV | 2.42 | 2.39 | 2.41 |
 | pm_boost, the gate boost's own loop (loops)   | ≥ 50 deg  | 90.3  | 88.2    | 93.0   |
-| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 92.8 | 91.8 (not a row) | 100.1 (not a row) |
-| model_pm_error, against the loops deck at 0 mA, code 8 (model) | ≤ 5 deg, tt | 0.01 | 0.73 (not a row) | 0.57 (not a row) |
-| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 144.0 | 116.1 (not a row) | 160.9 (not a row) |
+| model_pm, the model's pm_fast at 0 mA (model)  | ≥ 50 deg, tt | 92.8 | not run | 98.9 (not a row) |
+| model_pm_error, against the loops deck at 0 mA, code 8 (model) | ≤ 5 deg, tt | 0.01 | not run | 1.77 (not a row) |
+| model_undershoot, the model's undershoot (model) | ≤ 200 mV, tt | 144.0 | not run | 161.4 (not a row) |
 | pm_codes_0, pm_fast at code 0, 0 mA (loops)   | ≥ 50 deg  | 90.6  | 88.9    | 98.2   |
 | pm_codes_15, pm_fast at code 15, 0 mA (loops) | ≥ 50 deg  | 95.7  | 94.3    | 103.9  |
-| pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 76.4 | 78.8  | 74.1   |
-| wakeup_modes_time, 0 mA and 100 ns EN pulse (wakeup) | ≤ 5 us | 2.55 | 3.05 | 2.08 |
+| pm_floor, floor clamping, 0 and 1 mA (floor_loop) | ≥ 50 deg | 76.4 | 79.6  | 74.0   |
+| wakeup_modes_time, 0 mA and 100 ns EN pulses at 1 and 0 mA (wakeup) | ≤ 5 us | 2.56 | 3.06 | 2.09 |
 | wakeup_modes_peak (wakeup)                    | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
-| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.61  | 3.12    | 2.11   |
-| peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.807 | 1.807   | 1.806  |
-| peak_restart_mismatch, 0 mA and 100 ns EN pulse, 10 samples (wakeup) | ≤ 1.98 V | 1.807 | 1.892 | 1.806 |
-| wakeup_rails_time, first-stage output from VSS and VDD (wakeup_rails) | ≤ 5 us | 2.58 | 3.66 | 2.09 |
+| wakeup_mismatch, 10 samples (wakeup)          | ≤ 5 us    | 2.61  | 3.13    | 2.12   |
+| peak_wakeup_mismatch, 10 samples (wakeup)     | ≤ 1.98 V  | 1.806 | 1.806   | 1.806  |
+| peak_restart_mismatch, 0 mA and 100 ns EN pulses at 1 and 0 mA, 10 samples (wakeup) | ≤ 1.98 V | 1.806 | 1.806 | 1.806 |
+| wakeup_rails_time, first-stage output from VSS and VDD (wakeup_rails) | ≤ 5 us | 2.59 | 3.69 | 2.10 |
 | wakeup_rails_peak (wakeup_rails)              | ≤ 1.98 V  | 1.799 | 1.799   | 1.799  |
 | peak_powerup, 1 us, 10 us and 1 ms VDD ramps, EN high, 0 and 1 mA (powerup) | ≤ 1.98 V | 1.799 | 1.799 | 1.800 |
-| quiescent_margin, 5 % under the specification (quiescent) | ≤ 218 uA, tt | 216.0 | | |
-| pm_loop, whole loop at the divider tap, code 8 (loops) | ≥ 50 deg | 88.4 | 93.5 | 84.8 |
-| pm_loop_codes, whole loop at codes 0 and 15 (loops) | ≥ 50 deg | 86.3 | 91.4 | 82.8 |
-| pm_loop_cmax, whole loop with 35 pF, 0 and 0.1 mA (loops) | ≥ 45 deg | 51.0 | 55.4 | 50.1 |
-| pm_loop_cmax_codes, the same at codes 0 and 15 (loops) | ≥ 45 deg | 48.5 | 53.1 | 47.1 |
-| pm_loop_mid, least margin where \|T\| > 1 (loops) | reported | 31.0 | 34.8 | 28.4 |
+| quiescent_margin, 5 % under the specification (quiescent) | ≤ 218 uA, tt | 215.9 | | |
+| pm_loop, whole loop at the divider tap, code 8 (loops) | ≥ 50 deg | 88.5 | 94.2 | 84.6 |
+| pm_loop_codes, whole loop at codes 0 and 15 (loops) | ≥ 50 deg | 86.4 | 92.1 | 82.6 |
+| pm_loop_cmax, whole loop with 35 pF, 0 and 0.1 mA (loops) | ≥ 45 deg | 51.2 | 56.2 | 49.7 |
+| pm_loop_cmax_codes, the same at codes 0 and 15 (loops) | ≥ 45 deg | 48.6 | 53.8 | 46.7 |
+| pm_loop_mid, least margin where \|T\| > 1 (loops) | reported | 31.0 | 34.6 | 28.5 |
 | trim_codes_rising, trim_table, trim_vref_low/high (trim_range) | see signoff/apareg.toml | tt only | | |
 
 The rows are from `signoff sim signoff/apareg.toml BENCH --corner tt,ss_cold,ff_hot`
 on the design as committed, the model rows included (the model bench that `make datasheet` also runs).
+At ss_cold the model bench stops on its own check of the boost's pull-up,
+whose size in the core's run reads 3.77 units of the lone copy against 4
+drawn (outside its 5 % tolerance), so it gives no ss_cold figures; its rows
+are judged at tt only.
 The trim rows are from the trim bench with 20 samples at each corner (run by
 `make plots`, which calls `signoff sim` on signoff/apareg.toml). psrr_worst is unmet and pending: its worst point is
 always at 10 MHz, where G is a capacitive divider between VDD and VSS near the
@@ -117,10 +121,10 @@ reasons.
 The largest load capacitance is 35 pF at the three corners. Up to it the whole
 loop, read at the divider tap with the fast and slow loops broken together,
 keeps at least 45 deg at 0 and 0.1 mA, codes 0, 8 and 15 (`make cload`,
-extracted core: 47.1 deg at 35 pF and 42.7 deg at 40 pF, both at ff_hot, no
+extracted core: 46.7 deg at 35 pF and 42.3 deg at 40 pF, both at ff_hot, no
 load, code 0; at code 8 alone 40 pF holds). The rows pm_loop_cmax and
 pm_loop_cmax_codes hold it in sign-off. At the crossing ff, 85 C, 3.45 V with
-high passives it gives 39.6 deg at 35 pF and 49.2 deg at 25 pF (loops bench),
+high passives it gives 39.8 deg at 35 pF and 49.6 deg at 25 pF (loops bench),
 so the datasheet allows 25 pF over the whole operating range, and the miss at
 35 pF stands in signoff/pending. Every other figure is with 10 pF, and the
 datasheet (section 4.1) gives the sweep and the output impedance.
@@ -132,8 +136,8 @@ apareg's extracted core by `make crossings` (tools/crossings.py: function,
 load_step, loops, floor_loop, wakeup, wakeup_rails, headroom, powerup,
 bias_start, psrr and line at every crossing, on the design as committed but
 for the output-impedance and load-capacitance benches, which it does not run).
-Every row held at every crossing except psrr_worst, which is pending, and the
-stretch undershoot. The worst figures there are these:
+Every row held at every crossing except psrr_worst, which is pending, the
+stretch undershoot and the 35 pF rows above. The worst figures there are these:
 
 | Figure (bench)                  | Worst        | Crossing                        |
 |---------------------------------|--------------|---------------------------------|
@@ -141,17 +145,19 @@ stretch undershoot. The worst figures there are these:
 | undershoot (load_step)          | 183.4 mV     | ss, 85 C, 3.15 V                |
 | pm_fast (loops)                 | 90.6 deg     | tt, high passives               |
 | pm_boost (loops)                | 86.1 deg     | ff, -40 C, 3.45 V               |
-| pm_slow (loops)                 | 64.2 deg     | tt, low passives                |
-| pm_loop, codes 0, 8, 15 (loops) | 77.3 deg     | ff, 85 C, 3.45 V, high passives |
-| pm_floor (floor_loop)           | 57.2 deg     | ff, 85 C, 3.45 V, high passives |
+| pm_slow (loops)                 | 64.5 deg     | tt, low passives                |
+| pm_loop, codes 0, 8, 15 (loops) | 77.6 deg     | ff, 85 C, 3.45 V, high passives |
+| pm_floor (floor_loop)           | 57.5 deg     | ff, 85 C, 3.45 V, high passives |
 | wake-up time (wakeup)           | 3.49 us      | ff, 85 C, 3.45 V, high passives |
-| wake-up peak (wakeup, wakeup_rails) | 1.799 V  | every crossing                  |
+| wake-up time, 10 samples (wakeup) | 3.51 us    | ff, 85 C, 3.45 V, high passives |
+| wake-up peak (wakeup, wakeup_rails) | 1.800 V  | ss, -40 C, low passives         |
+| wake-up and restart peak, 10 samples (wakeup) | 1.806 V | every crossing |
 | peak_powerup (powerup)          | 1.802 V      | tt, low passives                |
 | headroom (headroom)             | 129.4 mV     | ss, -40 C, low passives         |
 | psrr_1k (psrr)                  | -71.1 dB     | ss, 85 C, 3.15 V                |
-| psrr_1meg (psrr)                | -26.8 dB     | ss, 85 C, 3.15 V                |
-| psrr_worst (psrr, pending)      | -4.8 dB      | ss, 85 C, 3.15 V, 0 mA          |
-| line_step (line)                | 3.05 mV      | ss, 85 C, 3.15 V                |
+| psrr_1meg (psrr)                | -27.1 dB     | ss, 85 C, 3.15 V                |
+| psrr_worst (psrr, pending)      | -5.3 dB      | ss, 85 C, 3.15 V, 0 mA          |
+| line_step (line)                | 2.79 mV      | ss, 85 C, 3.15 V                |
 
 apareg30's crossings (`make crossings`, tools/crossings.py --variant apareg30,
 schematic core, the same benches and crossings) hold every row except these,
@@ -162,13 +168,13 @@ which stand in signoff/pending:
 | undershoot, 0 to 30 mA (load_step)   | 211.5 mV  | 200 mV  | ss, 85 C, 3.15 V                |
 | undershoot, 0 to 30 mA (load_step)   | 202.3 mV  | 200 mV  | ff, 85 C, 3.45 V, high passives |
 | peak after release (load_step)       | 1.987 V   | 1.98 V  | ss, 85 C, 3.15 V                |
-| restart peak, 10 samples (wakeup)    | 2.140 V   | 1.98 V  | ss, -40 C, low passives         |
-| psrr_1meg at 30 mA (psrr)            | -21.7 dB  | -26 dB  | ss, 85 C, 3.15 V                |
-| psrr_worst (psrr)                    | -8.1 dB   | -15 dB  | ss, 85 C, 3.15 V                |
+| peak_restart_mismatch, 10 samples (wakeup) | 1.993 V | 1.98 V | ss, -40 C, low passives  |
+| psrr_1meg at 30 mA (psrr)            | -21.4 dB  | -26 dB  | ss, 85 C, 3.15 V                |
+| psrr_worst (psrr)                    | -8.3 dB   | -15 dB  | ss, 85 C, 3.15 V                |
 
-The least margins that hold there are pm_fast 76.1 deg and pm_slow 64.5 deg
-(ss, -40 C, low passives), pm_boost 67.7 deg and pm_floor 70.1 deg (ff, 85 C,
-3.45 V, high passives), the whole loop 86.7 deg (ss, 85 C, 3.15 V) and the
+The least margins that hold there are pm_fast 76.1 deg and pm_slow 64.6 deg
+(ss, -40 C, low passives), pm_boost 67.7 deg and pm_floor 70.2 deg (ff, 85 C,
+3.45 V, high passives), the whole loop 86.4 deg (ss, 85 C, 3.15 V) and the
 headroom 30.0 mV (ss, -40 C, low passives).
 
 The load step at tt looks as follows (tools/plots.py, which reruns the
@@ -231,7 +237,7 @@ in apareg_logic, so the sign-off's items for RTL, its flow and a logic fault
 have nothing to judge.
 ## 3. Design notes
 
-Quiescent current at tt is 216.0 uA (quiescent, extracted) against the
+Quiescent current at tt is 215.9 uA (quiescent, extracted) against the
 project's 218 uA: 138.5 uA of bleed, 10.0 uA of divider, 34.9 uA in the
 common-source stage (MCUR carries the same), 7.0 uA in the floor's copy of
 MCUR, 7.0 uA in the gate boost, 13.2 uA in the op-amp (tail 2, folding mirror
@@ -268,7 +274,7 @@ figures, from the committed blocks, are these:
 
 | Block (bench)             | Figure at tt |
 |---------------------------|--------------|
-| apareg_opamp (opamp_tb)   | 93.8 dB, GBW 1.28 MHz, 92.8 deg in unity gain with 0.15 pF, slew 1.42 V/us, offset 0.25 mV, 12.9 uA |
+| apareg_opamp (opamp_tb)   | 93.6 dB, GBW 1.28 MHz, 92.7 deg in unity gain with 0.15 pF, slew 1.42 V/us, offset 0.25 mV, 12.8 uA |
 | apareg_bias (bias_tb)     | 5.0 uA, unit currents 1.06 uA (VBP) and 1.02 uA (VBN), start 43 ns after EN, starts in all three cases |
 | apareg_logic (logic_tb)   | EN thresholds 1.98 V and 1.41 V (570 mV hysteresis), EN to EN_INT 2.4 ns |
 
@@ -291,7 +297,7 @@ and has its own core apareg30_core and top level spice/apareg30.spice. Its
 quiescent budget at tt was set before the core was sized, with the bleed
 paying. In the quiescent run (tt, no load, schematic core) the bleed and
 divider take 91.2 uA, MCS 87.1, the boost 6.4, the floor's copy 7.0, the
-op-amp 13.2 and the bias 5.0, 210.2 uA in all (datasheet, section 12.2).
+op-amp 13.2 and the bias 5.0, 210.1 uA in all (datasheet, section 12.2).
 The extra drive that the step needs comes from a pull-up referenced to VOUT
 and VSS rather than from more current: MNU senses VOUT against a filtered copy
 of its own bias and a PMOS mirror whose diode follows VDD puts eight times its
