@@ -78,7 +78,7 @@ Supply VDD                     3.15 to 3.45 V
 Temperature                    -40 to 85 C
 Load current                   0 to 10 mA
 Load capacitance               10 pF; stable up to 25 pF (section 4.1)
-Load steps                     0 to 10 mA and 10 to 0 mA with 100 ns linear edges
+Load steps                     0 to 10 mA and 10 to 0 mA with 100 ns linear edges, each from a settled output
 Reference                      1.200 V through 10 kOhm
 EN and TRIM                    through 1 kOhm, 10 ns edges
 ============================== =========================================================
@@ -730,7 +730,10 @@ The following were not simulated or not drawn, and are stated here rather
 than implied.
 
 - Load capacitance above 10 pF was run for the whole loop's stability only
-  (section 4.1); load edges other than 100 ns were not run.
+  (section 4.1); load edges other than 100 ns were not run. A 0 to 10 mA step
+  that starts before the output has settled from the previous release (a 0
+  to 10 mA square load at 2 MHz) undershoots by more than the specification's
+  200 mV at ss, 85 C, 3.15 V.
 - Wire resistance: the extraction is capacitance only; the load path is
   computed by hand (section 5).
 - The p-well junction of MP stands in as 200 fF of MIM, because the kit's pw2dn
